@@ -1,0 +1,4 @@
+module tocml_fill_4 (VBN, PDN);
+  input VBN;
+  input PDN;
+endmodule

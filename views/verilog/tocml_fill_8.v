@@ -1,0 +1,4 @@
+module tocml_fill_8 (VBN, PDN);
+  input VBN;
+  input PDN;
+endmodule
