@@ -118,3 +118,33 @@ def frame(component, cell, template, tap_rows=1):
 
 def new(name):
     return gf.Component(name)
+
+
+SKIPPED = {(8, 2), (5, 2), (1, 2), (10, 2), (8, 25), (5, 25)}
+
+
+def place(component, device, x, y, angle=0):
+    """Copy a kit device's shapes into the cell, without its pin marks or labels."""
+    import klayout.db as kdb
+
+    transform = kdb.DCplxTrans(1.0, angle, False, x, y)
+    layout = device.kcl.layout
+    dbu = layout.dbu
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in SKIPPED:
+            continue
+        region = kdb.Region(device.begin_shapes_rec(index)).merged()
+        for polygon in region.each():
+            points = [transform * kdb.DPoint(point.x * dbu, point.y * dbu) for point in polygon.each_point_hull()]
+            component.add_polygon([(snap(point.x), snap(point.y)) for point in points], layer=(info.layer, info.datatype))
+    return transform
+
+
+def shapes(device, layer):
+    """Boxes of one layer of a kit device, in um, in the device's own frame."""
+    import klayout.db as kdb
+
+    dbu = device.kcl.layout.dbu
+    region = kdb.Region(device.begin_shapes_rec(device.kcl.layout.layer(*layer))).merged()
+    return [(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu) for box in (p.bbox() for p in region.each())]

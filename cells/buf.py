@@ -1,0 +1,154 @@
+"""tocml_buf_1: one source-coupled pair on one unit tail, rppd loads."""
+
+from tocml import layout
+from tocml.cell import Cell, Pin
+from tocml.devices import Device
+
+LOAD_W = 0.5
+LOAD_L = 5.63
+
+
+def describe():
+    return Cell(
+        name="tocml_buf_1",
+        sites=17,
+        devices=[
+            Device("MT", "sg13_lv_nmos", ("tail", "VBN", "VSS", "VSS"), w=4.0, l=0.5, ng=2, role="tail"),
+            Device("MA", "sg13_lv_nmos", ("Y_N", "A", "tail", "VSS"), w=8.0, l=0.13, ng=4, role="pair"),
+            Device("MB", "sg13_lv_nmos", ("Y", "A_N", "tail", "VSS"), w=8.0, l=0.13, ng=4, role="pair"),
+            Device("RY", "rppd", ("VDD", "Y", "VSS"), w=LOAD_W, l=LOAD_L, role="load"),
+            Device("RYN", "rppd", ("VDD", "Y_N", "VSS"), w=LOAD_W, l=LOAD_L, role="load"),
+            Device("TP", "ptap1", ("VSS", "VSS")),
+            Device("TN", "ntap1", ("VDD", "VDD")),
+        ],
+        pins=[Pin("A", "input", "A_N"), Pin("Y", "output", "Y_N")],
+        function={"Y": "A"},
+        tails=1,
+        load=3000.0,
+        layout=draw,
+    )
+
+
+# device row and gate bars, in um from the cell's bottom edge
+ACTIV_BOTTOM = 1.10
+BAR_BOTTOM = 3.28
+BAR_TOP = 3.62
+TAIL_BUS = (0.67, 0.87)
+# rppd bodies, lower (Y) and upper (Y_N)
+LOAD_Y = (4.05, 4.95)
+
+
+def draw(cell, template):
+    from ihp import cells as kit
+
+    component = layout.new(cell.name)
+    layout.frame(component, cell, template)
+    track = template.track_x
+    bar_mid = (BAR_BOTTOM + BAR_TOP) / 2
+    activ_top = ACTIV_BOTTOM + 2.0
+
+    # pair devices: MA under A on the left, MB under A_N; MA's second column sits on Y_N's track
+    pair = kit.nmos(width=8.0, length=0.13, nf=4)
+    tail = kit.nmos(width=4.0, length=0.5, nf=2)
+    pair_columns = [(x0 + x1) / 2 for x0, _, x1, _ in sorted(layout.shapes(pair, (8, 0)))]
+    pair_fingers = sorted(layout.shapes(pair, (5, 0)))
+    tail_columns = [(x0 + x1) / 2 for x0, _, x1, _ in sorted(layout.shapes(tail, (8, 0)))]
+    tail_fingers = sorted(layout.shapes(tail, (5, 0)))
+    pair_width = layout.shapes(pair, (1, 0))[0][2]
+
+    y_track, y_n_track, a_track = 1, 2, 5
+    ma_x = track(y_n_track) - pair_columns[1]
+    mb_x = ma_x + pair_width + 0.22
+    tail_x = mb_x + pair_width + 0.26
+    for device, x in ((pair, ma_x), (pair, mb_x), (tail, tail_x)):
+        layout.place(component, device, x, ACTIV_BOTTOM)
+    ma = [ma_x + c for c in pair_columns]
+    mb = [mb_x + c for c in pair_columns]
+    mt = [tail_x + c for c in tail_columns]
+
+    # sources of the pair down to the tail bus
+    for x in ma[0::2] + mb[0::2]:
+        layout.rect(component, "Metal1", x - 0.08, TAIL_BUS[0], x + 0.08, ACTIV_BOTTOM + 0.1)
+    layout.rect(component, "Metal1", ma[0] - 0.08, TAIL_BUS[0], mb[-1] + 0.08, TAIL_BUS[1])
+
+    # tail sources to VSS
+    for x in mt[0::2]:
+        layout.rect(component, "Metal1", x - 0.08, 0.2, x + 0.08, ACTIV_BOTTOM + 0.1)
+
+    # tail drain to the pair's sources on Metal2
+    link_y = 2.2
+    layout.via1(component, mt[1], link_y)
+    layout.via1(component, mb[-1], link_y)
+    layout.rect(component, "Metal2", mb[-1] - 0.1, link_y - 0.1, mt[1] + 0.1, link_y + 0.1)
+
+    # drains: Y_N from MA, Y from MB on a lower Metal2 bus that runs out to Y's track
+    y_bus, y_n_bus = 1.6, 2.6
+    for x in ma[1::2]:
+        layout.via1(component, x, y_n_bus)
+    layout.rect(component, "Metal2", track(y_n_track) - 0.1, y_n_bus - 0.1, ma[3] + 0.1, y_n_bus + 0.1)
+    for x in mb[1::2]:
+        layout.via1(component, x, y_bus)
+    layout.rect(component, "Metal2", track(y_track) - 0.1, y_bus - 0.1, mb[3] + 0.1, y_bus + 0.1)
+
+    # gate bars, each widened to its pin's track
+    a_x, a_n_x = track(a_track), track(a_track + 1)
+    bars = (
+        (ma_x + pair_fingers[0][0], a_x + 0.15),
+        (a_n_x - 0.15, mb_x + pair_fingers[-1][2]),
+        (tail_x + tail_fingers[0][0], tail_x + tail_fingers[-1][2]),
+    )
+    for left, right in bars:
+        layout.rect(component, "GatPoly", left, BAR_BOTTOM, right, BAR_TOP)
+    vbn_x = tail_x + (tail_fingers[-1][0] + tail_fingers[-1][2]) / 2
+    for x in (a_x, a_n_x, vbn_x):
+        layout.rect(component, "Cont", x - 0.08, bar_mid - 0.08, x + 0.08, bar_mid + 0.08)
+        layout.rect(component, "Metal1", x - 0.15, bar_mid - 0.16, x + 0.15, bar_mid + 0.16)
+        layout.via1(component, x, bar_mid)
+
+    # VBN down to its Metal3 track
+    vbn_y = template.track_y(template["bias"]["vbn_track"])
+    layout.rect(component, "Metal2", vbn_x - 0.1, vbn_y - 0.1, vbn_x + 0.1, bar_mid + 0.1)
+    layout.via2(component, vbn_x, vbn_y)
+
+    # loads, lying along the row, their output heads on Y's and Y_N's tracks
+    load = kit.rppd(dx=LOAD_W, dy=LOAD_L)
+    heads = sorted(layout.shapes(load, (8, 0)), key=lambda box: box[1])
+    ends = []
+    spans = []
+    for body_y, pin_track in zip(LOAD_Y, (y_track, y_n_track)):
+        head = heads[0]
+        # a rotation by -90 degrees maps (x, y) to (y, -x); the first head lands on the left
+        x = track(pin_track) - (head[1] + head[3]) / 2
+        y = body_y + LOAD_W
+        layout.place(component, load, x, y, angle=-90)
+        spans.append((x, y))
+        far = heads[1]
+        ends.append((x + (far[1] + far[3]) / 2, y - (far[0] + far[2]) / 2))
+    # one block and implant over both loads, so the stagger leaves no notch
+    for layer in ((111, 0), (14, 0)):
+        left, bottom, right, top = layout.shapes(load, layer)[0]
+        layout.rect(component, layer, spans[0][0] + bottom, spans[0][1] - right, spans[1][0] + top, spans[1][1] - left)
+    layout.via1(component, track(y_track), LOAD_Y[0] + LOAD_W / 2)
+    layout.via1(component, track(y_n_track), LOAD_Y[1] + LOAD_W / 2)
+
+    # load heads to VDD: the lower through Metal2 past the upper load
+    rail = template.height - template["rails"]["width"] / 2
+    lower, upper = ends
+    over = LOAD_Y[1] + LOAD_W + 0.45
+    layout.via1(component, lower[0], lower[1])
+    layout.rect(component, "Metal2", lower[0] - 0.1, lower[1] - 0.1, lower[0] + 0.1, over + 0.1)
+    layout.via1(component, lower[0], over)
+    layout.rect(component, "Metal1", lower[0] - 0.15, over - 0.15, upper[0] + 0.15, rail + 0.1)
+    layout.rect(component, "Metal1", upper[0] - 0.15, upper[1], upper[0] + 0.15, over)
+
+    # pins
+    pin_top = LOAD_Y[1] + LOAD_W + 0.2
+    layout.pin(component, "Y", "Metal2", track(y_track) - 0.1, y_bus - 0.1, track(y_track) + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
+    layout.pin(component, "Y_N", "Metal2", track(y_n_track) - 0.1, y_n_bus - 0.1, track(y_n_track) + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
+    layout.pin(component, "A", "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, pin_top)
+    layout.pin(component, "A_N", "Metal2", a_n_x - 0.1, bar_mid - 0.1, a_n_x + 0.1, pin_top)
+    return component
+
+
+def cells():
+    return [describe()]
