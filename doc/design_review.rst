@@ -1,0 +1,90 @@
+Design review
+=============
+
+Three reviewers read the first plan of the library, each looking for one kind of failure, and found nine faults. They are described in full in "Design review of the tocml architecture", sections R1 to R9, and the fixes are part of "tocml architecture". The table below keeps, for each finding, the case that fails, its severity, the fix and the test or run that will show whether the fix holds. "Not built yet" means that the test belongs to a later part of the order of work ("tocml architecture", section Order of work). An entry that names a test or run says where it is, not that it has passed.
+
+Later work that changes the architecture is reviewed in the same way and adds a row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the first replica (one tail and one load at a drop of 0.25 VDD), cells under two pairs carried too little current, and the reviewers' schematic run of a two-level multiplexer driven with 0.25 V gave 0.192 V at ss, 1.08 V and 125 C.
+     - Serious
+     - The replica is a half circuit of the deepest stack, its drop is 0.30 VDD, pairs are W 8 um, L 0.13 um and tails W 4 um, L 0.5 um. The template record holds these sizes.
+     - The swing_buf row of ``signoff run`` at -40, 25 and 125 C on both corners, and the logic check of ``tocml_buf_1``. The swing rows of the two-level cells and a chain bench through the select and clock inputs: not built yet.
+   * - R2
+     - Delays taken at the crossing of ``X`` and ``X_N`` differed from the single-ended re-simulation of the arcs check by up to 18.7 ps at ss and 125 C in the reviewers' runs, against an allowance of 5 % or 2 ps.
+     - Serious
+     - The characteriser measures every pin single-ended, at the thresholds and input ramp of the arcs check, with separate rise and fall tables. The buffer's first tables are compared with ``signoff run --only arcs`` before any other cell is characterised.
+     - The arcs check of ``tocml_buf_1`` at tt and ss. The arcs of every other cell: not built yet.
+   * - R3
+     - Every inner rail serves two rows, so a 0.44 um Metal1 rail strapped every 22 um carried twice its current limit, and the limits of the process specification were used at 125 C although they are rated at 105 C.
+     - Serious
+     - Rails are 0.9 um of Metal1, strapped on Metal4 every 9 um or closer with at least five cuts at each via level, against half the rated limits. The VSS difference between the bias cell and any tail is held to 3 mV.
+     - The project's check of rail segments, vias and the VSS difference on the routed block, with its own tests: not built yet (rowtest).
+   * - R4
+     - Removing the pull-down of VBN leaves the bias cell's own standby current at leakage, so its standby row still passes, and a DC operating point settles the floating VBN near 0 V.
+     - Serious
+     - The bias bench loads VBN with 128 unit tails and enters standby by a transient from the active state. The fault is judged on the current of the tails (row standby_bias_tails).
+     - The ``[[fault]]`` entry for the removed pull-down and the standby rows: not built yet (bias cell, standby).
+   * - R5
+     - Transient benches of the demonstrator at two corners and in the fault copy, added to characterisation, DRC, LVS and place and route, exceed the 120 core-minutes of a 60-minute CI run on two cores.
+     - Serious
+     - The demonstrator's functional bench uses one DC operating point a vector and one transient for the carry chain, its logic check has a short vector list of its own, and every stage has a budget in core-minutes.
+     - ``.ci/run`` writes the time of each stage to ``reports/ci_time.md`` at every run, against the budgets. The budget is checked on two cores with ``taskset -c 0,1``. The demonstrator's stages: not built yet.
+   * - R6
+     - The toggle rate was checked against 1/(2 td), 15.6 GHz for a 32 ps stage, at which the reviewers' buffer chain gave 18 mV of swing.
+     - Serious
+     - The toggle rate is the highest square-wave rate at which a loaded chain still gives 0.25 V, checked by hand with swing = I R tanh(1 / (4 f tau)) and tau = td / 0.69. The stretch goals were lowered to match.
+     - The toggle_buf stretch row of ``signoff run`` and the unit test that compares the toggle rate with the hand check.
+   * - R7
+     - In the reviewers' runs, tails of 8 um leaked 127 nA each at tt and 125 C, so the two-tail carry cell would leak 254 nA against the 200 nA standby row.
+     - Minor
+     - Tails are W 4 um, L 0.5 um, and standby is budgeted per tail. The fast corner of the next release leaves the standby rows at the typical and slow corners.
+     - ``tests/test_descriptions.py`` rejects a tail that differs from the template. The standby rows: not built yet (bias cell, standby).
+   * - R8
+     - The plan's carry cell text miscounted the codes on which the multiplexer form differs from Eq. 2 (3, not 7), gave non-unate arcs with the multiplexer form as the function, and needed the sharing of partial groups for its 12-cell tree.
+     - Minor
+     - The Verilog and Liberty function is Eq. 2, positive unate, with ``legal`` holding both groups to G implies not-kill. The truth bench compares the nine legal codes with Eq. 2 and all sixteen with the multiplexer form, and prints the count of differing codes. The sharing is written out in the architecture.
+     - The truth_carry2 row and the logic check of ``tocml_carry2_1``: not built yet (carry cell).
+   * - R9
+     - A structure proof called by the netlist generator with the cell's own function would stop the build under the don't-care fault, and a crash catches nothing.
+     - Minor
+     - The proof runs on the structure with Eq. 2 as a CI step of its own, and the netlist generator never calls it.
+     - The structure proof's test and the don't-care fault: not built yet (demonstrator).
+
+Second review
+-------------
+
+A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written and stays open until the bench named for it has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - Item
+     - Failing case
+     - Status
+     - Shown by
+   * - S1
+     - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No row pairs 1.08 V with tt.
+     - Open
+     - ``benches/swing_corner``, being written, on the buffer at tt, 1.08 V and 125 C with the low rppd corner.
+   * - S2
+     - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the plan's own sensitivity, while every row simulates identical devices.
+     - Open
+     - A Monte Carlo swing bench with the kit's mismatch models at the slow corner, being written.
+   * - S3
+     - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The plan states neither the value nor a permitted driver.
+     - Open
+     - A bench that requires 0.25 V on the terminated pair, with the termination cell: not built yet (termination).
