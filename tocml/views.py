@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tocml import ROOT, cdl, lef
+from tocml import ROOT, cdl, conform, lef
 from tocml import library
 from tocml import template as template_module
 
@@ -41,6 +41,7 @@ def main(argv=None):
     for cell in chosen:
         source = f"cells/{cell.layout.__module__.split('.')[-1]}.py"
         gds = layout(cell, template, build)
+        conform.check(cell, template, gds)
         cdl.write(cell, views / "cdl" / f"{cell.name}.cdl", source)
         lef.write(cell, template, gds, views / "lef" / f"{cell.name}.lef", source)
         print(f"{cell.name}: {gds.relative_to(build.parent) if build.parent in gds.parents else gds}")
