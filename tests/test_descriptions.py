@@ -207,7 +207,6 @@ def test_not_a_device():
     rejected(dataclasses.replace(cell, devices=cell.devices + [("MX", "sg13_lv_nmos")]), r"is not a device")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() does not check that a function names only the cell's inputs")
 def test_function_of_unknown_input():
     rejected(dataclasses.replace(buffer(), function={"Y": "B"}), r"B")
 

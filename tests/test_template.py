@@ -243,9 +243,8 @@ def test_just_inside_limit(section, key, value):
     validate(changed_to(section, key, value))
 
 
-# cases that validate() lets through today
+# cases that validate() once let through
 
-@pytest.mark.xfail(strict=True, reason="validate() does not require a positive supply")
 @pytest.mark.parametrize("value", [0.0, -1.2])
 def test_supply_not_positive(value):
     changed = record()
@@ -253,7 +252,6 @@ def test_supply_not_positive(value):
     rejected(changed, r"process\.vdd")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() leaves [bias_point] out of the grid check")
 @pytest.mark.parametrize("key", ["tail_w", "tail_l", "pair_w", "pair_l"])
 def test_device_size_off_grid(key):
     changed = record()
@@ -261,14 +259,12 @@ def test_device_size_off_grid(key):
     rejected(changed, rf"bias_point\.{key} = .* is off the 0\.005 um grid")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() does not hold [bias_point] sizes to the model range")
 def test_pair_length_below_model_range():
     changed = record()
     changed["bias_point"]["pair_l"] = 0.125
     rejected(changed, r"bias_point\.pair_l")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() does not check which supply each tap row ties to")
 def test_taps_exchanged():
     changed = record()
     changed["taps"]["ptap"] = "VDD"
@@ -276,7 +272,6 @@ def test_taps_exchanged():
     rejected(changed, r"taps\.")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() does not check layer names against the routing layers")
 @pytest.mark.parametrize("section", ["rails", "bias", "pins"])
 def test_layer_not_routed(section):
     changed = record()
@@ -284,7 +279,6 @@ def test_layer_not_routed(section):
     rejected(changed, rf"{section}\.layer")
 
 
-@pytest.mark.xfail(strict=True, reason="validate() checks the horizontal track offset only")
 def test_vertical_tracks_on_cell_edge():
     changed = record()
     changed["tracks"]["offset_x"] = 0.0

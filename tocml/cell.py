@@ -1,5 +1,6 @@
 """Cell descriptions: devices, pins, function and template checks."""
 
+import re
 from dataclasses import dataclass, field
 
 from tocml.devices import DescriptionError, Device, check
@@ -81,6 +82,11 @@ def validate(cell, template):
     for output in cell.outputs:
         if output.name not in cell.function:
             raise DescriptionError(f"{cell.name}: output {output.name} has no function")
+    inputs = {name for pin in cell.inputs for name in (pin.name, pin.complement) if name}
+    for output, expression in cell.function.items():
+        for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression):
+            if name not in inputs:
+                raise DescriptionError(f"{cell.name}: the function of {output} names {name}, which is not an input")
     for net in nets:
         if net.isupper() and net not in ports and not net.startswith("N_"):
             raise DescriptionError(f"{cell.name}: net {net} looks like a port but is not one")

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tocml import ROOT
+from tocml.devices import MOS_RANGE
 
 
 class TemplateError(ValueError):
@@ -118,6 +119,7 @@ def validate(record):
         raise TemplateError(f"template: kit {record['process']['kit']!r} is not one of {KITS}")
     for section, key in [
         ("process", "grid"),
+        ("process", "vdd"),
         ("site", "width"),
         ("site", "height"),
         ("tracks", "pitch_x"),
@@ -138,9 +140,11 @@ def validate(record):
         if record[section][key] <= 0:
             raise TemplateError(f"template: {section}.{key} must be positive")
     for section, table in record.items():
-        if section in ("process", "bias_point"):
+        if section == "process":
             continue
         for key, value in table.items():
+            if section == "bias_point" and key in ("tail_current", "swing_fraction", "load"):
+                continue
             if isinstance(value, float) and not template.on_grid(value):
                 raise TemplateError(f"template: {section}.{key} = {value} is off the {template.grid} um grid")
 
@@ -154,6 +158,8 @@ def validate(record):
         raise TemplateError("template: the horizontal tracks are not symmetric in the site")
     if abs(record["site"]["width"] - tracks["pitch_x"]) > 1e-9:
         raise TemplateError("template: the site width differs from the vertical track pitch")
+    if abs(2 * tracks["offset_x"] - tracks["pitch_x"]) > 1e-9:
+        raise TemplateError("template: the vertical tracks must lie in the middle of each site, off the cell edges")
     if record["site"]["symmetry"] != "Y":
         raise TemplateError("template: the site must be symmetric in Y so that rows alternate")
     for track in ("vbn_track", "pdn_track"):
@@ -169,6 +175,20 @@ def validate(record):
         raise TemplateError("template: the NWell band must cross the top edge")
     if not (wells["psd_bottom"] < 0 < wells["psd_top"] < wells["nwell_bottom"]):
         raise TemplateError("template: the pSD band must cross the bottom edge below the NWell")
+    if record["taps"]["ptap"] != "VSS" or record["taps"]["ntap"] != "VDD":
+        raise TemplateError("template: taps.ptap must tie to VSS and taps.ntap to VDD")
+    for section in ("rails", "bias", "pins"):
+        if record[section]["layer"] not in tracks["layers"]:
+            raise TemplateError(
+                f"template: {section}.layer {record[section]['layer']!r} is not one of the routing layers {tracks['layers']}"
+            )
+    point = record["bias_point"]
+    for prefix in ("tail", "pair"):
+        for key, index in (("w", 0), ("l", 1)):
+            name = f"{prefix}_{key}"
+            low, high = MOS_RANGE[key]
+            if not low - 1e-9 <= point[name] <= high + 1e-9:
+                raise TemplateError(f"template: bias_point.{name} = {point[name]} um is outside the model range {low} to {high} um")
     fraction = record["bias_point"]["swing_fraction"]
     if not 0 < fraction < 0.5:
         raise TemplateError("template: bias_point.swing_fraction must lie between 0 and 0.5")
