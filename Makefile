@@ -9,10 +9,9 @@ CELLS := tocml_buf_1
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all env views extract lib verilog signoff test unit update clean
+STAGE := .ci/stage
 
-# ALONE=1 makes one stage without its prerequisites, so that CI can time each stage
-after = $(if $(ALONE),,$(1))
+.PHONY: all env views extract lib verilog signoff test unit update clean
 
 all: signoff
 
@@ -20,29 +19,29 @@ env: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	test -x "$(PYTHON312)" || { echo "Python 3.12.1 not found at $(PYTHON312); set PYENV_ROOT or PYTHON312"; exit 1; }
-	$(PYTHON312) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet uv
-	$(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
-	$(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
+	$(STAGE) env sh -c '$(PYTHON312) -m venv $(VENV) \
+	  && $(VENV)/bin/pip install --quiet uv \
+	  && $(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf pytest \
+	  && $(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1'
 	touch $@
 
-views: $(call after,env)
-	$(PY) -m tocml.views --views build/views
+views: env
+	$(STAGE) views $(PY) -m tocml.views --views build/views
 
-extract: $(call after,views)
-	signoff extract $(CONFIG) $(CELLS)
+extract: views
+	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
 
-lib: $(call after,extract)
-	$(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)
+lib: extract
+	$(STAGE) lib $(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)
 
-verilog: $(call after,env)
-	$(PY) -m tocml.verilog --lib views/lib --out build/views/verilog
+verilog: env
+	$(STAGE) verilog $(PY) -m tocml.verilog --lib views/lib --out build/views/verilog
 
-signoff: $(call after,views extract lib verilog)
-	signoff run $(CONFIG)
+signoff: views extract lib verilog
+	$(STAGE) signoff signoff run $(CONFIG)
 
-unit: $(call after,env)
-	$(PY) -m pytest -q tests
+unit: env
+	$(STAGE) unit $(PY) -m pytest -q tests
 
 test: unit signoff
 

@@ -24,7 +24,7 @@ The Python environment `.venv` is made by `make` on first use, from the pyenv in
 
 The environment is made again when `pyproject.toml` changes.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `signoff`), run in that order by `make test`. A target remakes its prerequisites unless `ALONE=1` is given. `make update` writes the committed views again after a change to a description or to the characteriser.
+Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser.
 
 ## Tools
 
@@ -45,7 +45,7 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` means the library is
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages of any missing tool, runs the targets of `make test` one at a time, and fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end it prints `signoff/pending` and writes the wall time and core-minutes of each stage to `reports/ci_time.md`, against the budgets of the architecture. The budget of 120 core-minutes is checked on two cores:
+`.ci/run` installs the Debian packages of any missing tool and runs `make test`, which fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end it prints `signoff/pending` and writes the wall time and core-minutes of each stage to `reports/ci_time.md`, against the budgets of the architecture. The budget of 120 core-minutes is checked on two cores:
 
     taskset -c 0,1 bash .ci/run
 
