@@ -1,0 +1,73 @@
+tocml_buf_1 chain toggled by a 250 mV square wave at freq
+* five cells in a chain, each driving the next and 10 fF on each output. the first is driven
+* between vdd - 0.25 V and vdd with edges of 30 ps from 20 to 80 % (50 ps end to end), or of a
+* quarter period above 5 GHz. the fourth is judged, so that its input has passed three cells.
+* buf_mv is the lesser peak-to-peak swing of its Y and Y_N over the last two periods, and
+* stage_ps the greatest single-ended delay into it in the last period, each net timed at the
+* midpoint of its own levels.
+
+.param vdd=1.2
+.param drive=0.25
+.param freq=1g
+.param ramp={min(50p, 0.25 / freq)}
+.param settle=1n
+.param stop={settle + 4 / freq}
+.csparam stop={stop}
+.csparam window={stop - 2 / freq}
+.csparam last={stop - 1 / freq}
+
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+ifixture VDD VBN 120u
+xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+
+va in 0 pulse({vdd - drive} {vdd} 0 {ramp} {ramp} {0.5 / freq - ramp} {1 / freq})
+vb in_n 0 pulse({vdd} {vdd - drive} 0 {ramp} {ramp} {0.5 / freq - ramp} {1 / freq})
+x1 in in_n y1 yn1 VBN VDD VDD VSS tocml_buf_1
+x2 y1 yn1 y2 yn2 VBN VDD VDD VSS tocml_buf_1
+x3 y2 yn2 y3 yn3 VBN VDD VDD VSS tocml_buf_1
+x4 y3 yn3 y4 yn4 VBN VDD VDD VSS tocml_buf_1
+x5 y4 yn4 y5 yn5 VBN VDD VDD VSS tocml_buf_1
+c1 y1 0 10f
+c1n yn1 0 10f
+c2 y2 0 10f
+c2n yn2 0 10f
+c3 y3 0 10f
+c3n yn3 0 10f
+c4 y4 0 10f
+c4n yn4 0 10f
+c5 y5 0 10f
+c5n yn5 0 10f
+
+.control
+let step = 1e-12
+tran $&step $&stop 0 $&step
+meas tran y_top max v(y4) from=$&window to=$&stop
+meas tran y_bottom min v(y4) from=$&window to=$&stop
+meas tran yn_top max v(yn4) from=$&window to=$&stop
+meas tran yn_bottom min v(yn4) from=$&window to=$&stop
+let y_mv = 1000 * (y_top - y_bottom)
+let yn_mv = 1000 * (yn_top - yn_bottom)
+let buf_mv = y_mv
+if yn_mv < buf_mv
+  let buf_mv = yn_mv
+end
+
+meas tran y3_top max v(y3) from=$&window to=$&stop
+meas tran y3_bottom min v(y3) from=$&window to=$&stop
+meas tran yn3_top max v(yn3) from=$&window to=$&stop
+meas tran yn3_bottom min v(yn3) from=$&window to=$&stop
+let y3_mid = (y3_top + y3_bottom) / 2
+let yn3_mid = (yn3_top + yn3_bottom) / 2
+let y_mid = (y_top + y_bottom) / 2
+let yn_mid = (yn_top + yn_bottom) / 2
+meas tran y_up trig v(y3) val=$&y3_mid rise=1 td=$&last targ v(y4) val=$&y_mid rise=1 td=$&last
+meas tran y_down trig v(y3) val=$&y3_mid fall=1 td=$&last targ v(y4) val=$&y_mid fall=1 td=$&last
+meas tran yn_up trig v(yn3) val=$&yn3_mid rise=1 td=$&last targ v(yn4) val=$&yn_mid rise=1 td=$&last
+meas tran yn_down trig v(yn3) val=$&yn3_mid fall=1 td=$&last targ v(yn4) val=$&yn_mid fall=1 td=$&last
+compose edges values $&y_up $&y_down $&yn_up $&yn_down
+let stage_ps = 1e12 * vecmax(edges)
+print y_mv yn_mv stage_ps
+print buf_mv
+.endc
+.end
