@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -34,7 +33,8 @@ def run(deck, folder, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     if not SPICEINIT.exists():
         raise SimulationError(f"the kit's .spiceinit is missing: {SPICEINIT}")
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    # one thread a run, so that parallel workers do not share cores
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     try:
@@ -69,7 +69,7 @@ def values(log, names):
     """Return name = number lines from a log; a missing or failed one raises."""
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\b", log, re.MULTILINE | re.IGNORECASE)
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})(?=\s|$)", log, re.MULTILINE | re.IGNORECASE)
         if not match:
             raise SimulationError(f"the simulator printed no value for {name}")
         found[name] = float(match.group(1))
