@@ -1,0 +1,2 @@
+[library]
+legal = "A ^ A_N"

@@ -1,0 +1,14 @@
+kind = "cells"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"

@@ -1,0 +1,357 @@
+import importlib
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tocml import characterise as ch
+from tocml import ngspice
+from tocml.cell import Cell, Pin
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["v(a_0)", "v(y_0)", "i(vvdd_0)"]
+SETUP = ch.load_setup()
+
+
+def waves(name, end=1e-9):
+    return ch.read_waves(CASES / name, NAMES, end)
+
+
+def buffer():
+    return importlib.import_module("cells.buf").describe()
+
+
+def and_or():
+    pins = [Pin("A", "input", "A_N"), Pin("B", "input", "B_N"), Pin("C", "input", "C_N"), Pin("Y", "output", "Y_N")]
+    return Cell(name="tocml_ao_1", sites=1, devices=[], pins=pins, function={"Y": "A (B + C)"})
+
+
+# configuration
+
+def test_levels_are_arithmetic_on_vdd():
+    assert ch.volts("vdd - 0.25", 1.2) == pytest.approx(0.95)
+    assert ch.volts("vdd * 0.5 + 0.1", 1.08) == pytest.approx(0.64)
+    assert ch.volts(0.9, 1.2) == 0.9
+
+
+@pytest.mark.parametrize("given", ["vdd -", "__import__('os')", "vdd ** 2", "vss - 0.1", "True"])
+def test_garbled_level_fails(given):
+    with pytest.raises(ch.CharacterisationError):
+        ch.volts(given, 1.2)
+
+
+def test_corners_come_from_the_limits_file():
+    tt, ss = SETUP.corners["tt"], SETUP.corners["ss"]
+    assert (tt.process, tt.res, tt.vdd, tt.temp) == ("tt", "typ", 1.2, 25)
+    assert (ss.process, ss.res, ss.vdd, ss.temp) == ("ss", "wcs", 1.08, 125)
+
+
+def test_included_corners_merge_by_name():
+    setup = ch.load_setup(CASES / "config_case.toml")
+    assert list(setup.corners) == ["typical", "slow"]
+    assert setup.corners["slow"].res == "wcs"
+    assert setup.for_cell("tocml_other_1").legal == "1"
+    assert setup.for_cell("tocml_buf_1").legal == "A ^ A_N"
+    assert ch.rails(setup, "A", 1.2) == pytest.approx((0.9, 1.2))
+    assert ch.output_bounds(setup, "Y", 1.2) == pytest.approx((0.8, 1.15))
+
+
+@pytest.mark.parametrize("name", ["config_no_corner.toml", "config_corner_no_vdd.toml", "config_garbled.toml", "absent.toml"])
+def test_unusable_configuration_fails(name):
+    with pytest.raises(ch.CharacterisationError):
+        ch.load_setup(CASES / name)
+
+
+def test_inverted_levels_fail():
+    setup = ch.Setup({}, levels={"A": ["vdd", "vdd - 0.25"]})
+    with pytest.raises(ch.CharacterisationError, match="not below"):
+        ch.rails(setup, "A", 1.2)
+
+
+# netlists and decks
+
+def test_fixture_is_renamed_for_each_copy():
+    ports = ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"]
+    lines = ch.fixture_lines(SETUP, ports, 3)
+    assert lines[0].split()[:3] == ["ifixture_3", "vdd_3", "vbn_3"]
+    assert lines[1].split()[:5] == ["xfixture_3", "vbn_3", "vbn_3", "vss_3", "vss_3"]
+    assert lines[1].split()[5:] == ["sg13_lv_nmos", "w=4u", "l=0.5u", "ng=2"]
+
+
+def test_fixture_with_a_control_line_fails():
+    setup = ch.Setup({}, fixture=".param bias=1\nifixture VDD VBN 120u")
+    with pytest.raises(ch.CharacterisationError, match="one element"):
+        ch.fixture_lines(setup, ["VBN", "VDD"], 0)
+
+
+def test_schematic_netlist_calls_the_kit_devices_as_subcircuits():
+    text = ch.schematic_netlist(buffer())
+    assert "XMMT tail VBN VSS VSS sg13_lv_nmos" in text
+    assert "XXRY VDD Y VSS rppd" not in text and "XRY VDD Y VSS rppd" in text
+
+
+def test_ports_come_from_the_netlist(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt tocml_buf_1 A A_N Y Y_N\n+ VBN PDN VDD VSS\n.ends\n")
+    assert ch.ports_of(path, "tocml_buf_1") == ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"]
+    with pytest.raises(ch.CharacterisationError, match="no .subckt"):
+        ch.ports_of(path, "tocml_fill_1")
+    with pytest.raises(ch.CharacterisationError, match="does not exist"):
+        ch.ports_of(tmp_path / "absent.spice", "tocml_buf_1")
+
+
+def test_netlist_with_other_ports_fails():
+    cell = buffer()
+    with pytest.raises(ch.CharacterisationError, match="not the description"):
+        ch.plan(cell, ["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"], "A ^ A_N")
+
+
+def test_input_ramp_matches_the_library_thresholds():
+    cell = buffer()
+    found = ch.plan(cell, cell.ports, SETUP.legal)
+    stimulus, = ch.stimuli(found)
+    line = ch.timeline(60e-12)
+    points = ch.input_waves(SETUP, found, stimulus, line, 1.2)
+    times = np.array([at for at, _ in points["A"]])
+    rising = np.array([value for _, value in points["A"]])
+    falling = np.array([value for _, value in points["A_N"]])
+    lower = ch.first_crossing(times, rising, 0.95 + 0.2 * 0.25, True, 0, line.end, "A")
+    upper = ch.first_crossing(times, rising, 0.95 + 0.8 * 0.25, True, 0, line.end, "A")
+    assert upper - lower == pytest.approx(60e-12)
+    assert rising.min() == pytest.approx(0.95) and rising.max() == pytest.approx(1.2)
+    assert falling[:2] == pytest.approx([1.2, 1.2])
+    assert ch.first_crossing(times, falling, 1.075, False, 0, line.end, "A_N") == pytest.approx(
+        ch.first_crossing(times, rising, 1.075, True, 0, line.end, "A")
+    )
+
+
+def test_buffer_has_one_stimulus_and_two_legal_states():
+    cell = buffer()
+    found = ch.plan(cell, cell.ports, SETUP.legal)
+    assert ch.legal_vectors(found) == [(0,), (1,)]
+    assert ch.stimuli(found) == [ch.Stimulus("A", ())]
+
+
+def test_side_states_follow_the_function():
+    cell = and_or()
+    found = ch.plan(cell, cell.ports, "1")
+    sides = [stimulus.side for stimulus in ch.stimuli(found) if stimulus.related == "A"]
+    assert sides == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0)), (("B", 1), ("C", 1))]
+
+
+# measurement
+
+def test_rising_edge_is_measured_on_its_own_swing():
+    data = waves("wave_rise.txt")
+    at = ch.reference(data["time"], data["v(a_0)"], 0.95, 1.2, 0, 1e-9, True, "A")
+    found = ch.edge(data["time"], data["v(y_0)"], 0, 1e-9, "Y")
+    assert at == pytest.approx(150e-12)
+    assert (found.rising, found.low, found.high) == (True, pytest.approx(0.85), pytest.approx(1.2))
+    assert found.middle - at == pytest.approx(70e-12)
+    assert found.slew == pytest.approx(60e-12)
+
+
+def test_falling_edge_is_measured_on_its_own_swing():
+    data = waves("wave_fall.txt")
+    at = ch.reference(data["time"], data["v(a_0)"], 0.95, 1.2, 0, 1e-9, False, "A")
+    found = ch.edge(data["time"], data["v(y_0)"], 0, 1e-9, "Y")
+    assert at == pytest.approx(125e-12)
+    assert (found.rising, found.low, found.high) == (False, pytest.approx(0.84), pytest.approx(1.19))
+    assert found.middle - at == pytest.approx(55e-12)
+    assert found.slew == pytest.approx(48e-12)
+
+
+def test_charge_is_taken_beyond_the_standing_current():
+    rise, fall = waves("wave_rise.txt"), waves("wave_fall.txt")
+    assert ch.charge(rise["time"], -rise["i(vvdd_0)"], 0, 1e-9) == pytest.approx(1.0e-15)
+    assert ch.charge(fall["time"], -fall["i(vvdd_0)"], 0, 1e-9) == pytest.approx(-0.4e-15)
+
+
+def test_crossing_outside_the_window_fails():
+    data = waves("wave_rise.txt")
+    with pytest.raises(ch.MeasurementError, match="never rises"):
+        ch.first_crossing(data["time"], data["v(y_0)"], 1.025, True, 0, 200e-12, "Y")
+    with pytest.raises(ch.MeasurementError, match="never falls"):
+        ch.first_crossing(data["time"], data["v(y_0)"], 1.025, False, 0, 1e-9, "Y")
+
+
+def test_input_that_never_switches_fails():
+    data = waves("wave_stuck.txt")
+    with pytest.raises(ch.MeasurementError, match="never rises"):
+        ch.reference(data["time"], data["v(a_0)"], 0.95, 1.2, 0, 1e-9, True, "A")
+    with pytest.raises(ch.MeasurementError, match="does not move"):
+        ch.edge(data["time"], data["v(y_0)"], 0, 1e-9, "Y")
+
+
+def test_short_swing_fails():
+    data = waves("wave_short_swing.txt")
+    found = ch.edge(data["time"], data["v(y_0)"], 0, 1e-9, "Y")
+    with pytest.raises(ch.MeasurementError, match="short of a 0"):
+        ch.check_levels(SETUP, "Y", found, 1, 1.2, "Y")
+
+
+@pytest.mark.parametrize(
+    ("low", "high", "passes"),
+    [(0.949, 1.151, True), (0.951, 1.151, False), (0.949, 1.149, False)],
+)
+def test_output_levels_just_past_each_limit(low, high, passes):
+    found = ch.Edge(True, low, high, 0.0, 0.0)
+    if passes:
+        ch.check_levels(SETUP, "Y", found, 1, 1.2, "Y")
+    else:
+        with pytest.raises(ch.MeasurementError):
+            ch.check_levels(SETUP, "Y", found, 1, 1.2, "Y")
+
+
+def test_edge_the_wrong_way_fails():
+    data = waves("wave_fall.txt")
+    found = ch.edge(data["time"], data["v(y_0)"], 0, 1e-9, "Y")
+    with pytest.raises(ch.MeasurementError, match="falls, and its function says it rises"):
+        ch.check_levels(SETUP, "Y", found, 1, 1.2, "Y")
+
+
+# simulator output
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("wave_garbled.txt", "line 3"),
+        ("wave_short_row.txt", "3 values for 4 columns"),
+        ("wave_nan.txt", "not finite"),
+        ("wave_backwards.txt", "does not rise"),
+        ("wave_no_heading.txt", "no heading"),
+        ("wave_empty.txt", "no heading"),
+        ("absent.txt", "wrote no"),
+    ],
+)
+def test_garbled_simulator_output_fails(name, message):
+    with pytest.raises(ch.MeasurementError, match=message):
+        waves(name)
+
+
+def test_missing_column_fails():
+    with pytest.raises(ch.MeasurementError, match="no column v"):
+        ch.read_waves(CASES / "wave_rise.txt", ["v(a_n_0)"], 1e-9)
+
+
+def test_run_that_stops_just_short_fails():
+    waves("wave_rise.txt", end=1e-9)
+    with pytest.raises(ch.MeasurementError, match="stops at"):
+        waves("wave_rise.txt", end=1e-9 * (1 + 2e-6))
+
+
+def test_static_power_from_every_source():
+    currents = [{"i(vvdd_0)": 1.2, "i(vvss_0)": 0.0, "i(vpdn_0)": 1.2, "i(va_0)": 0.95, "i(va_n_0)": 1.2}]
+    power, = ch.static_power((CASES / "static_ok.txt").read_text(), currents)
+    assert power == pytest.approx(1.2 * 2.38775e-4 + 0.95 * 3.91e-14 + 1.2 * 2.91e-12)
+
+
+@pytest.mark.parametrize("name", ["static_missing.txt", "static_garbled.txt"])
+def test_static_power_with_a_lost_current_fails(name):
+    currents = [{"i(vvdd_0)": 1.2, "i(vvss_0)": 0.0, "i(vpdn_0)": 1.2, "i(va_0)": 0.95, "i(va_n_0)": 1.2}]
+    with pytest.raises(ngspice.SimulationError):
+        ch.static_power((CASES / name).read_text(), currents)
+
+
+# tables
+
+def rows_for(found, delays):
+    """Row results in which each side state of A has its own delay; B and C get fixed ones."""
+    rows = {}
+    for stimulus in ch.stimuli(found):
+        delay = delays.get(stimulus.side, 10e-12) if stimulus.related == "A" else 10e-12
+        timing = {}
+        for pin in ("Y", "Y_N"):
+            for kind in ("rise", "fall"):
+                timing[pin, kind] = [(delay + load * 1e3, 5e-12 + delay / 10, -1e-15) for load in (1e-15, 2e-15)]
+        for slew in (10e-12, 20e-12):
+            rows[stimulus, slew] = timing
+    return rows
+
+
+@pytest.mark.parametrize("order", [(30e-12, 20e-12, 25e-12), (20e-12, 25e-12, 30e-12)])
+def test_slowest_side_state_is_taken(order):
+    cell = and_or()
+    found = ch.plan(cell, cell.ports, "1")
+    sides = [stimulus.side for stimulus in ch.stimuli(found) if stimulus.related == "A"]
+    delays = dict(zip(sides, order))
+    capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
+    arcs, _ = ch.collect(found, ch.stimuli(found), rows_for(found, delays), capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
+    arc = next(arc for arc in arcs if (arc.pin, arc.related) == ("Y", "A"))
+    assert arc.cell_rise[0][0] == pytest.approx(30e-12 + 1e-12)
+    assert arc.rise_transition[0][0] == pytest.approx(5e-12 + 3e-12)
+    assert arc.sense == "positive_unate"
+    complement = next(arc for arc in arcs if (arc.pin, arc.related) == ("Y_N", "A"))
+    assert complement.sense == "negative_unate"
+
+
+def test_missing_row_fails():
+    cell = and_or()
+    found = ch.plan(cell, cell.ports, "1")
+    rows = rows_for(found, {})
+    rows.pop(next(iter(rows)))
+    capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
+    with pytest.raises(ch.CharacterisationError, match="no rise of Y"):
+        ch.collect(found, ch.stimuli(found), rows, capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
+
+
+def test_missing_capacitance_fails():
+    cell = and_or()
+    found = ch.plan(cell, cell.ports, "1")
+    with pytest.raises(ch.CharacterisationError, match="no capacitance"):
+        ch.collect(found, ch.stimuli(found), rows_for(found, {}), {"A": [1e-15]}, (10e-12, 20e-12), (1e-15, 2e-15))
+
+
+# against a hand calculation
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
+def test_light_load_delay_against_rc(tmp_path):
+    """The buffer's delay at the lightest load, from the description's netlist at tt, against 0.69 R C.
+    R and C come from a small AC run in the same deck: 1 A of AC current into Y of two static copies,
+    one in each input state, gives the node admittance G + j w C at 100 MHz. R is 1 / G with the pair
+    device off, and C is the mean of both states, load included."""
+    cell, corner = buffer(), SETUP.corners["tt"]
+    netlist = tmp_path / "buf.spice"
+    netlist.write_text(ch.schematic_netlist(cell))
+    found = ch.plan(cell, ch.ports_of(netlist, cell.name), SETUP.legal)
+    stimulus, = ch.stimuli(found)
+    load, line = ch.LOADS[0], ch.timeline(10e-12)
+
+    lines = ["* light load against 0.69 R C", *ch.header(corner, netlist)]
+    lines += ch.copy_lines(SETUP, found, corner, 0, ch.input_waves(SETUP, found, stimulus, line, corner.vdd), load)
+    for copy, level in ((1, 0), (2, 1)):
+        held = {}
+        for pin, value in ch.levels_of(found, (level,)).items():
+            volts = ch.rails(SETUP, pin, corner.vdd)[value]
+            held[pin] = [(0.0, volts), (1e-9, volts)]
+        lines += ch.copy_lines(SETUP, found, corner, copy, held, load)
+        lines.append(f"iprobe_{copy} 0 {ch.node('Y', copy)} dc 0 ac 1")
+    names = ch.probes(SETUP, found, corner, 1)
+    lines += [f".option {ch.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    lines += [f"tran {ch.STEP / 4:.3g} {line.end:.6g} 0 {ch.STEP:.3g}", f"wrdata waves.txt {' '.join(names)}"]
+    lines += ["ac lin 1 100meg 100meg"]
+    for copy in (1, 2):
+        lines += [f"let g{copy} = real(1 / v(y_{copy}))", f"let b{copy} = imag(1 / v(y_{copy}))", f"print g{copy} b{copy}"]
+    lines += ["quit", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines) + "\n", tmp_path / "run")
+
+    data = ch.read_waves(tmp_path / "run" / "waves.txt", names, line.end)
+    timing, _ = ch.measure_row(SETUP, found, corner, stimulus, line, [load], data)
+    admittance = ngspice.values(log, ["g1", "b1", "g2", "b2"])
+    resistance = 1 / admittance["g2"]
+    capacitance = (admittance["b1"] + admittance["b2"]) / 2 / (2 * math.pi * 100e6)
+    expected = 0.69 * resistance * capacitance
+    assert 2.5e3 < resistance < 3.5e3
+    assert 3e-15 < capacitance < 20e-15
+
+    # this deck gives 1.12 (fall) and 1.29 (rise) times 0.69 R C, and the bounds catch a factor of 2 either way
+    for key in (("Y", "rise"), ("Y", "fall"), ("Y_N", "rise"), ("Y_N", "fall")):
+        delay = timing[key][0][0]
+        assert 0.85 < delay / expected < 1.6, (key, delay, expected)
+
+    exchanged = dict(data)
+    exchanged["v(y_0)"], exchanged["v(y_n_0)"] = data["v(y_n_0)"], data["v(y_0)"]
+    with pytest.raises(ch.MeasurementError, match="its function says"):
+        ch.measure_row(SETUP, found, corner, stimulus, line, [load], exchanged)
