@@ -3,7 +3,8 @@
 PYENV_ROOT ?= $(shell pyenv root 2>/dev/null)
 PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
-PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+PY := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/tocml.toml
 CELLS := tocml_buf_1
 JOBS ?= $(shell nproc)

@@ -17,7 +17,7 @@ tocml_buf_1 delay, worst of four single-ended edges, 10 fF on each output
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VDD VBN 120u
+ifixture VSS VBN 120u
 xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 va a 0 pwl(0 {vdd - drive} {edge_up} {vdd - drive} {edge_up + ramp} {vdd} {edge_down} {vdd} {edge_down + ramp} {vdd - drive})

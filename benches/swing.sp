@@ -8,7 +8,7 @@ tocml_buf_1 static swing, least of Y and Y_N over both input states
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VDD VBN 120u
+ifixture VSS VBN 120u
 xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 * state 0 drives A low, state 1 drives it high

@@ -18,7 +18,7 @@ tocml_buf_1 chain toggled by a 250 mV square wave at freq
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VDD VBN 120u
+ifixture VSS VBN 120u
 xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
 va in 0 pulse({vdd - drive} {vdd} 0 {ramp} {ramp} {0.5 / freq - ramp} {1 / freq})

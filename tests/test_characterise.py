@@ -75,7 +75,7 @@ def test_inverted_levels_fail():
 def test_fixture_is_renamed_for_each_copy():
     ports = ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"]
     lines = ch.fixture_lines(SETUP, ports, 3)
-    assert lines[0].split()[:3] == ["ifixture_3", "vdd_3", "vbn_3"]
+    assert lines[0].split()[:3] == ["ifixture_3", "vss_3", "vbn_3"]
     assert lines[1].split()[:5] == ["xfixture_3", "vbn_3", "vbn_3", "vss_3", "vss_3"]
     assert lines[1].split()[5:] == ["sg13_lv_nmos", "w=4u", "l=0.5u", "ng=2"]
 

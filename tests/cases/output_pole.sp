@@ -3,7 +3,7 @@ tocml_buf_1 output pole, 10 fF on each output, inputs held at 250 mV
 .param drive=0.25
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VDD VBN 120u
+ifixture VSS VBN 120u
 xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 va a 0 {vdd}
 vb an 0 {vdd - drive}
