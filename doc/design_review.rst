@@ -66,25 +66,56 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written and stays open until the bench named for it has run.
+A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written. The buffer was simulated in the first two, and the cells in which the cases bite hardest are not built yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 45 8 42
+   :widths: 5 40 15 40
 
    * - Item
      - Failing case
      - Status
      - Shown by
    * - S1
-     - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No row pairs 1.08 V with tt.
-     - Open
-     - ``benches/swing_corner``, being written, on the buffer at tt, 1.08 V and 125 C with the low rppd corner.
+     - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate for a two-level cell gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No locked row pairs 1.08 V with tt.
+     - Holds for the buffer. Open for the two-level cells and the replica, which are not built yet.
+     - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic, with the fixed 120 uA fixture and with a modelled replica.
    * - S2
      - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the plan's own sensitivity, while every row simulates identical devices.
-     - Open
-     - A Monte Carlo swing bench with the kit's mismatch models at the slow corner, being written.
+     - Holds for the buffer with its tail current fixed. Open for the replica amplifier's offset and the two-level cells, which are not built yet.
+     - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
      - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The plan states neither the value nor a permitted driver.
-     - Open
-     - A bench that requires 0.25 V on the terminated pair, with the termination cell: not built yet (termination).
+     - Not built yet.
+     - A bench that requires 0.25 V on the terminated pair, once the termination's value and permitted driver are stated in its description.
+
+Measured figures
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Case
+     - Least swing
+     - Run
+   * - S1, extracted buffer, tt, 1.08 V, 125 C, typical rppd
+     - 328.2 mV
+     - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_low_supply
+   * - S1, schematic, tt, 1.08 V, 125 C, rppd res_bcs, fixed 120 uA
+     - 298.6 mV
+     - ``benches/swing_margin.py``
+   * - S1, schematic, same corner, replica modelled with an ideal amplifier
+     - 308.0 mV
+     - ``benches/swing_margin.py``
+   * - S2, extracted buffer, tt, 125 C, 30 samples
+     - 326.9 mV
+     - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_mismatch
+   * - S2, schematic, ss, 125 C, 30 samples, fixed tail current
+     - 339.1 mV (sigma 5.8 mV)
+     - ``benches/swing_margin.py``
+   * - S2, schematic, ss, 125 C, 30 samples, replica loop also sampled
+     - 302.7 mV (sigma 8.0 mV)
+     - ``benches/swing_margin.py``
+
+The replica runs of ``benches/swing_margin.py`` model the amplifier as ideal, with no offset, so they do not stand in for the bias cell.
