@@ -9,6 +9,8 @@ CONFIG := signoff/tocml.toml
 CELLS := tocml_buf_1
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
+# uv reads the system's certificate store, which holds the machine's registry proxy
+export UV_NATIVE_TLS := 1
 
 STAGE := .ci/stage
 
