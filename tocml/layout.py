@@ -1,7 +1,5 @@
 """Drawing helpers shared by every cell: the template frame, vias and pins."""
 
-import gdsfactory as gf
-
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -97,7 +95,8 @@ def frame(component, cell, template, tap_rows=1):
     rect(component, "NWell", -side, wells["nwell_bottom"], width + side, wells["nwell_top"])
     rect(component, "pSD", -side, wells["psd_bottom"], width + side, wells["psd_top"])
 
-    # tap strips, one contact a site on each row of contacts
+    # tap strips are drawn here, not with ihp-gdsfactory's ptap1 and ntap1, because their
+    # least size of 0.78 um and fixed implant margin cannot form strips that join by abutment
     pitch = CONT + CONT_SPACE
     strip = taps["activ_height"] + (tap_rows - 1) * pitch
     for centre in (0.0, height):
@@ -117,6 +116,9 @@ def frame(component, cell, template, tap_rows=1):
 
 
 def new(name):
+    # gdsfactory is imported here, so that reading a description does not load it
+    import gdsfactory as gf
+
     return gf.Component(name)
 
 
