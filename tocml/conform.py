@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from tocml.layout import PIN
+from tocml.layout import PIN, read_top
 
 
 class TemplateBreach(ValueError):
@@ -10,11 +10,7 @@ class TemplateBreach(ValueError):
 
 
 def _pins(gds_path, name):
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(name)
-    if top is None:
-        raise TemplateBreach(f"{gds_path} has no cell {name}")
+    layout, top = read_top(gds_path, name, TemplateBreach)
     dbu = layout.dbu
     found = {}
     for metal, pair in PIN.items():

@@ -150,3 +150,15 @@ def shapes(device, layer):
     dbu = device.kcl.layout.dbu
     region = kdb.Region(device.begin_shapes_rec(device.kcl.layout.layer(*layer))).merged()
     return [(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu) for box in (p.bbox() for p in region.each())]
+
+
+def read_top(gds_path, name, error=ValueError):
+    """The layout of a GDS file and its cell of the given name."""
+    import klayout.db as kdb
+
+    loaded = kdb.Layout()
+    loaded.read(str(gds_path))
+    top = loaded.cell(name)
+    if top is None:
+        raise error(f"{gds_path} has no cell {name}")
+    return loaded, top

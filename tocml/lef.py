@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from tocml.layout import LAYERS, PIN
+from tocml.layout import LAYERS, PIN, read_top
 
 METALS = ("Metal1", "Metal2", "Metal3")
 CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP", "logic": "CORE", "bias": "CORE"}
@@ -25,17 +25,8 @@ def _rects(region, dbu):
     return sorted(rects, key=lambda r: (round(r[1], 3), round(r[0], 3)))
 
 
-def _read(gds_path, name):
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(name)
-    if top is None:
-        raise LefError(f"{gds_path} has no cell {name}")
-    return layout, top
-
-
 def pins_and_obstructions(gds_path, name):
-    layout, top = _read(gds_path, name)
+    layout, top = read_top(gds_path, name, LefError)
     dbu = layout.dbu
     pins = {}
     obstructions = {}
