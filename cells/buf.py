@@ -145,8 +145,18 @@ def draw(cell, template):
     pin_top = LOAD_Y[1] + LOAD_W + 0.2
     layout.pin(component, "Y", "Metal2", track(y_track) - 0.1, y_bus - 0.1, track(y_track) + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
     layout.pin(component, "Y_N", "Metal2", track(y_n_track) - 0.1, y_n_bus - 0.1, track(y_n_track) + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
-    layout.pin(component, "A", "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, pin_top)
-    layout.pin(component, "A_N", "Metal2", a_n_x - 0.1, bar_mid - 0.1, a_n_x + 0.1, pin_top)
+    if cell.kind != "tie":
+        layout.pin(component, "A", "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, pin_top)
+        layout.pin(component, "A_N", "Metal2", a_n_x - 0.1, bar_mid - 0.1, a_n_x + 0.1, pin_top)
+        return component
+
+    # tie: MA's gate to VDD, MB's gate to its own source
+    strap = rail - 0.16
+    layout.rect(component, "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, strap + 0.1)
+    layout.via1(component, a_x, strap)
+    layout.rect(component, "Metal1", a_x - 0.15, strap - 0.15, a_x + 0.15, rail + 0.1)
+    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, mb[-1], link_y + 0.1)
+    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, a_n_x + 0.1, bar_mid + 0.1)
     return component
 
 

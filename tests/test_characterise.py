@@ -88,7 +88,7 @@ def test_fixture_with_a_control_line_fails():
 
 def test_schematic_netlist_calls_the_kit_devices_as_subcircuits():
     text = ch.schematic_netlist(buffer())
-    assert "XMMT tail VBN VSS VSS sg13_lv_nmos" in text
+    assert "XMT tail VBN VSS VSS sg13_lv_nmos" in text
     assert "XXRY VDD Y VSS rppd" not in text and "XRY VDD Y VSS rppd" in text
 
 

@@ -245,7 +245,7 @@ def test_cdl_leaves_out_taps():
     _, _, devices = parsed(text)
     assert any(device.kind in TAPS for device in cell.devices)
     assert not any(kind in text for kind in TAPS)
-    assert set(devices) == {"MMT", "MMA", "MMB", "XRY", "XRYN"}
+    assert set(devices) == {"MT", "MA", "MB", "XRY", "XRYN"}
 
 
 def test_cdl_sizes_as_described():
@@ -254,7 +254,8 @@ def test_cdl_sizes_as_described():
     for device in cell.devices:
         if device.kind in TAPS:
             continue
-        written = devices[("X" if device.kind == "rppd" else "M") + device.name]
+        letter = "X" if device.kind == "rppd" else "M"
+        written = devices[device.name if device.name.startswith(letter) else letter + device.name]
         assert written["kind"] == device.kind
         assert written["nets"] == device.nets
         assert units(written["w"]) == pytest.approx(device.w)
@@ -262,8 +263,8 @@ def test_cdl_sizes_as_described():
         if device.kind != "rppd":
             assert int(written["ng"]) == device.ng
             assert written["m"] == "1"
-    assert devices["MMT"]["w"] == "4u" and devices["MMT"]["l"] == "500n"
-    assert devices["MMA"]["w"] == "8u" and devices["MMA"]["l"] == "130n"
+    assert devices["MT"]["w"] == "4u" and devices["MT"]["l"] == "500n"
+    assert devices["MA"]["w"] == "8u" and devices["MA"]["l"] == "130n"
 
 
 def test_cdl_file_says_generated(tmp_path):

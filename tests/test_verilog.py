@@ -1,4 +1,3 @@
-import importlib
 from pathlib import Path
 
 import pytest
@@ -10,7 +9,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def buffer():
-    return importlib.import_module("cells.buf").describe()
+    return library.get("tocml_buf_1")
 
 
 def test_buffer_model_takes_the_middle_entries():

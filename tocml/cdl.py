@@ -12,23 +12,27 @@ def _length(value):
     return f"{nanometres}n"
 
 
+def _named(letter, name):
+    return name if name.startswith(letter) else letter + name
+
+
 def subckt(cell):
     info = []
     for pin in cell.pins:
         for name in (pin.name, pin.complement):
             if name:
                 info.append(f"{name}:{DIRECTIONS[pin.direction]}")
-    info += ["VBN:I", "PDN:I", "VDD:B", "VSS:B"]
+    info += [f"{port}:{'O' if port in cell.drives else 'I'}" for port in ("VBN", "PDN")] + ["VDD:B", "VSS:B"]
     lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}", f"*.PININFO {' '.join(info)}"]
     for device in cell.devices:
         if device.kind in TAPS:
             continue
         nets = " ".join(device.nets)
         if device.kind == "rppd":
-            lines.append(f"X{device.name} {nets} rppd w={_length(device.w)} l={_length(device.l)}")
+            lines.append(f"{_named('X', device.name)} {nets} rppd w={_length(device.w)} l={_length(device.l)}")
         else:
             lines.append(
-                f"M{device.name} {nets} {device.kind} m=1 w={_length(device.w)} l={_length(device.l)} ng={device.ng}"
+                f"{_named('M', device.name)} {nets} {device.kind} m=1 w={_length(device.w)} l={_length(device.l)} ng={device.ng}"
             )
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

@@ -26,7 +26,9 @@ class Cell:
     tails: int = 0
     load: float = 0.0
     kind: str = "logic"
+    drives: tuple = ()
     layout: object = None
+    source: str = ""
 
     @property
     def ports(self):
@@ -90,6 +92,9 @@ def validate(cell, template):
     for net in nets:
         if net.isupper() and net not in ports and not net.startswith("N_"):
             raise DescriptionError(f"{cell.name}: net {net} looks like a port but is not one")
+    for port in cell.drives:
+        if port not in BIAS_PORTS:
+            raise DescriptionError(f"{cell.name}: only VBN or PDN can be listed as driven, not {port}")
     if cell.tails < 0:
         raise DescriptionError(f"{cell.name}: tails must not be negative")
     bias = template["bias_point"]

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from tocml.layout import LAYERS, PIN, read_top
 
 METALS = ("Metal1", "Metal2", "Metal3")
-CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP", "logic": "CORE", "bias": "CORE"}
+CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP", "tie": "CORE TIEHIGH", "logic": "CORE", "bias": "CORE"}
 
 
 class LefError(ValueError):
@@ -78,7 +78,8 @@ def macro(cell, template, gds_path):
         if port in ("VDD", "VSS"):
             direction, use = "INOUT", "POWER" if port == "VDD" else "GROUND"
         elif port in ("VBN", "PDN"):
-            direction, use = "INPUT", "ANALOG" if port == "VBN" else "SIGNAL"
+            direction = "OUTPUT" if port in cell.drives else "INPUT"
+            use = "ANALOG" if port == "VBN" else "SIGNAL"
         else:
             direction, use = directions[port], "SIGNAL"
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]

@@ -5,7 +5,7 @@ import importlib
 from tocml import template as template_module
 from tocml.cell import validate
 
-MODULES = ("buf", "tap", "fill")
+MODULES = ("buf", "tie", "tap", "fill")
 
 
 def cells(template=None, modules=MODULES):
@@ -13,6 +13,7 @@ def cells(template=None, modules=MODULES):
     found = []
     for module in modules:
         for cell in importlib.import_module(f"cells.{module}").cells():
+            cell.source = f"cells/{module}.py"
             found.append(validate(cell, template))
     names = [cell.name for cell in found]
     if len(set(names)) != len(names):

@@ -17,10 +17,9 @@ def typical(setup):
 
 
 def source_of(cell):
-    module = getattr(cell.layout, "__module__", "") or ""
-    if not module.startswith("cells."):
+    if not cell.source.startswith("cells/"):
         raise CharacterisationError(f"{cell.name}: cannot tell which description it comes from")
-    return f"cells/{module.split('.')[-1]}.py"
+    return cell.source
 
 
 def point(indices):
