@@ -8,6 +8,7 @@ import pytest
 
 from tocml import characterise as ch
 from tocml import ngspice
+from tocml import template as template_module
 from tocml.cell import Cell, Pin
 
 CASES = Path(__file__).parent / "cases"
@@ -21,6 +22,10 @@ def waves(name, end=1e-9):
 
 def buffer():
     return importlib.import_module("cells.buf").describe()
+
+
+def tie():
+    return importlib.import_module("cells.tie").describe()
 
 
 def and_or():
@@ -304,6 +309,87 @@ def test_missing_capacitance_fails():
         ch.collect(found, ch.stimuli(found), rows_for(found, {}), {"A": [1e-15]}, (10e-12, 20e-12), (1e-15, 2e-15))
 
 
+# a cell with no inputs
+
+def test_tie_has_one_state_and_no_stimulus():
+    cell = tie()
+    found = ch.plan(cell, cell.ports, SETUP.for_cell(cell.name).legal)
+    assert (found.inputs, found.outputs) == ([], ["Y"])
+    assert ch.legal_vectors(found) == [()]
+    assert ch.stimuli(found) == []
+    assert ch.outputs_of(found, ()) == {"Y": 1, "Y_N": 0}
+    assert ch.when(found, ()) == "1"
+
+
+def test_tie_gives_output_pins_and_no_arc():
+    cell = tie()
+    found = ch.plan(cell, cell.ports, "1")
+    arcs, pins = ch.collect(found, [], {}, {}, (10e-12, 20e-12), (1e-15, 2e-15))
+    assert (arcs, pins) == ([], [])
+
+
+def test_legal_naming_pins_the_cell_lacks_fails():
+    cell = tie()
+    with pytest.raises(ch.CharacterisationError, match="legal names A, A_N, which is no input"):
+        ch.plan(cell, cell.ports, SETUP.legal)
+
+
+def test_tie_is_characterised():
+    names = [cell.name for cell in ch.logic_cells(template_module.load())]
+    assert names == ["tocml_buf_1", "tocml_tie_1"]
+
+
+def test_tie_static_deck_holds_no_input_source():
+    cell, corner = tie(), SETUP.corners["tt"]
+    own = SETUP.for_cell(cell.name)
+    found = ch.plan(cell, cell.ports, own.legal)
+    deck, currents = ch.static_deck(own, found, corner, Path("tie.spice"), [()])
+    assert currents == [{"i(vvdd_0)": 1.2, "i(vvss_0)": 0.0, "i(vpdn_0)": 1.2}]
+    assert "xdut_0 y_0 y_n_0 vbn_0 pdn_0 vdd_0 vss_0 tocml_tie_1" in deck
+    assert "print v(y_0)" in deck and "print v(y_n_0)" in deck
+    assert "vvbn_0" not in deck
+
+
+def constant_levels(name):
+    cell = tie()
+    found = ch.plan(cell, cell.ports, "1")
+    ch.static_levels(SETUP, found, SETUP.corners["tt"], (CASES / name).read_text(), [()])
+
+
+@pytest.mark.parametrize("name", ["static_tie_ok.txt", "static_tie_near.txt"])
+def test_constant_output_at_its_levels_passes(name):
+    constant_levels(name)
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [("static_tie_high_zero.txt", "Y_N of tocml_tie_1 .* 0.951 V"), ("static_tie_low_one.txt", "Y of tocml_tie_1 .* 1.149 V")],
+)
+def test_constant_output_just_past_its_level_fails(name, message):
+    with pytest.raises(ch.MeasurementError, match=message):
+        constant_levels(name)
+
+
+@pytest.mark.parametrize("name", ["static_tie_missing.txt", "static_tie_garbled.txt", "static_ok.txt"])
+def test_constant_output_lost_by_the_simulator_fails(name):
+    with pytest.raises(ngspice.SimulationError, match="no value for v"):
+        constant_levels(name)
+
+
+def test_tie_static_power_is_the_tail_current_times_vdd():
+    power, = ch.static_power((CASES / "static_tie_ok.txt").read_text(), [{"i(vvdd_0)": 1.2, "i(vvss_0)": 0.0, "i(vpdn_0)": 1.2}])
+    assert power == pytest.approx(1.2 * 1.18725e-4)
+
+
+def test_fixture_cells_are_the_library_cells_it_names():
+    names = {"tocml_buf_1", "tocml_bias_1"}
+    assert ch.fixture_cells(SETUP, names) == []
+    setup = ch.Setup({}, fixture="xbias VBN PDN VDD VSS tocml_bias_1\nxspare VBN PDN VDD VSS tocml_bias_1")
+    assert ch.fixture_cells(setup, names) == ["tocml_bias_1"]
+    lines = ch.header(SETUP.corners["tt"], Path("/cell.spice"), [Path("/bias.spice")])
+    assert lines[1:3] == ['.include "/cell.spice"', '.include "/bias.spice"']
+
+
 # against a hand calculation
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
@@ -355,3 +441,16 @@ def test_light_load_delay_against_rc(tmp_path):
     exchanged["v(y_0)"], exchanged["v(y_n_0)"] = data["v(y_n_0)"], data["v(y_0)"]
     with pytest.raises(ch.MeasurementError, match="its function says"):
         ch.measure_row(SETUP, found, corner, stimulus, line, [load], exchanged)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
+def test_tie_static_power_against_the_fixture_current(tmp_path):
+    """The tie's static power at tt, from the description's netlist, against VDD times the fixture's 120 uA.
+    The tail mirrors the fixture's diode at another drain voltage, so the bound is 10 %."""
+    cell, corner = tie(), SETUP.corners["tt"]
+    own = SETUP.for_cell(cell.name)
+    netlist = tmp_path / "tie.spice"
+    netlist.write_text(ch.schematic_netlist(cell))
+    found = ch.plan(cell, ch.ports_of(netlist, cell.name), own.legal)
+    power, = ch.StaticTask(own, found, corner, netlist, [()])(tmp_path / "run")
+    assert power == pytest.approx(corner.vdd * 120e-6, rel=0.1)

@@ -55,6 +55,14 @@ def test_verilog_and_complement():
     assert liberty.complement("A B") == "!(A B)"
 
 
+def test_constants_and_their_complements():
+    assert liberty.complement("1") == "0"
+    assert liberty.complement("0") == "1"
+    assert liberty.verilog(("not", liberty.parse("1"))) == "1'b0"
+    assert liberty.verilog(("not", liberty.parse("0"))) == "1'b1"
+    assert liberty.verilog(("not", liberty.parse("A"))) == "~A"
+
+
 def test_ramp_lasts_the_slew_over_the_threshold_span():
     assert liberty.ramp_length(60e-12) == pytest.approx(100e-12)
 
@@ -98,6 +106,31 @@ def test_written_library_reads_back_in_its_units(tmp_path):
     assert rows == [[0.019, 0.029], [0.027, 0.038]]
     power = output.first("internal_power")
     assert liberty.table(group, power.first("fall_power"), "fall_power")[2][0] == [-1.5, -2.0]
+
+
+def test_buffer_outputs_keep_their_load_bound(tmp_path):
+    group = liberty.read(liberty.write(tmp_path / "tocml_ss.lib", small_library()))
+    cell = group.first("cell", "tocml_buf_1")
+    assert cell.first("pin", "Y").attributes["max_capacitance"] == "10"
+    assert len(cell.all("leakage_power")) == 2
+
+
+def test_cell_with_no_inputs_has_functions_leakage_and_no_arc(tmp_path):
+    pins = [liberty.Pin("VBN", "input"), liberty.Pin("PDN", "input"), liberty.Pin("Y", "output", "1"), liberty.Pin("Y_N", "output", "0")]
+    tie = liberty.CellView("tocml_tie_1", 61.6896, pins, [], {"1": 1.4247e-4})
+    library = small_library()
+    library.cells.append(tie)
+    group = liberty.read(liberty.write(tmp_path / "tocml_ss.lib", library))
+    cell = group.first("cell", "tocml_tie_1")
+    assert float(cell.attributes["area"]) == pytest.approx(61.6896)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(142470)
+    assert cell.all("leakage_power") == []
+    assert [pin.name for pin in cell.all("pin")] == ["VBN", "PDN", "Y", "Y_N"]
+    for name, function in (("Y", "1"), ("Y_N", "0")):
+        pin = cell.first("pin", name)
+        assert pin.attributes["function"] == function
+        assert pin.all("timing") == [] and pin.all("internal_power") == []
+        assert "max_capacitance" not in pin.attributes
 
 
 @pytest.mark.parametrize(

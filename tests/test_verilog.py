@@ -29,6 +29,14 @@ def test_missing_arc_fails():
         verilog.module(buffer(), group, "liberty_no_arc.lib")
 
 
+def test_tie_model_is_two_constants():
+    group = liberty.read(CASES / "liberty_small.lib")
+    text = verilog.module(library.get("tocml_tie_1"), group, "tests/cases/liberty_small.lib")
+    assert "module tocml_tie_1 (Y, Y_N, VBN, PDN);\n  output Y;\n  output Y_N;\n" in text
+    assert "  assign Y = 1'b1;\n  assign Y_N = 1'b0;\nendmodule\n" in text
+    assert "specify" not in text
+
+
 def test_fill_and_tap_have_only_their_bias_ports():
     for cell in library.cells(template_module.load()):
         if cell.kind in ("fill", "tap"):

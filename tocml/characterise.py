@@ -174,6 +174,11 @@ def plan(cell, ports, legal="1"):
         raise CharacterisationError(
             f"{cell.name}: the netlist's ports {' '.join(ports)} are not the description's {' '.join(cell.ports)}"
         )
+    signals = {*inputs, *(complements[name] for name in inputs if name in complements)}
+    legal_tree = liberty.parse(legal)
+    strangers = liberty.names(legal_tree) - signals
+    if strangers:
+        raise CharacterisationError(f"{cell.name}: legal names {', '.join(sorted(strangers))}, which is no input of the cell")
     trees = {}
     for output in outputs:
         tree = liberty.parse(cell.function[output])
@@ -181,7 +186,7 @@ def plan(cell, ports, legal="1"):
         if strangers:
             raise CharacterisationError(f"{cell.name}: the function of {output} names {', '.join(sorted(strangers))}, which is no input")
         trees[output] = tree
-    return Plan(cell, ports, inputs, outputs, complements, trees, liberty.parse(legal))
+    return Plan(cell, ports, inputs, outputs, complements, trees, legal_tree)
 
 
 def levels_of(plan, vector):
@@ -279,6 +284,12 @@ def fixture_lines(setup, ports, copy):
     return lines
 
 
+def fixture_cells(setup, names):
+    """The cells of the library that the fixture instantiates, in the order it names them."""
+    words = [word for line in setup.fixture.splitlines() for word in line.split()[1:]]
+    return [word for word in dict.fromkeys(words) if word in names]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{at:.9g} {value:.9g}" for at, value in points) + ")"
 
@@ -361,20 +372,20 @@ def input_waves(setup, plan, stimulus, line, vdd):
     return waves
 
 
-def header(corner, netlist):
+def header(corner, netlist, others=()):
     return [
         ngspice.header(corner.process, f"res_{corner.res}"),
-        f'.include "{Path(netlist).resolve()}"',
+        *(f'.include "{Path(path).resolve()}"' for path in (netlist, *others)),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
 
 
-def row_deck(setup, plan, corner, netlist, stimulus, slew, loads, stem):
+def row_deck(setup, plan, corner, netlist, stimulus, slew, loads, stem, others=()):
     line = timeline(slew)
     waves = input_waves(setup, plan, stimulus, line, corner.vdd)
     lines = [f"* {plan.cell.name} at {corner.name}, {stimulus.label}, slew {slew * 1e12:g} ps"]
-    lines += header(corner, netlist)
+    lines += header(corner, netlist, others)
     for copy, load in enumerate(loads):
         lines += copy_lines(setup, plan, corner, copy, waves, load)
     lines += [
@@ -403,9 +414,13 @@ def probes(setup, plan, corner, copies):
     return found
 
 
-def static_deck(setup, plan, corner, netlist, vectors):
+def output_pins(plan):
+    return [*plan.outputs, *[plan.complements[pin] for pin in plan.outputs if pin in plan.complements]]
+
+
+def static_deck(setup, plan, corner, netlist, vectors, others=()):
     lines = [f"* {plan.cell.name} at {corner.name}, static power"]
-    lines += header(corner, netlist)
+    lines += header(corner, netlist, others)
     currents = []
     for copy, vector in enumerate(vectors):
         levels = levels_of(plan, vector)
@@ -417,6 +432,7 @@ def static_deck(setup, plan, corner, netlist, vectors):
         sources = {**fixed_sources(setup, plan, corner.vdd), **{pin: waves[pin][0][1] for pin in levels}}
         currents.append({f"i(v{node(port, copy)})": value for port, value in sources.items()})
     names = [name for found in currents for name in found]
+    names += [f"v({node(pin, copy)})" for copy in range(len(vectors)) for pin in output_pins(plan)]
     lines += [f".option {OPTIONS}", ".control", "option numdgt=10", "op"]
     lines += [f"print {name}" for name in names]
     lines += ["quit", ".endc", ".end"]
@@ -571,6 +587,21 @@ def measure_row(setup, plan, corner, stimulus, line, loads, data):
     return timing, capacitance
 
 
+def static_levels(setup, plan, corner, log, vectors):
+    """Every output of each static copy must stand at the level that its function gives."""
+    for copy, vector in enumerate(vectors):
+        for pin, wanted in outputs_of(plan, vector).items():
+            name = f"v({node(pin, copy)})"
+            volts = ngspice.values(log, [name])[name]
+            highest_zero, lowest_one = output_bounds(setup, pin, corner.vdd)
+            if (volts < lowest_one) if wanted else (volts > highest_zero):
+                bound = f"a 1 at {lowest_one:.4g} V or higher" if wanted else f"a 0 at {highest_zero:.4g} V or lower"
+                raise MeasurementError(
+                    f"{pin} of {plan.cell.name} at {corner.name}, {when(plan, vector)}, stands at {volts:.4g} V, "
+                    f"and its function asks for {bound}"
+                )
+
+
 def static_power(log, currents):
     """Static power of each copy from every source, inputs included."""
     powers = []
@@ -615,10 +646,11 @@ class RowTask:
     stimulus: Stimulus
     slew: float
     loads: tuple
+    others: tuple = ()
 
     def __call__(self, folder):
         stem = f"{self.plan.cell.name}_{self.corner.name}_{self.stimulus.label}_{self.slew * 1e12:g}ps"
-        deck, line = row_deck(self.setup, self.plan, self.corner, self.netlist, self.stimulus, self.slew, self.loads, stem)
+        deck, line = row_deck(self.setup, self.plan, self.corner, self.netlist, self.stimulus, self.slew, self.loads, stem, self.others)
         (folder / f"{stem}.txt").unlink(missing_ok=True)
         ngspice.run(deck, folder)
         names = probes(self.setup, self.plan, self.corner, len(self.loads))
@@ -633,10 +665,12 @@ class StaticTask:
     corner: object
     netlist: Path
     vectors: list
+    others: tuple = ()
 
     def __call__(self, folder):
-        deck, currents = static_deck(self.setup, self.plan, self.corner, self.netlist, self.vectors)
+        deck, currents = static_deck(self.setup, self.plan, self.corner, self.netlist, self.vectors, self.others)
         log = ngspice.run(deck, folder)
+        static_levels(self.setup, self.plan, self.corner, log, self.vectors)
         return static_power(log, currents)
 
 
@@ -694,17 +728,21 @@ def collect(plan, stimuli_found, rows, capacitances, slews, loads):
 def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS, loads=LOADS, work=WORK):
     """{corner name: (liberty.Library, seconds in ngspice)}."""
     workers = Workers(jobs, work)
-    tasks, plans = [], {}
+    tasks, plans, others = [], {}, {}
+    known = {cell.name: cell for cell in library.cells(template)}
     for cell in cells:
         own = setup.for_cell(cell.name)
         netlist = netlist_for(cell)
+        others[cell.name] = tuple(netlist_for(known[name]) for name in fixture_cells(own, known))
         plans[cell.name] = (own, plan(cell, ports_of(netlist, cell.name), own.legal), netlist)
     for corner in corners:
         for name, (own, found, netlist) in plans.items():
             for stimulus in stimuli(found):
                 for slew in slews:
-                    tasks.append(("row", corner.name, name, (stimulus, slew), RowTask(own, found, corner, netlist, stimulus, slew, tuple(loads))))
-            tasks.append(("static", corner.name, name, None, StaticTask(own, found, corner, netlist, legal_vectors(found))))
+                    task = RowTask(own, found, corner, netlist, stimulus, slew, tuple(loads), others[name])
+                    tasks.append(("row", corner.name, name, (stimulus, slew), task))
+            task = StaticTask(own, found, corner, netlist, legal_vectors(found), others[name])
+            tasks.append(("static", corner.name, name, None, task))
     with ThreadPoolExecutor(max_workers=workers.jobs) as pool:
         futures = [(task, pool.submit(workers.run, task[-1])) for task in tasks]
         results = [(task, future.result()) for task, future in futures]
@@ -732,7 +770,8 @@ def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS
                 if output in found.complements:
                     pins.append(liberty.Pin(found.complements[output], "output", liberty.complement(cell.function[output])))
             views.append(liberty.CellView(cell.name, cell.width(template) * template.height, pins, arcs, leakage))
-        source = "generated by tocml.characterise from " + ", ".join(sorted({shown(plans[cell.name][2]) for cell in cells}))
+        netlists = {shown(path) for cell in cells for path in (plans[cell.name][2], *others[cell.name])}
+        source = "generated by tocml.characterise from " + ", ".join(sorted(netlists))
         source += f" at {corner.name} (mos_{corner.process}, res_{corner.res}, {corner.vdd:g} V, {corner.temp:g} C); do not edit"
         libraries[corner.name] = (
             liberty.Library(f"tocml_{corner.name}", corner, list(slews), list(loads), views, source),
@@ -747,7 +786,7 @@ def shown(path):
 
 
 def logic_cells(template):
-    return [cell for cell in library.cells(template) if cell.kind == "logic" and cell.outputs]
+    return [cell for cell in library.cells(template) if cell.kind in ("logic", "tie") and cell.outputs]
 
 
 def main(argv=None):

@@ -146,6 +146,8 @@ def verilog(tree):
         return tree[1]
     if kind == "const":
         return f"1'b{tree[1]}"
+    if kind == "not" and tree[1][0] == "const":
+        return f"1'b{1 - tree[1][1]}"
     if kind == "not":
         return f"~{verilog(tree[1])}"
     operator = {"and": "&", "or": "|", "xor": "^"}[kind]
@@ -153,6 +155,8 @@ def verilog(tree):
 
 
 def complement(text):
+    if text.strip() in ("0", "1"):
+        return str(1 - int(text))
     return f"!{text}" if re.fullmatch(r"[A-Za-z_]\w*", text.strip()) else f"!({text.strip()})"
 
 
@@ -310,6 +314,9 @@ def _cell(lines, cell, delay, energy, heaviest):
         mean = sum(cell.leakage.values()) / len(cell.leakage)
         lines.append(f"    cell_leakage_power : {_number(mean, LEAKAGE_UNIT)};")
         for when, watts in cell.leakage.items():
+            # a cell with no inputs has one state, which cell_leakage_power states alone
+            if when == "1":
+                continue
             lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_number(watts, LEAKAGE_UNIT)};", "    }"]
     lines += [
         "    pg_pin (VDD) {",
@@ -331,7 +338,10 @@ def _cell(lines, cell, delay, energy, heaviest):
         if pin.capacitance is not None:
             lines.append(f"      capacitance : {_number(pin.capacitance, CAPACITANCE_UNIT)};")
         if pin.direction == "output":
-            lines += [f'      function : "{pin.function}";', f"      max_capacitance : {_number(heaviest, CAPACITANCE_UNIT)};"]
+            lines.append(f'      function : "{pin.function}";')
+            # a constant output has no tables, so no load bounds it
+            if any(arc.pin == pin.name for arc in cell.arcs):
+                lines.append(f"      max_capacitance : {_number(heaviest, CAPACITANCE_UNIT)};")
             for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
                 lines += [
                     "      timing () {",

@@ -8,5 +8,5 @@ module tocml_tie_1 (Y, Y_N, VBN, PDN);
   input PDN;
 
   assign Y = 1'b1;
-  assign Y_N = ~1'b1;
+  assign Y_N = 1'b0;
 endmodule
