@@ -390,6 +390,15 @@ def test_fixture_cells_are_the_library_cells_it_names():
     assert lines[1:3] == ['.include "/cell.spice"', '.include "/bias.spice"']
 
 
+def test_fixture_cell_without_its_netlist_fails(tmp_path):
+    setup = ch.Setup({}, fixture="xbias VBN PDN VDD VSS tocml_tie_1")
+    known = {"tocml_tie_1": tie()}
+    (tmp_path / "tocml_tie_1.spice").write_text(".subckt tocml_tie_1 Y Y_N VBN PDN VDD VSS\n.ends\n")
+    assert ch.fixture_netlists(setup, known, lambda cell: tmp_path / f"{cell.name}.spice") == (tmp_path / "tocml_tie_1.spice",)
+    with pytest.raises(ch.CharacterisationError, match="tocml_tie_1 has no netlist"):
+        ch.fixture_netlists(setup, known, lambda cell: tmp_path / "absent" / f"{cell.name}.spice")
+
+
 # against a hand calculation
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")

@@ -290,6 +290,17 @@ def fixture_cells(setup, names):
     return [word for word in dict.fromkeys(words) if word in names]
 
 
+def fixture_netlists(setup, known, netlist_for):
+    """Netlists of the own cells that the fixture instantiates; each must exist."""
+    found = []
+    for name in fixture_cells(setup, known):
+        path = Path(netlist_for(known[name]))
+        if not path.exists():
+            raise CharacterisationError(f"the fixture's {name} has no netlist {shown(path)}")
+        found.append(path)
+    return tuple(found)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{at:.9g} {value:.9g}" for at, value in points) + ")"
 
@@ -733,7 +744,7 @@ def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS
     for cell in cells:
         own = setup.for_cell(cell.name)
         netlist = netlist_for(cell)
-        others[cell.name] = tuple(netlist_for(known[name]) for name in fixture_cells(own, known))
+        others[cell.name] = fixture_netlists(own, known, netlist_for)
         plans[cell.name] = (own, plan(cell, ports_of(netlist, cell.name), own.legal), netlist)
     for corner in corners:
         for name, (own, found, netlist) in plans.items():
