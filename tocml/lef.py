@@ -48,9 +48,13 @@ def pins_and_obstructions(gds_path, name):
                 covered += layers[metal]
         if not (marked - drawn).is_empty():
             raise LefError(f"{name}: a pin shape on {metal} has no metal under it")
-        rest = drawn - covered
+        # copy the polygons out, since a region read from the file goes empty with its layout
+        rest = kdb.Region(list((drawn - covered).merged().each()))
         if not rest.is_empty():
             obstructions[metal] = rest
+    for layers in pins.values():
+        for metal in layers:
+            layers[metal] = kdb.Region(list(layers[metal].merged().each()))
     return pins, obstructions, dbu
 
 
