@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/tocml.toml
-CELLS := tocml_buf_1 tocml_tie_1
+CELLS := tocml_buf_1 tocml_tie_1 tocml_bias_1
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 # uv reads the system's certificate store, which holds the machine's registry proxy

@@ -7,13 +7,15 @@ import numpy as np
 import pytest
 
 from tocml import characterise as ch
-from tocml import ngspice
+from tocml import library, ngspice
 from tocml import template as template_module
 from tocml.cell import Cell, Pin
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(a_0)", "v(y_0)", "i(vvdd_0)"]
 SETUP = ch.load_setup()
+# an ideal 120 uA source into a diode-connected unit tail, which draws nothing from VDD
+IDEAL = ch.Setup(SETUP.corners, SETUP.levels, SETUP.bias, "ifixture VSS VBN 120u\nxfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2")
 
 
 def waves(name, end=1e-9):
@@ -79,7 +81,8 @@ def test_inverted_levels_fail():
 
 def test_fixture_is_renamed_for_each_copy():
     ports = ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"]
-    lines = ch.fixture_lines(SETUP, ports, 3)
+    assert ch.fixture_lines(SETUP, ports, 2) == ["xbias_2 vbn_2 pdn_2 vdd_2 vss_2 tocml_bias_1"]
+    lines = ch.fixture_lines(IDEAL, ports, 3)
     assert lines[0].split()[:3] == ["ifixture_3", "vss_3", "vbn_3"]
     assert lines[1].split()[:5] == ["xfixture_3", "vbn_3", "vbn_3", "vss_3", "vss_3"]
     assert lines[1].split()[5:] == ["sg13_lv_nmos", "w=4u", "l=0.5u", "ng=2"]
@@ -383,7 +386,8 @@ def test_tie_static_power_is_the_tail_current_times_vdd():
 
 def test_fixture_cells_are_the_library_cells_it_names():
     names = {"tocml_buf_1", "tocml_bias_1"}
-    assert ch.fixture_cells(SETUP, names) == []
+    assert ch.fixture_cells(IDEAL, names) == []
+    assert ch.fixture_cells(SETUP, names) == ["tocml_bias_1"]
     setup = ch.Setup({}, fixture="xbias VBN PDN VDD VSS tocml_bias_1\nxspare VBN PDN VDD VSS tocml_bias_1")
     assert ch.fixture_cells(setup, names) == ["tocml_bias_1"]
     lines = ch.header(SETUP.corners["tt"], Path("/cell.spice"), [Path("/bias.spice")])
@@ -408,13 +412,14 @@ def test_light_load_delay_against_rc(tmp_path):
     one in each input state, gives the node admittance G + j w C at 100 MHz. R is 1 / G with the pair
     device off, and C is the mean of both states, load included."""
     cell, corner = buffer(), SETUP.corners["tt"]
-    netlist = tmp_path / "buf.spice"
+    netlist, bias = tmp_path / "buf.spice", tmp_path / "bias.spice"
     netlist.write_text(ch.schematic_netlist(cell))
+    bias.write_text(ch.schematic_netlist(library.get("tocml_bias_1")))
     found = ch.plan(cell, ch.ports_of(netlist, cell.name), SETUP.legal)
     stimulus, = ch.stimuli(found)
     load, line = ch.LOADS[0], ch.timeline(10e-12)
 
-    lines = ["* light load against 0.69 R C", *ch.header(corner, netlist)]
+    lines = ["* light load against 0.69 R C", *ch.header(corner, netlist, [bias])]
     lines += ch.copy_lines(SETUP, found, corner, 0, ch.input_waves(SETUP, found, stimulus, line, corner.vdd), load)
     for copy, level in ((1, 0), (2, 1)):
         held = {}
@@ -453,13 +458,23 @@ def test_light_load_delay_against_rc(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
-def test_tie_static_power_against_the_fixture_current(tmp_path):
-    """The tie's static power at tt, from the description's netlist, against VDD times the fixture's 120 uA.
-    The tail mirrors the fixture's diode at another drain voltage, so the bound is 10 %."""
+def test_tie_static_power_against_its_tail_current(tmp_path):
+    """The tie's static power at tt, from the description's netlists, against hand figures.
+    With the ideal fixture it is VDD times 120 uA, within 10 % because the tail mirrors the diode
+    at another drain voltage. With the bias cell as fixture, what exceeds the bias cell's own power
+    is VDD times 0.30 VDD over the 3 kOhm load, within 15 % for the sheet resistance and contacts."""
     cell, corner = tie(), SETUP.corners["tt"]
-    own = SETUP.for_cell(cell.name)
-    netlist = tmp_path / "tie.spice"
+    netlist, bias = tmp_path / "tie.spice", tmp_path / "bias.spice"
     netlist.write_text(ch.schematic_netlist(cell))
-    found = ch.plan(cell, ch.ports_of(netlist, cell.name), own.legal)
-    power, = ch.StaticTask(own, found, corner, netlist, [()])(tmp_path / "run")
-    assert power == pytest.approx(corner.vdd * 120e-6, rel=0.1)
+    bias.write_text(ch.schematic_netlist(library.get("tocml_bias_1")))
+    found = ch.plan(cell, ch.ports_of(netlist, cell.name), "1")
+
+    ideal, = ch.StaticTask(IDEAL, found, corner, netlist, [()])(tmp_path / "ideal")
+    assert ideal == pytest.approx(corner.vdd * 120e-6, rel=0.1)
+
+    together, = ch.StaticTask(SETUP.for_cell(cell.name), found, corner, netlist, [()], (bias,))(tmp_path / "together")
+    lines = ["* bias cell alone", *ch.header(corner, bias), "xbias vbn pdn vdd 0 tocml_bias_1", "vvdd vdd 0 {vdd}", "vpdn pdn 0 {vdd}"]
+    lines += [".control", "option numdgt=10", "op", "print i(vvdd)", "quit", ".endc", ".end"]
+    alone = -corner.vdd * ngspice.values(ngspice.run("\n".join(lines) + "\n", tmp_path / "alone"), ["i(vvdd)"])["i(vvdd)"]
+    assert alone > 0.2 * ideal
+    assert together - alone == pytest.approx(corner.vdd * 0.30 * corner.vdd / 3e3, rel=0.15)

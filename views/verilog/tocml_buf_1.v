@@ -13,7 +13,7 @@ module tocml_buf_1 (A, A_N, Y, Y_N, VBN, PDN);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (0.0442, 0.0427);
-    (A => Y_N) = (0.0439, 0.0425);
+    (A => Y) = (0.0444, 0.0424);
+    (A => Y_N) = (0.0440, 0.0422);
   endspecify
 endmodule
