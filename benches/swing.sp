@@ -1,13 +1,16 @@
-tocml_buf_1 static swing, least of Y and Y_N over both input states
+tocml_buf_1 and tocml_tie_1 static swing, least of Y and Y_N over both input states
 * the inputs sit at vdd and vdd - 0.25 V. one copy of the cell is stepped through both states,
 * so that a mismatch sample stays one circuit. the swing of a net is its level in the state that
-* drives it high less its level in the state that drives it low.
+* drives it high less its level in the state that drives it low. the tie has one state, so its
+* swing is its Y less its Y_N.
 
 .param vdd=1.2
 .param drive=0.25
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
+* an ideal 120 uA source into a unit tail stands in for tocml_bias_1. when the swing rows move to
+* the real bias cell, these two lines become "xbias VBN VDD VDD VSS tocml_bias_1"
 ifixture VSS VBN 120u
 xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
@@ -19,6 +22,7 @@ bb an 0 v = v(VDD) - {drive} * v(state)
 * the meter carries the cell's whole tail current
 vmeter VDD cell 0
 xdut a an y yn VBN VDD cell VSS tocml_buf_1
+xtie tie_y tie_yn VBN VDD VDD VSS tocml_tie_1
 
 .control
 dc vstate 0 1 1
@@ -33,7 +37,9 @@ if 1000 * (v(VDD)[0] - v(yn)[0]) > high_mv
   let high_mv = 1000 * (v(VDD)[0] - v(yn)[0])
 end
 let tail_ua = 1e6 * i(vmeter)[1]
-print y_mv yn_mv high_mv tail_ua
-print buf_mv
+let tie_mv = 1000 * (v(tie_y)[0] - v(tie_yn)[0])
+let tie_high_mv = 1000 * (v(VDD)[0] - v(tie_y)[0])
+print y_mv yn_mv high_mv tail_ua tie_high_mv
+print buf_mv tie_mv
 .endc
 .end

@@ -8,3 +8,8 @@ cy Y 0 {$y_tau / 100}
 ryn yn_source Y_N 100
 cyn Y_N 0 {$yn_tau / 100}
 .ends
+* and for tocml_tie_1, Y at VDD and Y_N 300 mV under it
+.subckt tocml_tie_1 Y Y_N VBN PDN VDD VSS
+by Y 0 v = v(VDD)
+byn Y_N 0 v = v(VDD) - 0.3
+.ends

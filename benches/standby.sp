@@ -1,0 +1,64 @@
+tocml_buf_1, tocml_tie_1 and tocml_bias_1 in standby, 128 unit tails on VBN, entered by PDN falling
+* the circuit starts active and PDN falls at {fall}, never from an operating point in standby, where a
+* floating VBN would settle near 0 V. each figure is the mean over the last {window} of the run, and
+* drift_pct is the largest change of a current from the window before it.
+
+.param vdd=1.2
+.param drive=0.25
+.param fall=200n
+.param window=1u
+.param stop=6u
+.csparam fall={fall}
+.csparam window={window}
+.csparam stop={stop}
+* trapezoidal integration rings on the nanoampere currents after the milliampere step, so use gear
+.option method=gear
+
+vground VSS 0 0
+vpdn PDN 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0)
+
+* a supply source for each cell
+vbias_supply bias_vdd 0 {vdd}
+xbias VBN PDN bias_vdd VSS tocml_bias_1
+
+vbuf_supply buf_vdd 0 {vdd}
+va a 0 {vdd}
+vb an 0 {vdd - drive}
+xbuf a an y yn VBN PDN buf_vdd VSS tocml_buf_1
+
+vtie_supply tie_vdd 0 {vdd}
+xtie tie_y tie_yn VBN PDN tie_vdd VSS tocml_tie_1
+
+* the largest stated load, drains 0.4 V under VDD
+vtails_supply drain 0 {vdd - 0.4}
+xtails drain VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=128
+
+.control
+tran 2n $&stop 0 5n
+let late = stop - window
+let early = stop - 2 * window
+
+meas tran bias_late avg i(vbias_supply) from=$&late to=$&stop
+meas tran buf_late avg i(vbuf_supply) from=$&late to=$&stop
+meas tran tie_late avg i(vtie_supply) from=$&late to=$&stop
+meas tran tails_late avg i(vtails_supply) from=$&late to=$&stop
+meas tran vbn_late avg v(VBN) from=$&late to=$&stop
+meas tran bias_early avg i(vbias_supply) from=$&early to=$&late
+meas tran buf_early avg i(vbuf_supply) from=$&early to=$&late
+meas tran tie_early avg i(vtie_supply) from=$&early to=$&late
+meas tran tails_early avg i(vtails_supply) from=$&early to=$&late
+
+* sources report the current that flows into their positive node
+let bias_na = -1e9 * bias_late
+let buf_na = -1e9 * buf_late
+let tie_na = -1e9 * tie_late
+let bias_tails_ua = -1e6 * tails_late
+let vbn_mv = 1000 * vbn_late
+
+compose late_a values $&bias_late $&buf_late $&tie_late $&tails_late
+compose early_a values $&bias_early $&buf_early $&tie_early $&tails_early
+let drift_pct = 100 * vecmax(abs(late_a - early_a) / abs(late_a))
+print drift_pct
+print buf_na tie_na bias_na bias_tails_ua vbn_mv
+.endc
+.end

@@ -1,0 +1,22 @@
+* behavioural stand-ins for the standby bench. the bias cell drives VBN to 0.6 V through 100 Ohm while
+* PDN is high, and once PDN is low pulls it towards $held through a conductance of $pulldown S. its own
+* supply current is $bias_standby nA once PDN is low, with $slow nA more that decays with a time constant
+* of $tau. the buffer and the tie draw their standby current and a tail that follows VBN.
+.subckt tocml_bias_1 VBN PDN VDD VSS
+bon on 0 v = 0.5 * (1 + tanh((v(PDN) - 0.5 * v(VDD)) / 0.02))
+bdrive VSS VBN i = v(on) * 1e-2 * (0.6 - v(VBN)) + (1 - v(on)) * $pulldown * ($held - v(VBN))
+cvbn VBN VSS 1p
+bcharge 0 slow i = v(on) * 1e-2 * (1 - v(slow)) - (1 - v(on)) * v(slow) * 1e-12 / $tau
+cslow slow 0 1p
+bsupply VDD VSS i = 200e-6 * v(on) + (1 - v(on)) * 1e-9 * ($bias_standby + $slow * v(slow))
+.ends
+.subckt tocml_buf_1 A A_N Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $buf_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
+.ends
+.subckt tocml_tie_1 Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $tie_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
+.ends
