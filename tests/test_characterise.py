@@ -81,11 +81,27 @@ def test_inverted_levels_fail():
 
 def test_fixture_is_renamed_for_each_copy():
     ports = ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"]
-    assert ch.fixture_lines(SETUP, ports, 2) == ["xbias_2 vbn_2 pdn_2 vdd_2 vss_2 tocml_bias_1"]
+    assert ch.fixture_lines(SETUP, ports, 2) == [
+        "ebias_2 bias_vdd_2 vss_2 vdd_2 vss_2 1",
+        "xbias_2 vbn_2 pdn_2 bias_vdd_2 vss_2 tocml_bias_1",
+    ]
     lines = ch.fixture_lines(IDEAL, ports, 3)
     assert lines[0].split()[:3] == ["ifixture_3", "vss_3", "vbn_3"]
     assert lines[1].split()[:5] == ["xfixture_3", "vbn_3", "vbn_3", "vss_3", "vss_3"]
     assert lines[1].split()[5:] == ["sg13_lv_nmos", "w=4u", "l=0.5u", "ng=2"]
+
+
+def test_fixture_nets_of_its_own_are_kept_apart_between_copies():
+    setup = ch.Setup({}, fixture="vsupply inner 0 1.2\nrfeed inner VBN 10k")
+    first, second = ch.fixture_lines(setup, ["VBN"], 0), ch.fixture_lines(setup, ["VBN"], 1)
+    assert first == ["vsupply_0 inner_0 0 1.2", "rfeed_0 inner_0 vbn_0 10k"]
+    assert second == ["vsupply_1 inner_1 0 1.2", "rfeed_1 inner_1 vbn_1 10k"]
+
+
+def test_fixture_with_an_unknown_element_fails():
+    setup = ch.Setup({}, fixture="bsource VBN 0 v=1")
+    with pytest.raises(ch.CharacterisationError, match="does not know"):
+        ch.fixture_lines(setup, ["VBN"], 0)
 
 
 def test_fixture_with_a_control_line_fails():
@@ -461,8 +477,8 @@ def test_light_load_delay_against_rc(tmp_path):
 def test_tie_static_power_against_its_tail_current(tmp_path):
     """The tie's static power at tt, from the description's netlists, against hand figures.
     With the ideal fixture it is VDD times 120 uA, within 10 % because the tail mirrors the diode
-    at another drain voltage. With the bias cell as fixture, what exceeds the bias cell's own power
-    is VDD times 0.30 VDD over the 3 kOhm load, within 15 % for the sheet resistance and contacts."""
+    at another drain voltage. With the bias cell as fixture, on a supply of its own, it is VDD times
+    0.30 VDD over the 3 kOhm load, within 15 % for the sheet resistance and contacts."""
     cell, corner = tie(), SETUP.corners["tt"]
     netlist, bias = tmp_path / "tie.spice", tmp_path / "bias.spice"
     netlist.write_text(ch.schematic_netlist(cell))
@@ -472,9 +488,5 @@ def test_tie_static_power_against_its_tail_current(tmp_path):
     ideal, = ch.StaticTask(IDEAL, found, corner, netlist, [()])(tmp_path / "ideal")
     assert ideal == pytest.approx(corner.vdd * 120e-6, rel=0.1)
 
-    together, = ch.StaticTask(SETUP.for_cell(cell.name), found, corner, netlist, [()], (bias,))(tmp_path / "together")
-    lines = ["* bias cell alone", *ch.header(corner, bias), "xbias vbn pdn vdd 0 tocml_bias_1", "vvdd vdd 0 {vdd}", "vpdn pdn 0 {vdd}"]
-    lines += [".control", "option numdgt=10", "op", "print i(vvdd)", "quit", ".endc", ".end"]
-    alone = -corner.vdd * ngspice.values(ngspice.run("\n".join(lines) + "\n", tmp_path / "alone"), ["i(vvdd)"])["i(vvdd)"]
-    assert alone > 0.2 * ideal
-    assert together - alone == pytest.approx(corner.vdd * 0.30 * corner.vdd / 3e3, rel=0.15)
+    own, = ch.StaticTask(SETUP.for_cell(cell.name), found, corner, netlist, [()], (bias,))(tmp_path / "own")
+    assert own == pytest.approx(corner.vdd * 0.30 * corner.vdd / 3e3, rel=0.15)

@@ -267,8 +267,14 @@ def node(port, copy):
     return f"{port.lower()}_{copy}"
 
 
+NODES = {"v": 2, "i": 2, "r": 2, "c": 2, "l": 2, "d": 2, "e": 4, "g": 4, "f": 2, "h": 2, "m": 4, "q": 3}
+
+
 def fixture_lines(setup, ports, copy):
-    """The configured fixture for one copy: its element names and the cell's port names get the copy's suffix."""
+    """The configured fixture for one copy: its element names and nodes get the copy's suffix.
+
+    Port nets take the copy's port names, and the fixture's own nets a suffix of their own,
+    so that copies in one deck share nothing but ground."""
     names = {port.lower() for port in ports}
     lines = []
     for line in setup.fixture.splitlines():
@@ -277,9 +283,21 @@ def fixture_lines(setup, ports, copy):
             continue
         if words[0][0] in ".+":
             raise CharacterisationError(f"the fixture line {line!r} is not one element; write each element on a line of its own")
+        letter = words[0][0].lower()
+        if letter == "x":
+            count = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 2
+        elif letter in NODES:
+            count = NODES[letter]
+        else:
+            raise CharacterisationError(f"the fixture line {line!r} has an element the characteriser does not know")
         renamed = [f"{words[0]}_{copy}"]
-        for word in words[1:]:
-            renamed.append(node(word, copy) if word.lower() in names else word)
+        for index, word in enumerate(words[1:], start=1):
+            if index > count or word == "0":
+                renamed.append(word)
+            elif word.lower() in names:
+                renamed.append(node(word, copy))
+            else:
+                renamed.append(f"{word.lower()}_{copy}")
         lines.append(" ".join(renamed))
     return lines
 
