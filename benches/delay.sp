@@ -17,8 +17,8 @@ tocml_buf_1 delay, worst of four single-ended edges, 10 fF on each output
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VSS VBN 120u
-xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* the bias cell sets VBN, with PDN held high
+xbias VBN VDD VDD VSS tocml_bias_1
 
 va a 0 pwl(0 {vdd - drive} {edge_up} {vdd - drive} {edge_up + ramp} {vdd} {edge_down} {vdd} {edge_down + ramp} {vdd - drive})
 vb an 0 pwl(0 {vdd} {edge_up} {vdd} {edge_up + ramp} {vdd - drive} {edge_down} {vdd - drive} {edge_down + ramp} {vdd})

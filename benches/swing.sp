@@ -9,10 +9,8 @@ tocml_buf_1 and tocml_tie_1 static swing, least of Y and Y_N over both input sta
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-* an ideal 120 uA source into a unit tail stands in for tocml_bias_1. when the swing rows move to
-* the real bias cell, these two lines become "xbias VBN VDD VDD VSS tocml_bias_1"
-ifixture VSS VBN 120u
-xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* the bias cell sets VBN, with PDN held high
+xbias VBN VDD VDD VSS tocml_bias_1
 
 * state 0 drives A low, state 1 drives it high
 vstate state 0 0

@@ -39,12 +39,12 @@ def main(argv=None):
     folder = Path(args.folder)
     slow = runner.corners()["ss"]
     try:
-        for name, deck in (("replica", REPLICA), ("fixture", FIXTURE)):
+        for name, deck in (("replica", REPLICA), ("bias", FIXTURE)):
             found = swing(deck, folder / f"low_supply_{name}", LOW_SUPPLY)
             print(f"low_supply_{name}_mv = {found['buf_mv']:.6g}")
             print(f"low_supply_{name}_tail_ua = {found['tail_ua']:.6g}")
 
-        for name, deck in (("fixture", FIXTURE), ("replica", REPLICA)):
+        for name, deck in (("bias", FIXTURE), ("replica", REPLICA)):
             swings = []
             for seed in range(1, args.samples + 1):
                 found = swing(deck, folder / f"mismatch_{name}" / str(seed), slow, mismatch=True, seed=seed)

@@ -18,8 +18,8 @@ tocml_buf_1 chain toggled by a 250 mV square wave at freq
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
-ifixture VSS VBN 120u
-xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* the bias cell sets VBN, with PDN held high
+xbias VBN VDD VDD VSS tocml_bias_1
 
 va in 0 pulse({vdd - drive} {vdd} 0 {ramp} {ramp} {0.5 / freq - ramp} {1 / freq})
 vb in_n 0 pulse({vdd} {vdd - drive} 0 {ramp} {ramp} {0.5 / freq - ramp} {1 / freq})

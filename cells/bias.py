@@ -53,6 +53,7 @@ def describe():
         pmos("P2", "VBN", "d1", "ps", 4.0, 1.0, 2),
         # VBN capacitor and standby pull-down
         nmos("MC", "VSS", "VBN", "VSS", 4.0, 4.0, 2),
+        nmos("MC2", "VSS", "VBN", "VSS", 4.0, 4.0, 2),
         nmos("MPD", "VBN", "pdnb", "VSS", 1.0, 0.5),
         pmos("MIP", "pdnb", "PDN", "VDD", 1.0, 0.13),
         nmos("MIN", "pdnb", "PDN", "VSS", 0.5, 0.13),
@@ -86,7 +87,7 @@ RUNS = (1.52, 1.96, 2.40, 2.84)
 PLACES = [
     ("MSD", 0.60), ("MC", 2.28), ("MRT", 11.84), ("MRL", 14.40), ("MRU", 17.24),
     ("M1", 20.08), ("M2", 25.64), ("MBT", 31.20), ("MB", 33.38), ("MSB", 36.94),
-    ("MPD", 38.62), ("MIN", 40.60), ("MIP", 54.91), ("MSP", 57.00), ("P1", 58.82), ("P2", 62.38),
+    ("MPD", 38.62), ("MIN", 40.60), ("MC2", 42.00), ("MIP", 54.91), ("MSP", 57.00), ("P1", 58.82), ("P2", 62.38),
 ]
 PMOS_WELL = (54.60, 65.75)
 
@@ -259,7 +260,7 @@ def draw(cell, template):
 
 # run of each routed net over the device row; VBN takes its own track
 ROUTE = {"VBN": "VBN", "dbot": 0, "rtail": 0, "ct": 0, "bd": 0, "pdnb": 0, "d1": 1, "rep": 2, "nb": 2, "ps": 2, "ref": 3}
-GATE_NETS = {"MC": "VBN", "M1": "rep", "M2": "ref", "MPD": "pdnb", "MSP": "pdnb"}
+GATE_NETS = {"MC": "VBN", "MC2": "VBN", "M1": "rep", "M2": "ref", "MPD": "pdnb", "MSP": "pdnb"}
 
 # gate bars: the devices that share one, where its contact sits, and what it joins
 GATES = [
@@ -272,6 +273,7 @@ GATES = [
     (("MSB",), ("MSB", 0.0), ("up", 15)),
     (("MPD",), ("MPD", 0.99), ("net", 0)),
     (("MIN",), ("MIN", 0.595), ("up", 15)),
+    (("MC2",), ("MC2", 0.0), ("net", "VBN")),
     (("MIP",), ("MIP", 0.655), ("up", 15)),
     (("MSP",), ("MSP", -0.805), ("net", 0)),
     (("P1", "P2"), ("P1", 1), ("drain", None)),

@@ -53,7 +53,8 @@ def test_toggle_rate_against_tanh(tmp_path):
     swing_v = swing["tail_ua"] * 1e-6 * load_ohm(tmp_path / "load", "tt")
     corner = runner.corners()["tt"]
     header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    rate, stage_ps = toggle.measure(header, runner.schematic("tocml_buf_1"), corner["vdd"], tmp_path / "toggle",
+    netlist = runner.schematic("tocml_buf_1") + "\n" + runner.schematic("tocml_bias_1")
+    rate, stage_ps = toggle.measure(header, netlist, corner["vdd"], tmp_path / "toggle",
                                     low=1.0, high=4.0, steps=3)
 
     # swing = I R tanh(1 / (4 f tau)) solved for the rate at which it falls to 250 mV

@@ -13,3 +13,7 @@ cyn Y_N 0 {$yn_tau / 100}
 by Y 0 v = v(VDD)
 byn Y_N 0 v = v(VDD) - 0.3
 .ends
+* and for tocml_bias_1, a fixed VBN, which the stand-ins above do not read
+.subckt tocml_bias_1 VBN PDN VDD VSS
+vbn VBN VSS 0.6
+.ends
