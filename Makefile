@@ -11,10 +11,13 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 # uv reads the system's certificate store, which holds the machine's registry proxy
 export UV_NATIVE_TLS := 1
+# KLayout's own Python, which has klayout.db
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+BLOCK := rowtest
 
 STAGE := .ci/stage
 
-.PHONY: all env views extract lib verilog signoff test unit update clean
+.PHONY: all env views extract lib verilog block signoff test unit update clean
 
 all: signoff
 
@@ -40,7 +43,18 @@ lib: extract
 verilog: env
 	$(STAGE) verilog $(PY) -m tocml.verilog --lib views/lib --out build/views/verilog
 
-signoff: views extract lib verilog
+# the committed netlist must be the generator's, so the block is placed from what is reviewed
+block: views
+	$(STAGE) block sh -c 'set -e; mkdir -p build/$(BLOCK); \
+	  $(PY) blocks/$(BLOCK)/generate.py --out build/$(BLOCK)/$(BLOCK).v --settings build/$(BLOCK)/template.tcl; \
+	  cmp build/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/$(BLOCK).v || { echo "blocks/$(BLOCK)/$(BLOCK).v differs from what its generator writes"; exit 1; }; \
+	  BLOCK=$(BLOCK) JOBS=$(JOBS) openroad -exit -no_init blocks/flow.tcl > build/$(BLOCK)/flow.log 2>&1 || { tail -20 build/$(BLOCK)/flow.log; exit 1; }; \
+	  grep "^flow:" build/$(BLOCK)/flow.log; \
+	  $(KLAYOUT_PYTHON) blocks/gds.py --def build/$(BLOCK)/$(BLOCK).def --out build/$(BLOCK)/$(BLOCK).gds > build/$(BLOCK)/gds.log 2>&1 || { cat build/$(BLOCK)/gds.log; exit 1; }; \
+	  grep "^gds:" build/$(BLOCK)/gds.log; \
+	  $(PY) blocks/rails.py build/$(BLOCK)/$(BLOCK).def'
+
+signoff: views extract lib verilog block
 	$(STAGE) signoff signoff run $(CONFIG)
 
 unit: env
