@@ -231,14 +231,14 @@ def wire_limit(wire):
     return DERATING * (density * wire.width if wire.width > above else narrow)
 
 
-def cell_loads(block, library_cells, tail_current):
+def cell_loads(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
     """(instance, current, point on VDD, point on VSS) of every cell that draws current."""
     loads = []
     for name, master, x, y, orient in block.cells:
         if master not in library_cells:
             raise RailError(f"{name} is a {master}, which the library does not describe")
         cell, width, height = library_cells[master]
-        current = BIAS_CURRENT if cell.kind == "bias" else cell.tails * tail_current
+        current = bias_current if cell.kind == "bias" else cell.tails * tail_current
         if current == 0:
             continue
         if orient in ("N", "FN"):
@@ -263,8 +263,9 @@ def solve(block, net, loads):
     wires = [wire for wire in block.wires if wire.net == net]
     stops = {index: set() for index in range(len(wires))}
 
-    def attach(layer, point):
-        found = [index for index, wire in enumerate(wires) if wire.layer == layer and wire.holds(point)]
+    def attach(layer, point, direction=None):
+        found = [index for index, wire in enumerate(wires)
+                 if wire.layer == layer and wire.holds(point) and direction in (None, wire.horizontal)]
         for index in found:
             stops[index].add(wires[index].along(point))
         return found
@@ -292,15 +293,15 @@ def solve(block, net, loads):
     for pin_net, layer, (px0, py0, px1, py1) in block.pins:
         if pin_net != net:
             continue
-        # the supply enters where a pin meets the die's edge
-        for point, touches in (
-            (((px0 + px1) / 2, py0), abs(py0 - y0) < 1e-6),
-            (((px0 + px1) / 2, py1), abs(py1 - y1) < 1e-6),
-            ((px0, (py0 + py1) / 2), abs(px0 - x0) < 1e-6),
-            ((px1, (py0 + py1) / 2), abs(px1 - x1) < 1e-6),
+        # the supply enters where a pin meets the die's edge, along a wire that runs to that edge
+        for point, touches, horizontal in (
+            (((px0 + px1) / 2, py0), abs(py0 - y0) < 1e-6, False),
+            (((px0 + px1) / 2, py1), abs(py1 - y1) < 1e-6, False),
+            ((px0, (py0 + py1) / 2), abs(px0 - x0) < 1e-6, True),
+            ((px1, (py0 + py1) / 2), abs(px1 - x1) < 1e-6, True),
         ):
             if touches:
-                for index in attach(layer, point):
+                for index in attach(layer, point, horizontal):
                     fixed.add(node(("wire", index, wires[index].along(point))))
     if not fixed:
         raise RailError(f"no pin of {net} meets the die's edge on a wire of {net}")
@@ -388,20 +389,22 @@ def describe(wire, start, end):
     return f"{wire.layer} at x {wire.start[0]:.2f}, y {start:.2f} to {end:.2f}"
 
 
-def check(block, library_cells, tail_current):
-    """(lines of figures, list of violations)."""
-    loads = cell_loads(block, library_cells, tail_current)
+def check(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
+    """(lines of figures, list of violations, figures by name in A and V)."""
+    loads = cell_loads(block, library_cells, tail_current, bias_current)
     if not any(cell.kind == "bias" for _, cell, _, _ in loads):
         raise RailError(f"{block.name} has no bias cell")
     if not any(cell.kind != "bias" for _, cell, _, _ in loads):
         raise RailError(f"{block.name} has no tail apart from the bias cell")
-    lines, faults = [], []
+    lines, faults, figures = [], [], {}
     total = sum(current for _, _, current, _ in loads)
     lines.append(f"{block.name}: {len(loads)} cells draw {total * 1e3:.3f} mA at {TEMPERATURE:.0f} C")
     drop = {}
     for net in SUPPLIES:
         segments, cuts, cells = solve(block, net, loads)
         drop[net] = cells
+
+        # wire segments, worst by their share of the limit
         worst = {}
         for current, wire, start, end in segments:
             limit = wire_limit(wire)
@@ -410,22 +413,28 @@ def check(block, library_cells, tail_current):
             if current > limit:
                 faults.append(f"{net} {describe(wire, start, end)}: {current * 1e3:.4f} mA over {limit * 1e3:.4f} mA")
         for layer, (current, limit, where) in sorted(worst.items()):
+            figures[f"{net} {layer}"] = current
             lines.append(f"{net} {layer}: worst segment {current * 1e3:.4f} mA of {limit * 1e3:.4f} mA, {where}")
-        worst_cut = {}
+
+        # via cuts
+        worst = {}
         for current, via in cuts:
             limit = DERATING * RATED_CUT[via.cut]
-            if via.cut not in worst_cut or current > worst_cut[via.cut][0]:
-                worst_cut[via.cut] = (current, limit, via)
+            if via.cut not in worst or current > worst[via.cut][0]:
+                worst[via.cut] = (current, limit, via)
             if current > limit:
                 faults.append(f"{net} {via.cut} at ({via.point[0]:.2f}, {via.point[1]:.2f}): "
                               f"{current * 1e3:.4f} mA a cut over {limit * 1e3:.4f} mA")
-        for cut, (current, limit, via) in sorted(worst_cut.items()):
+        for cut, (current, limit, via) in sorted(worst.items()):
+            figures[f"{net} {cut}"] = current
             lines.append(f"{net} {cut}: worst cut {current * 1e3:.4f} mA of {limit * 1e3:.4f} mA, "
                          f"{via.cuts} cuts at ({via.point[0]:.2f}, {via.point[1]:.2f})")
         if not cuts:
             faults.append(f"{net} has no via")
-        lines.append(f"{net}: largest drop {max(cells.values()) * 1e3:.4f} mV")
+        figures[f"{net} drop"] = max(cells.values())
+        lines.append(f"{net}: largest drop {figures[f'{net} drop'] * 1e3:.4f} mV")
 
+    # VSS of the bias cell against every tail
     bias = [name for name, cell, _, _ in loads if cell.kind == "bias"]
     tails = [name for name, cell, _, _ in loads if cell.kind != "bias"]
     difference, pair = -1.0, None
@@ -434,10 +443,11 @@ def check(block, library_cells, tail_current):
             value = abs(drop["VSS"][name] - drop["VSS"][reference])
             if value > difference:
                 difference, pair = value, (reference, name)
+    figures["VSS difference"] = difference
     lines.append(f"VSS difference: {difference * 1e3:.4f} mV of {VSS_DIFFERENCE * 1e3:.1f} mV, between {pair[0]} and {pair[1]}")
     if difference > VSS_DIFFERENCE:
         faults.append(f"VSS difference {difference * 1e3:.4f} mV between {pair[0]} and {pair[1]} over {VSS_DIFFERENCE * 1e3:.1f} mV")
-    return lines, faults
+    return lines, faults, figures
 
 
 def library_sizes():
@@ -455,7 +465,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         sizes, tail_current = library_sizes()
-        lines, faults = check(read_def(arguments.def_path), sizes, tail_current)
+        lines, faults, _ = check(read_def(arguments.def_path), sizes, tail_current)
     except RailError as error:
         print(f"rails: cannot check {arguments.def_path}: {error}")
         return 2
