@@ -21,7 +21,7 @@ First review
      - With the first replica (one tail and one load at a drop of 0.25 VDD), cells under two pairs carried too little current, and the reviewers' schematic run of a two-level multiplexer driven with 0.25 V gave 0.192 V at ss, 1.08 V and 125 C.
      - Serious
      - The replica is a half circuit of the deepest stack, its drop is 0.30 VDD, pairs are W 8 um, L 0.13 um and tails W 4 um, L 0.5 um. The template record holds these sizes.
-     - The swing_buf row of ``signoff run`` at -40, 25 and 125 C on both corners, and the logic check of ``tocml_buf_1``. The swing rows of the two-level cells and a chain bench through the select and clock inputs: not built yet.
+     - The swing_buf and swing_tie rows of ``signoff run`` at -40, 25 and 125 C on both corners, with VBN from ``tocml_bias_1``, whose replica is the deepest stack, and the logic check of ``tocml_buf_1`` and ``tocml_tie_1``. The swing rows of the two-level cells and a chain bench through the select and clock inputs: not built yet.
    * - R2
      - Delays taken at the crossing of ``X`` and ``X_N`` differed from the single-ended re-simulation of the arcs check by up to 18.7 ps at ss and 125 C in the reviewers' runs, against an allowance of 5 % or 2 ps.
      - Serious
@@ -36,7 +36,7 @@ First review
      - Removing the pull-down of VBN leaves the bias cell's own standby current at leakage, so its standby row still passes, and a DC operating point settles the floating VBN near 0 V.
      - Serious
      - The bias bench loads VBN with 128 unit tails and enters standby by a transient from the active state. The fault is judged on the current of the tails (row standby_bias_tails).
-     - The ``[[fault]]`` entry for the removed pull-down and the standby rows: not built yet (bias cell, standby).
+     - ``benches/standby.sp``, which enters standby by a transient and prints the bias cell's own current, the current of 128 unit tails on its VBN and VBN, and the ``[[fault]]`` bias_pulldown_removed, whose patch removes the pull-down from the description and the layout and which the standby_bias_tails row catches.
    * - R5
      - Transient benches of the demonstrator at two corners and in the fault copy, added to characterisation, DRC, LVS and place and route, exceed the 120 core-minutes of a 60-minute CI run on two cores.
      - Serious
@@ -51,7 +51,7 @@ First review
      - In the reviewers' runs, tails of 8 um leaked 127 nA each at tt and 125 C, so the two-tail carry cell would leak 254 nA against the 200 nA standby row.
      - Minor
      - Tails are W 4 um, L 0.5 um, and standby is budgeted per tail. The fast corner of the next release leaves the standby rows at the typical and slow corners.
-     - ``tests/test_descriptions.py`` rejects a tail that differs from the template. The standby rows: not built yet (bias cell, standby).
+     - ``tests/test_descriptions.py`` rejects a tail that differs from the template, and the standby rows of ``tocml_buf_1``, ``tocml_tie_1`` and ``tocml_bias_1`` at 25 and 125 C on both corners. The standby rows of the other cells: not built yet.
    * - R8
      - The plan's carry cell text miscounted the codes on which the multiplexer form differs from Eq. 2 (3, not 7), gave non-unate arcs with the multiplexer form as the function, and needed the sharing of partial groups for its 12-cell tree.
      - Minor
@@ -66,7 +66,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written. The buffer was simulated in the first two, and the cells in which the cases bite hardest are not built yet.
+A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +78,11 @@ A second reading of the plan and the specification (issue 6) raised three cases 
      - Shown by
    * - S1
      - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate for a two-level cell gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No locked row pairs 1.08 V with tt.
-     - Holds for the buffer. Open for the two-level cells and the replica, which are not built yet.
-     - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic, with the fixed 120 uA fixture and with a modelled replica.
+     - Holds for the buffer. Open for the two-level cells, which are not built yet.
+     - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic.
    * - S2
      - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the plan's own sensitivity, while every row simulates identical devices.
-     - Holds for the buffer with its tail current fixed. Open for the replica amplifier's offset and the two-level cells, which are not built yet.
+     - Holds for the buffer, with the bias cell sampled too. Open for the two-level cells, which are not built yet.
      - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
      - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The plan states neither the value nor a permitted driver.
@@ -99,23 +99,46 @@ Measured figures
    * - Case
      - Least swing
      - Run
-   * - S1, extracted buffer, tt, 1.08 V, 125 C, typical rppd
-     - 328.2 mV
+   * - S1, extracted buffer and bias cell, tt, 1.08 V, 125 C, typical rppd
+     - 290.1 mV
      - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_low_supply
-   * - S1, schematic, tt, 1.08 V, 125 C, rppd res_bcs, fixed 120 uA
-     - 298.6 mV
+   * - S1, schematic, tt, 1.08 V, 125 C, rppd res_bcs, bias cell
+     - 284.3 mV
      - ``benches/swing_margin.py``
    * - S1, schematic, same corner, replica modelled with an ideal amplifier
      - 308.0 mV
      - ``benches/swing_margin.py``
-   * - S2, extracted buffer, tt, 125 C, 30 samples
-     - 326.9 mV
+   * - S2, extracted buffer and bias cell, tt, 125 C, 30 samples
+     - 313.6 mV
      - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_mismatch
-   * - S2, schematic, ss, 125 C, 30 samples, fixed tail current
-     - 339.1 mV (sigma 5.8 mV)
+   * - S2, schematic, ss, 125 C, 30 samples of the buffer and the bias cell
+     - 281.9 mV (sigma 6.7 mV)
      - ``benches/swing_margin.py``
-   * - S2, schematic, ss, 125 C, 30 samples, replica loop also sampled
+   * - S2, schematic, ss, 125 C, 30 samples, replica modelled with an ideal amplifier
      - 302.7 mV (sigma 8.0 mV)
      - ``benches/swing_margin.py``
 
-The replica runs of ``benches/swing_margin.py`` model the amplifier as ideal, with no offset, so they do not stand in for the bias cell.
+Bias cell
+---------
+
+Building the bias cell showed two faults of its first circuit, both fixed before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With PDN low the divider tap and the replica node float to VDD, so both amplifier inputs are on, and a path from the PMOS mirror through both input devices into VBN held VBN at 0.15 V and drew 45 to 100 uA with 128 tails in a schematic run.
+     - Serious
+     - A PMOS switch in the sources of the mirror opens in standby, so the amplifier has no supply.
+     - The standby rows standby_bias, standby_bias_tails and standby_vbn.
+   * - B2
+     - With no tails on VBN, a 13 mV step of the reference overshot by 21 % at tt in ``benches/bias_loop.py``, against the 10 % limit, while the wake-up transient stayed within it.
+     - Minor
+     - A second MOS capacitor on VBN (W 4 um, L 4 um) brought it to 5.5 %.
+     - ``benches/bias_loop.py``, which exits 1 above 10 %, and the bias_overshoot row.
