@@ -17,7 +17,7 @@ BLOCK := rowtest
 
 STAGE := .ci/stage
 
-.PHONY: all env views extract lib verilog block signoff test unit update clean
+.PHONY: all env views extract lib verilog block signoff test unit loop update clean
 
 all: signoff
 
@@ -60,7 +60,11 @@ signoff: views extract lib verilog block
 unit: env
 	$(STAGE) unit $(PY) -m pytest -q tests
 
-test: unit signoff
+# the bias loop's step response and amplifier offset, which no row of the specification holds
+loop: env views
+	$(STAGE) loop $(PY) benches/bias_loop.py
+
+test: unit loop signoff
 
 update: extract
 	$(PY) -m tocml.views --views views
