@@ -1,0 +1,184 @@
+tocml library
+=============
+
+tocml is a library of MOS current-mode logic cells for IHP SG13G2, drawn for the 1.2 V thin-oxide devices and placed in rows of their own. Every logic signal is a differential pair of nets ``X`` and ``X_N``, and inversion is an exchange of the two nets. One bias cell per block sets the tail current of every gate through the net VBN, and powers the block down through PDN.
+
+Signals
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.20 V, 1.08 V at ss
+     - one supply
+   * - Input levels
+     - VDD - 0.25 V and VDD
+     - as driven by the logic check and the benches
+   * - Output 0 and 1
+     - at most VDD - 0.25 V, at least VDD - 0.05 V
+     - as judged by the logic check
+   * - Single-ended swing
+     - 0.30 VDD nominal, at least 0.25 V
+     - set by the replica in ``tocml_bias_1``
+   * - Unit tail
+     - sg13_lv_nmos, W 4 um, L 0.5 um
+     - 120 uA at tt
+   * - Pair devices
+     - sg13_lv_nmos, W 8 um, L 0.13 um
+     - four fingers of 2 um
+   * - Load
+     - rppd, w 0.5 um, l 5.63 um
+     - 3.0 kOhm at tt
+
+Template
+--------
+
+Every cell follows ``template.toml``, which the generators, the tests and the block flow read. ``tocml.conform`` checks each drawn cell against it when the views are written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Site
+     - ``tocml_site``, 0.48 um by 7.56 um, symmetric in Y
+   * - Tracks
+     - 0.48 um in X from 0.24 um, 0.42 um in Y from 0.21 um
+   * - Rails
+     - Metal1, 0.9 um wide, centred on the top (VDD) and bottom (VSS) edges
+   * - VBN and PDN
+     - Metal3, 0.3 um wide, across the cell on tracks 2 (y = 1.05 um) and 15 (y = 6.51 um)
+   * - Differential pins
+     - Metal2 on adjacent vertical tracks, ``X`` left of ``X_N``
+   * - Wells and implants
+     - NWell from y = 5.88 um to 0.6 um above the top edge, pSD 0.45 um each side of the bottom edge, both 0.31 um beyond the cell's sides
+   * - Taps
+     - a ptap strip under VSS and an ntap strip under VDD in every cell, one contact a site
+
+VBN and PDN are 0.3 um wide so that a one-site fill cell meets the Metal3 minimum area. Each therefore also blocks the Metal3 tracks next to it for the router.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 10 15 25
+
+   * - Cell
+     - Function
+     - Sites
+     - Area, um2
+     - Note
+   * - ``tocml_buf_1``
+     - Y = A
+     - 17
+     - 61.69
+     - one tail
+   * - ``tocml_tie_1``
+     - Y = 1
+     - 17
+     - 61.69
+     - one tail, the buffer's layout with its gates tied
+   * - ``tocml_bias_1``
+     - VBN, power-down on PDN
+     - 138
+     - 500.77
+     - one per block, at most 128 unit tails on its VBN
+   * - ``tocml_tap_1``
+     - taps
+     - 1
+     - 3.63
+     - CLASS CORE WELLTAP
+   * - ``tocml_fill_1``, ``_2``, ``_4``, ``_8``
+     - fill
+     - 1, 2, 4, 8
+     - 3.63 to 29.03
+     - CLASS CORE SPACER
+
+Bias cell
+---------
+
+``tocml_bias_1`` holds a replica half circuit of the deepest stack: a load, an upper and a lower pair device with their gates at VDD, and a unit tail on VBN. An amplifier sets VBN so that the replica's load drops the same voltage as the upper three of ten rppd units of a divider from VDD, that is 0.30 VDD. The amplifier is a five-transistor stage with W 4 um, L 2 um input devices and a PMOS mirror, biased by a mirror from four rppd units, so the cell has no state without current. Two MOS capacitors of W 4 um, L 4 um load VBN.
+
+With PDN low, an NMOS switch opens the foot of the divider, another opens the amplifier's bias, a PMOS switch opens the sources of the mirror, and an NMOS pulls VBN to VSS. Every tail on VBN then carries only leakage.
+
+VBN may drive at most 128 unit tails. The loop was checked at 0 and 128 tails.
+
+Figures
+-------
+
+The figures below were taken on the extracted netlists by ``signoff run signoff/tocml.toml --only spec`` after the bias cell's second capacitor was added. Each is the worst over the corners and temperatures that its row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 15 25
+
+   * - Row
+     - Worst
+     - Limit
+     - Where
+   * - swing of ``tocml_buf_1``
+     - 294.1 mV
+     - at least 250 mV
+     - ss, 125 C
+   * - swing of ``tocml_tie_1``
+     - 306.6 mV
+     - at least 250 mV
+     - ss, 125 C
+   * - standby of ``tocml_buf_1``
+     - 53.2 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_tie_1``
+     - 53.2 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_bias_1``
+     - 123.6 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of 128 tails on VBN
+     - 6.15 uA
+     - at most 10 uA
+     - tt, 125 C
+   * - VBN in standby, 128 tails
+     - 0.061 mV
+     - at most 50 mV
+     - tt, 125 C
+   * - VBN overshoot after PDN rises
+     - 0.58 %
+     - at most 10 %
+     - tt, no tails
+   * - wake-up after PDN rises
+     - 146.7 ns
+     - at most 1000 ns
+     - ss, 128 tails
+   * - buffer swing with 128 tails on VBN
+     - 294.1 mV
+     - at least 250 mV
+     - ss, 128 tails
+   * - delay of ``tocml_buf_1``, stretch
+     - 47.9 ps
+     - at most 35 ps
+     - ss
+   * - toggle rate of a buffer chain, stretch
+     - 1.27 GHz
+     - at least 5 GHz
+     - ss
+
+The static power of ``tocml_buf_1`` in its Liberty is 142.5 uW at tt and 99.3 uW at ss, which is its tail current of 118.8 uA and 92 uA. Its input capacitance is 16.3 fF at tt.
+
+The loop's response to a 6 to 10 mV step of the reference, from ``benches/bias_loop.py`` on the schematic, overshoots by 5.5 % at tt with no tails and not at all with 128 tails. Over 30 mismatch samples the amplifier's offset has a sigma of 2.2 mV at tt and 2.5 mV at ss. At ss its mean is 10.6 mV, a systematic error of the five-transistor stage whose mirror sees different drain voltages on its two sides, so the replica drops 0.28 VDD there rather than 0.30 VDD.
+
+Views
+-----
+
+Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own. ``make update`` writes every committed view again.
+
+The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change.

@@ -51,4 +51,4 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` means the library is
 
 ## Documents
 
-The design review table is `doc/design_review.rst`.
+The reference manual is `doc/library.rst`, and the design review table is `doc/design_review.rst`.
