@@ -31,7 +31,7 @@ First review
      - Every inner rail serves two rows, so a 0.44 um Metal1 rail strapped every 22 um carried twice its current limit, and the limits of the process specification were used at 125 C although they are rated at 105 C.
      - Serious
      - Rails are 0.9 um of Metal1, strapped on Metal4 every 9 um or closer with at least five cuts at each via level, against half the rated limits. The VSS difference between the bias cell and any tail is held to 3 mV.
-     - The project's check of rail segments, vias and the VSS difference on the routed block, with its own tests: not built yet (rowtest).
+     - ``blocks/rails.py`` on the routed ``rowtest`` block, run by the ``block`` stage of ``make`` and failing it on a violation or an unreadable DEF. Its tests in ``tests/test_rails.py`` take each limit just under and just past, the worst segment first and last, broken DEFs, and a hand calculation of one row.
    * - R4
      - Removing the pull-down of VBN leaves the bias cell's own standby current at leakage, so its standby row still passes, and a DC operating point settles the floating VBN near 0 V.
      - Serious

@@ -24,7 +24,7 @@ The Python environment `.venv` is made by `make` on first use, from the pyenv in
 
 The environment is made again when `pyproject.toml` changes.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser.
+Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser.
 
 ## Tools
 
@@ -37,7 +37,43 @@ The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT` (default
 | KLayout | the kit's DRC deck |
 | Magic | extraction for LVS and parasitics |
 | netgen | LVS |
-| OpenROAD | place and route of the blocks, once they are built |
+| OpenROAD | place and route of the blocks |
+| KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | the GDS of a routed block |
+
+## Blocks
+
+`rowtest` is a block of every row cell, placed and routed so that `signoff` has a routed block to check until the demonstrator replaces it. `make block` builds it in four steps, all of which write under `build/rowtest/`.
+
+1. `blocks/rowtest/generate.py` writes the netlist and the template's values for the flow. The netlist must equal the committed `blocks/rowtest/rowtest.v`, so a change to the generator is committed with the netlist that it writes.
+2. `blocks/flow.tcl` places and routes the block in OpenROAD (`openroad -exit -no_init blocks/flow.tcl` with `BLOCK=rowtest`) and writes `rowtest.odb` and `rowtest.def`. Its log is `flow.log`.
+3. `blocks/gds.py`, run with KLayout's Python, writes `rowtest.gds` from the DEF and the cells' GDS in `build/gds/`, so `make views` must have run first.
+4. `blocks/rails.py` checks the supply grid of the routed DEF and fails the build on a violation or on a DEF that it cannot read.
+
+The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, and a `tocml_tie_1` with two buffers. Every chain input and every leaf output is a pair of block pins, and PDN is a block pin. The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
+
+The flow sizes the core for 55 % utilisation and makes rows of `tocml_site` that alternate in orientation, with tracks of 0.48 um in X and 0.42 um in Y on Metal1 to Metal5. A `tocml_tap_1` is placed at each row end, and the gaps are filled with the `tocml_fill_*` cells after placement. The flow stops when a row cell is missing from the placed block.
+
+The supply grid follows the rail budget of the architecture.
+
+| Item | Value |
+|---|---|
+| Rails | Metal1, 0.9 um, along every row edge |
+| Straps | Metal4, 1.8 um, to both die edges, where they are the VDD and VSS pins |
+| Strap pitch | 8.64 um for each net, VDD and VSS straps alternating |
+| Via stacks | Metal1 to Metal4 at every crossing of a rail and a strap of its net, 2 by 4 cuts at each level |
+
+Where a cell has its own Metal2 or Via1 next to a rail, a via stack cannot be placed beside it, so the flow moves all straps together to the first offset that clears every such cell. VBN and PDN run along each row on the cells' own Metal3 tracks, joined by abutment. Only the tap cells' VBN and PDN pins are on the nets while the router works, and it joins the rows through them. The other cells' pins are put back on the nets before the DEF is written. With every cell's full-width pin on these nets, pin access took several minutes.
+
+The rail check solves the resistor network of each supply: rail and strap segments, via cuts and the die-edge ends of the pins. Each cell's current enters its rail at the cell's centre, 120 uA for each tail of its description and 0.2 mA for the bias cell. Resistances are the largest sheet and via resistances of the process specification (sections 2.13 and 2.14), raised to 125 C by the sheet's temperature coefficient. The check reports the worst segment of each layer, the worst cut of each via level and the largest VSS difference between the bias cell and a tail, against the limits below.
+
+| Item | Limit |
+|---|---|
+| Metal1 wider than 0.36 um | 0.5 mA a micrometre of width |
+| Metal2 to Metal5 wider than 0.3 um | 1 mA a micrometre of width |
+| Via1 to Via4 | 0.2 mA a cut |
+| VSS difference, bias cell to any tail | 3 mV |
+
+These are half of the ratings of the process specification (section 2.15). `signoff` checks the routed block itself through `[routed]` in `signoff/tocml.toml`, which names `build/rowtest/rowtest.odb` and `build/rowtest/rowtest.gds`.
 
 ## Sign-off verdict
 
