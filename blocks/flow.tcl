@@ -1,5 +1,4 @@
-# openroad -exit -no_init blocks/flow.tcl, from the repository, with BLOCK set;
-# reads build/BLOCK/template.tcl and blocks/BLOCK/BLOCK.v, writes build/BLOCK/
+# BLOCK=rowtest openroad -exit -no_init blocks/flow.tcl, from the repository
 
 set block $::env(BLOCK)
 set out build/$block
@@ -8,9 +7,8 @@ source $out/template.tcl
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set threads [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [exec nproc]}]
 
-# power grid, against half the rated limits at 125 C:
-# straps of each net every 8.64 um (the rail budget allows 9), 2 rows by 3 cuts
-# or more at each via level of a 0.9 um rail
+# the rail budget allows straps of each net every 9 um and needs five cuts at
+# each via level; a 1.8 um strap over a 0.9 um rail takes 2 by 4
 set strap_layer Metal4
 set strap_width 1.80
 set strap_pitch 8.64

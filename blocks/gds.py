@@ -113,7 +113,8 @@ def add_pins(layout, top, pins):
     for net, layer, box, units in pins:
         if layer not in METALS:
             raise GdsError(f"pin {net} is on {layer}, which has no GDS layer here")
-        scaled = box * (1.0 / units / layout.dbu) if units * layout.dbu != 1 else box
+        factor = units * layout.dbu
+        scaled = box if abs(factor - 1) < 1e-9 else box * (1 / factor)
         number = METALS[layer]
         for datatype in (DRAWING, PIN):
             top.shapes(layout.layer(number, datatype)).insert(scaled)
@@ -145,9 +146,6 @@ def main():
             if not layout.has_cell(name) or layout.cell(name).is_empty():
                 raise GdsError(f"{name} came out empty, so its GDS was not used")
         add_pins(layout, top, block_pins(arguments.def_path))
-        for cell in list(layout.each_cell()):
-            if cell.cell_index() != top.cell_index() and cell.name not in masters and cell.parent_cells() == 0:
-                layout.delete_cell(cell.cell_index())
     except (GdsError, RuntimeError) as error:
         print(f"gds: {error}", file=sys.stderr)
         return 1
