@@ -8,11 +8,10 @@ export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/tocml.toml
 CELLS := tocml_buf_1 tocml_tie_1 tocml_bias_1
 JOBS ?= $(shell nproc)
-export PDK_ROOT ?= /opt/pdk
 # uv reads the system's certificate store, which holds the machine's registry proxy
 export UV_NATIVE_TLS := 1
 # KLayout's own Python, which has klayout.db
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BLOCK := rowtest
 
 STAGE := .ci/stage
@@ -43,7 +42,7 @@ lib: extract
 verilog: env
 	$(STAGE) verilog $(PY) -m tocml.verilog --lib views/lib --out build/views/verilog
 
-# the committed netlist must be the generator's, so the block is placed from what is reviewed
+# the committed netlist must be the generator's own output
 block: views
 	$(STAGE) block sh -c 'set -e; mkdir -p build/$(BLOCK); \
 	  $(PY) blocks/$(BLOCK)/generate.py --out build/$(BLOCK)/$(BLOCK).v --settings build/$(BLOCK)/template.tcl; \

@@ -1,4 +1,4 @@
-"""Runs the project's decks by hand, outside signoff, with the same models and cells that signoff supplies."""
+"""Runs the project's decks outside signoff, with the same models and cells that signoff supplies."""
 
 import re
 import tomllib

@@ -26,7 +26,7 @@ class GdsError(Exception):
 
 
 def tech_lef():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT", "")
     path = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     if not path.is_file():
         raise GdsError(f"no technology LEF at {path}")

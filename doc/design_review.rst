@@ -3,7 +3,7 @@ Design review
 
 Three reviewers read the first plan of the library, each looking for one kind of failure, and found nine faults. They are described in full in "Design review of the tocml architecture", sections R1 to R9, and the fixes are part of "tocml architecture". The table below keeps, for each finding, the case that fails, its severity, the fix and the test or run that will show whether the fix holds. "Not built yet" means that the test belongs to a later part of the order of work ("tocml architecture", section Order of work). An entry that names a test or run says where it is, not that it has passed.
 
-Later work that changes the architecture is reviewed in the same way and adds a row.
+Later work that changes the architecture goes through the same kind of reading and adds a row.
 
 First review
 ------------
@@ -45,7 +45,7 @@ First review
    * - R6
      - The toggle rate was checked against 1/(2 td), 15.6 GHz for a 32 ps stage, at which the reviewers' buffer chain gave 18 mV of swing.
      - Serious
-     - The toggle rate is the highest square-wave rate at which a loaded chain still gives 0.25 V, checked by hand with swing = I R tanh(1 / (4 f tau)) and tau = td / 0.69. The stretch goals were lowered to match.
+     - The toggle rate is the highest square-wave rate at which a loaded chain still gives 0.25 V, compared with the hand calculation swing = I R tanh(1 / (4 f tau)) and tau = td / 0.69. The stretch goals were lowered to match.
      - The toggle_buf stretch row of ``signoff run`` and the unit test that compares the toggle rate with the hand check.
    * - R7
      - In the reviewers' runs, tails of 8 um leaked 127 nA each at tt and 125 C, so the two-tail carry cell would leak 254 nA against the 200 nA standby row.
@@ -66,7 +66,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the plan as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
+A second reading of the architecture and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the architecture as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
@@ -32,7 +32,7 @@ def run(deck, folder, timeout=600):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not SPICEINIT.exists():
-        raise SimulationError(f"the kit's .spiceinit is missing: {SPICEINIT}")
+        raise SimulationError(f"the kit's .spiceinit is missing: {SPICEINIT}; PDK_ROOT must name the folder of the kits")
     # one thread a run, so that parallel workers do not share cores
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)

@@ -1,4 +1,4 @@
-/* written by hand for the Verilog tests; the tables are made up and unequal on purpose */
+/* written for the Verilog tests; the table values are arbitrary and unequal on purpose */
 library (tocml_tt) {
   time_unit : "1ns";
   capacitive_load_unit (1, ff);

@@ -13,7 +13,7 @@ Two commands do all of the set-up and the work.
 | `make` | builds every view, extracts and characterises the cells, and runs `signoff run signoff/tocml.toml` |
 | `make test` | runs the unit tests in `tests/`, then the same build and sign-off |
 
-The Python environment `.venv` is made by `make` on first use, from the pyenv interpreter 3.12.1. It is found through `$PYENV_ROOT` or `pyenv root`, and `PYTHON312=/path/to/python3.12` overrides both. The packages are installed with uv:
+The Python environment `.venv` is made by `make` on first use, from the pyenv interpreter 3.12.1. It is found through `$PYENV_ROOT` or `pyenv root`, and setting `PYTHON312` to another 3.12 interpreter overrides both. The packages are installed with uv:
 
 - `gdsfactory~=9.51.0`
 - `gplugins[sax]~=2.1.0`
@@ -28,7 +28,7 @@ Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`
 
 ## Tools
 
-The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT` (default `/opt/pdk`).
+The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT`.
 
 | Tool | Used for |
 |---|---|
@@ -38,7 +38,7 @@ The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT` (default
 | Magic | extraction for LVS and parasitics |
 | netgen | LVS |
 | OpenROAD | place and route of the blocks |
-| KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | the GDS of a routed block |
+| KLayout's Python (`$PYTHON_EXE`) | the GDS of a routed block |
 
 ## Blocks
 
