@@ -48,12 +48,20 @@ def test_delay_is_0p69_rc(tmp_path, corner):
     assert 0.8 * hand_ps < delay < 1.25 * hand_ps
 
 
+IDEAL_BIAS = """.subckt tocml_bias_1 VBN PDN VDD VSS
+ifixture VSS VBN 120u
+xfixture VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+.ends
+"""
+
+
 def test_toggle_rate_against_tanh(tmp_path):
     swing = runner.figures(run(runner.BENCHES / "swing.sp", tmp_path / "swing"), ["tail_ua"])
     swing_v = swing["tail_ua"] * 1e-6 * load_ohm(tmp_path / "load", "tt")
     corner = runner.corners()["tt"]
     header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    netlist = runner.schematic("tocml_buf_1") + "\n" + runner.schematic("tocml_bias_1")
+    # an ideal 120 uA mirror stands in for the bias cell, which the hand check does not need
+    netlist = runner.schematic("tocml_buf_1") + "\n" + IDEAL_BIAS
     rate, stage_ps = toggle.measure(header, netlist, corner["vdd"], tmp_path / "toggle",
                                     low=1.0, high=4.0, steps=3)
 
