@@ -1,6 +1,5 @@
 import importlib
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -421,7 +420,6 @@ def test_fixture_cell_without_its_netlist_fails(tmp_path):
 
 # against a hand calculation
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
 def test_light_load_delay_against_rc(tmp_path):
     """The buffer's delay at the lightest load, from the description's netlist at tt, against 0.69 R C.
     R and C come from a small AC run in the same deck: 1 A of AC current into Y of two static copies,
@@ -473,7 +471,6 @@ def test_light_load_delay_against_rc(tmp_path):
         ch.measure_row(SETUP, found, corner, stimulus, line, [load], exchanged)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not ngspice.SPICEINIT.exists(), reason="needs ngspice and the kit")
 def test_tie_static_power_against_its_tail_current(tmp_path):
     """The tie's static power at tt, from the description's netlists, against hand figures.
     With the ideal fixture it is VDD times 120 uA, within 10 % because the tail mirrors the diode
