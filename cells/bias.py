@@ -37,23 +37,27 @@ def describe():
         nmos("MRU", "rep", "VDD", "rmid", 8.0, 0.13, 4, "pair"),
         nmos("MRL", "rmid", "VDD", "rtail", 8.0, 0.13, 4, "pair"),
         nmos("MRT", "rtail", "VBN", "VSS", 4.0, 0.5, 2, "tail"),
-        # reference at 0.70 VDD, cut at its foot in standby
+        # reference at 0.70 VDD; the foot switch is wide, because 0.3 of its drop is lost from the reference
         *chain("RD", "VDD", "dbot", DIVIDER_UNITS, tap=(TOP_UNITS, "ref")),
-        nmos("MSD", "dbot", "PDN", "VSS", 2.0, 0.5),
+        nmos("MSD", "dbot", "PDN", "VSS", 16.0, 0.13, 8),
         # amplifier bias from rppd, so there is no zero-current state
         *chain("RB", "VDD", "nb", BIAS_UNITS),
         nmos("MSB", "nb", "PDN", "bd", 2.0, 0.5),
         nmos("MB", "bd", "bd", "VSS", 4.0, 1.0, 2),
         nmos("MBT", "ct", "bd", "VSS", 2.0, 1.0),
-        # amplifier: replica on the mirror's diode side, reference on the output side
-        nmos("M1", "d1", "rep", "ct", 4.0, 2.0, 2),
-        nmos("M2", "VBN", "ref", "ct", 4.0, 2.0, 2),
+        # symmetric amplifier: both input drains sit on diodes, so the pair sees equal drain voltages
+        nmos("M1", "d1", "ref", "ct", 8.0, 2.0, 4),
+        nmos("M2", "d2", "rep", "ct", 8.0, 2.0, 4),
         pmos("MSP", "ps", "pdnb", "VDD", 4.0, 0.13, 2),
-        pmos("P1", "d1", "d1", "ps", 4.0, 1.0, 2),
-        pmos("P2", "VBN", "d1", "ps", 4.0, 1.0, 2),
+        pmos("P1", "d1", "d1", "ps", 8.0, 2.0, 4),
+        pmos("P2", "d2", "d2", "ps", 8.0, 2.0, 4),
+        pmos("P3", "n3", "d1", "ps", 4.0, 2.0, 2),
+        pmos("P4", "VBN", "d2", "ps", 4.0, 2.0, 2),
+        nmos("N3", "n3", "n3", "VSS", 0.8, 4.0),
+        nmos("N4", "VBN", "n3", "VSS", 0.8, 4.0),
         # VBN capacitor and standby pull-down
-        nmos("MC", "VSS", "VBN", "VSS", 4.0, 4.0, 2),
-        nmos("MC2", "VSS", "VBN", "VSS", 4.0, 4.0, 2),
+        nmos("MC", "VSS", "VBN", "VSS", 12.0, 4.0, 6),
+        nmos("MC2", "VSS", "VBN", "VSS", 12.0, 4.0, 6),
         nmos("MPD", "VBN", "pdnb", "VSS", 1.0, 0.5),
         pmos("MIP", "pdnb", "PDN", "VDD", 1.0, 0.13),
         nmos("MIN", "pdnb", "PDN", "VSS", 0.5, 0.13),

@@ -154,6 +154,7 @@ POSITIVE = [
     ("bias_point", "tail_l"),
     ("bias_point", "pair_w"),
     ("bias_point", "pair_l"),
+    ("bias_point", "stacked_pair_w"),
 ]
 
 
@@ -252,7 +253,7 @@ def test_supply_not_positive(value):
     rejected(changed, r"process\.vdd")
 
 
-@pytest.mark.parametrize("key", ["tail_w", "tail_l", "pair_w", "pair_l"])
+@pytest.mark.parametrize("key", ["tail_w", "tail_l", "pair_w", "pair_l", "stacked_pair_w"])
 def test_device_size_off_grid(key):
     changed = record()
     changed["bias_point"][key] = round(changed["bias_point"][key] + 0.001, 6)

@@ -104,11 +104,12 @@ def validate(cell, template):
                 f"{cell.name}: tail {device.name} is W {device.w} L {device.l}, the template's unit tail is "
                 f"W {bias['tail_w']} L {bias['tail_l']}"
             )
-        if device.role == "pair" and (abs(device.w - bias["pair_w"]) > 1e-9 or abs(device.l - bias["pair_l"]) > 1e-9):
-            raise DescriptionError(
-                f"{cell.name}: pair device {device.name} is W {device.w} L {device.l}, the template's pair is "
-                f"W {bias['pair_w']} L {bias['pair_l']}"
-            )
+        for role, key, what in (("pair", "pair_w", "pair"), ("stacked", "stacked_pair_w", "pair of a cell with two levels")):
+            if device.role == role and (abs(device.w - bias[key]) > 1e-9 or abs(device.l - bias["pair_l"]) > 1e-9):
+                raise DescriptionError(
+                    f"{cell.name}: pair device {device.name} is W {device.w} L {device.l}, the template's {what} is "
+                    f"W {bias[key]} L {bias['pair_l']}"
+                )
     roles = [device for device in cell.devices if device.role == "tail"]
     if len(roles) != cell.tails:
         raise DescriptionError(f"{cell.name}: {len(roles)} tail devices for {cell.tails} tail units")

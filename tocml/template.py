@@ -43,6 +43,7 @@ SCHEMA = {
         "tail_l": float,
         "pair_w": float,
         "pair_l": float,
+        "stacked_pair_w": float,
     },
 }
 
@@ -136,6 +137,7 @@ def validate(record):
         ("bias_point", "tail_l"),
         ("bias_point", "pair_w"),
         ("bias_point", "pair_l"),
+        ("bias_point", "stacked_pair_w"),
     ]:
         if record[section][key] <= 0:
             raise TemplateError(f"template: {section}.{key} must be positive")
