@@ -1,11 +1,14 @@
-tocml_buf_1 and tocml_tie_1 static swing, least of Y and Y_N over both input states
-* the inputs sit at vdd and vdd - 0.25 V. one copy of the cell is stepped through both states,
-* so that a mismatch sample stays one circuit. the swing of a net is its level in the state that
-* drives it high less its level in the state that drives it low. the tie has one state, so its
-* swing is its Y less its Y_N.
+tocml_buf_1, tocml_tie_1 and tocml_carry2_1 static swing, least over every input state
+* the inputs sit at vdd and vdd - 0.25 V. each cell is one copy stepped through its states, so
+* that a mismatch sample stays one circuit. the swing of a net is its lowest level in the states
+* that drive it high less its highest level in the states that drive it low, and a cell's swing is
+* the least over its output nets. the tie has one state, so its swing is its Y less its Y_N. the
+* carry cell steps through all sixteen codes and is judged by its multiplexer form, which is what
+* it drives on every code. high_mv is how far the lowest high level of an output lies under vdd.
 
 .param vdd=1.2
 .param drive=0.25
+.csparam drive={drive}
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
@@ -17,10 +20,23 @@ vstate state 0 0
 ba a 0 v = v(VDD) - {drive} * (1 - v(state))
 bb an 0 v = v(VDD) - {drive} * v(state)
 
-* the meter carries the cell's whole tail current
+* the meters carry each cell's whole tail current
 vmeter VDD cell 0
 xdut a an y yn VBN VDD cell VSS tocml_buf_1
 xtie tie_y tie_yn VBN VDD VDD VSS tocml_tie_1
+
+* code bits, most significant first: A1, B1, A0, B0
+vcode code 0 0
+ba1 a1 0 v = v(VDD) - {drive} * (1 - floor((v(code) + 0.5) / 8))
+ba1n a1n 0 v = v(VDD) - {drive} * floor((v(code) + 0.5) / 8)
+bb1 b1 0 v = v(VDD) - {drive} * (1 - (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8)))
+bb1n b1n 0 v = v(VDD) - {drive} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+ba0 a0 0 v = v(VDD) - {drive} * (1 - (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4)))
+ba0n a0n 0 v = v(VDD) - {drive} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb0 b0 0 v = v(VDD) - {drive} * (1 - (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2)))
+bb0n b0n 0 v = v(VDD) - {drive} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+vcarry VDD carry 0
+xcarry a1 a1n b1 b1n a0 a0n b0 b0n w wn v vn VBN VDD carry VSS tocml_carry2_1
 
 .control
 dc vstate 0 1 1
@@ -39,5 +55,46 @@ let tie_mv = 1000 * (v(tie_y)[0] - v(tie_yn)[0])
 let tie_high_mv = 1000 * (v(VDD)[0] - v(tie_y)[0])
 print y_mv yn_mv high_mv tail_ua tie_high_mv
 print buf_mv tie_mv
+
+dc vcode 0 15 1
+* each input's logic level, and each output's level in the multiplexer form
+let middle = v(VDD) - drive / 2
+let in_a1 = v(a1) gt middle
+let in_b1 = v(b1) gt middle
+let in_a0 = v(a0) gt middle
+let in_b0 = v(b0) gt middle
+let want_w = in_b0 * in_a1 + (1 - in_b0) * in_b1
+let want_v = in_a0 * in_a1 + (1 - in_a0) * in_b1
+* a net's lowest high and highest low, with the other states masked off by a volt
+let w_high = vecmin(v(w) + (1 - want_w))
+let w_low = vecmax(v(w) - want_w)
+let wn_high = vecmin(v(wn) + want_w)
+let wn_low = vecmax(v(wn) - (1 - want_w))
+let v_high = vecmin(v(v) + (1 - want_v))
+let v_low = vecmax(v(v) - want_v)
+let vn_high = vecmin(v(vn) + want_v)
+let vn_low = vecmax(v(vn) - (1 - want_v))
+let carry2_w_mv = 1000 * (w_high - w_low)
+if 1000 * (wn_high - wn_low) < carry2_w_mv
+  let carry2_w_mv = 1000 * (wn_high - wn_low)
+end
+let carry2_v_mv = 1000 * (v_high - v_low)
+if 1000 * (vn_high - vn_low) < carry2_v_mv
+  let carry2_v_mv = 1000 * (vn_high - vn_low)
+end
+let lowest_high = w_high
+if wn_high < lowest_high
+  let lowest_high = wn_high
+end
+if v_high < lowest_high
+  let lowest_high = v_high
+end
+if vn_high < lowest_high
+  let lowest_high = vn_high
+end
+let carry2_high_mv = 1000 * (v(VDD)[0] - lowest_high)
+let carry2_tail_ua = 1e6 * mean(i(vcarry))
+print carry2_tail_ua
+print carry2_w_mv carry2_v_mv carry2_high_mv
 .endc
 .end

@@ -1,6 +1,6 @@
 import pytest
 
-from tocml.ngspice import SimulationError, values
+from tocml.ngspice import SimulationError, failure, values
 
 
 def test_values_read_numbers():
@@ -12,3 +12,28 @@ def test_values_read_numbers():
 def test_values_refuse_garbled_or_missing(log):
     with pytest.raises(SimulationError, match="swing"):
         values(log, ["swing"])
+
+
+RECOVERED = "Warning: singular matrix:  check node xbias.rd5\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_recovered_singular_matrix_passes():
+    assert failure("Note: Simulation executed from .control section\n" + RECOVERED + "buf_mv = 3.06e+02\n") is None
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        "Warning: singular matrix:  check node xbias.rd5\n",
+        "Warning: singular matrix:  check node xbias.rd5\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+        "Warning: singular matrix:  check node a\n" + "\n" * 6 + "Note: Dynamic gmin stepping completed\n",
+        RECOVERED + "Warning: singular matrix:  check node b\n",
+    ],
+)
+def test_unrecovered_singular_matrix_fails(log):
+    assert "singular matrix" in failure(log)
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector y", "doAnalyses: TRAN:  Timestep too small", "error: measure y_up failed"])
+def test_errors_fail_even_after_recovery(line):
+    assert failure(RECOVERED + line + "\n") == line

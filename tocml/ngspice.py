@@ -42,7 +42,8 @@ def run(deck, folder, timeout=600):
             ["ngspice", "-b", "deck.sp"],
             cwd=folder,
             env=env,
-            capture_output=True,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
             text=True,
             timeout=timeout,
         )
@@ -50,16 +51,34 @@ def run(deck, folder, timeout=600):
         raise SimulationError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice timed out in {folder}") from error
-    log = result.stdout + result.stderr
+    log = result.stdout
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed in {folder} (exit {result.returncode}):\n{log[-2000:]}")
-    for pattern in (r"^Error", r"error:", r"could not find a valid modelname", r"singular matrix", r"timestep too small"):
-        match = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
-        if match:
-            line = log[log.rfind("\n", 0, match.start()) + 1 : log.find("\n", match.end())]
-            raise SimulationError(f"ngspice reported an error in {folder}: {line.strip()}")
+    line = failure(log)
+    if line is not None:
+        raise SimulationError(f"ngspice reported an error in {folder}: {line}")
     return log
+
+
+FATAL = (r"^Error", r"error:", r"could not find a valid modelname", r"timestep too small")
+# ngspice answers a singular matrix in an operating point by stepping gmin or the sources
+RECOVERY = re.compile(r"stepping completed", re.IGNORECASE)
+RECOVERY_LINES = 6
+
+
+def failure(log):
+    """The first line of a log that voids the run, or None. A singular matrix counts unless the
+    stepping that follows it completes within the next few lines."""
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if any(re.search(pattern, line, re.IGNORECASE) for pattern in FATAL):
+            return line.strip()
+        if re.search(r"singular matrix", line, re.IGNORECASE):
+            following = lines[index + 1 : index + 1 + RECOVERY_LINES]
+            if not any(RECOVERY.search(later) for later in following):
+                return line.strip()
+    return None
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
