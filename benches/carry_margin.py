@@ -82,7 +82,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="swing and high level of tocml_carry2_1 in the second review's cases")
     parser.add_argument("--folder", default=str(runner.ROOT / "build" / "carry_margin"))
     parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     try:
         netlist, folder = netlist_of(args)

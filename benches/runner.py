@@ -54,7 +54,7 @@ def compose(deck, netlist, header_text, params):
     return f"{title}\n{threads}\n{header_text}\n{netlist}\n{body.rstrip()}\n{overrides}\n.end\n"
 
 
-def simulate(deck, folder, process, vdd, temp, res, cells=("tocml_buf_1", "tocml_tie_1", "tocml_bias_1"), mismatch=False, seed=None,
+def simulate(deck, folder, process, vdd, temp, res, cells=("tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_bias_1"), mismatch=False, seed=None,
              params=None, netlist=None):
     """Run a deck (a path or its text) at one set of conditions and return ngspice's log."""
     text = Path(deck).read_text() if isinstance(deck, Path) else deck

@@ -21,7 +21,7 @@ BOUNDS = {
 }
 
 
-def netlist(width):
+def netlist(width=None):
     cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(width)]
     return "\n".join(characterise.schematic_netlist(cell) for cell in cells)
 
@@ -49,7 +49,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="carry cell margins at each pair width, on the schematic")
     parser.add_argument("--folder", default=str(runner.ROOT / "build" / "width_study"))
     parser.add_argument("--samples", type=int, default=carry_margin.SAMPLES)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     table = {}
     try:

@@ -9,8 +9,9 @@ from benches import runner, swing_margin, toggle
 from tocml import ngspice
 
 CASES = Path(__file__).parent / "cases"
-FAKE = Template((CASES / "fake_buf.sp").read_text())
-LEVELS = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"}
+FAKE = Template((CASES / "fake_buf.sp").read_text() + (CASES / "fake_carry2.sp").read_text())
+CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
+LEVELS = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"} | CARRY
 
 
 def run(deck, folder, corner="tt", netlist=None, **options):

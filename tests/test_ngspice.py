@@ -37,3 +37,8 @@ def test_unrecovered_singular_matrix_fails(log):
 @pytest.mark.parametrize("line", ["Error: no such vector y", "doAnalyses: TRAN:  Timestep too small", "error: measure y_up failed"])
 def test_errors_fail_even_after_recovery(line):
     assert failure(RECOVERED + line + "\n") == line
+
+
+@pytest.mark.parametrize("line", ["error_mv = 4.001186e-01", "error = 3", "errors = 0"])
+def test_figures_named_error_are_no_failure(line):
+    assert failure(line + "\n") is None

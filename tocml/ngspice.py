@@ -61,7 +61,7 @@ def run(deck, folder, timeout=600):
     return log
 
 
-FATAL = (r"^Error", r"error:", r"could not find a valid modelname", r"timestep too small")
+FATAL = (r"^\s*error\b(?!\s*=)", r"error:", r"could not find a valid modelname", r"timestep too small")
 # ngspice answers a singular matrix in an operating point by stepping gmin or the sources
 RECOVERY = re.compile(r"stepping completed", re.IGNORECASE)
 RECOVERY_LINES = 6

@@ -1,7 +1,7 @@
 * behavioural stand-ins for the standby bench. the bias cell drives VBN to 0.6 V through 100 Ohm while
 * PDN is high, and once PDN is low pulls it towards $held through a conductance of $pulldown S. its own
 * supply current is $bias_standby nA once PDN is low, with $slow nA more that decays with a time constant
-* of $tau. the buffer and the tie draw their standby current and a tail that follows VBN.
+* of $tau. the buffer, the tie and the carry cell draw their standby current and tails that follow VBN.
 .subckt tocml_bias_1 VBN PDN VDD VSS
 bon on 0 v = 0.5 * (1 + tanh((v(PDN) - 0.5 * v(VDD)) / 0.02))
 bdrive VSS VBN i = v(on) * 1e-2 * (0.6 - v(VBN)) + (1 - v(on)) * $pulldown * ($held - v(VBN))
@@ -19,4 +19,11 @@ ryn VDD Y_N 3k
 bsupply VDD VSS i = $tie_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
 ry VDD Y 3k
 ryn VDD Y_N 3k
+.ends
+.subckt tocml_carry2_1 A1 A1_N B1 B1_N A0 A0_N B0 B0_N W W_N V V_N VBN PDN VDD VSS
+bsupply VDD VSS i = $carry_standby * 1e-9 + 4e-4 * max(v(VBN), 0)
+rw VDD W 3k
+rwn VDD W_N 3k
+rv VDD V 3k
+rvn VDD V_N 3k
 .ends

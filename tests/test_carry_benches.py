@@ -1,0 +1,180 @@
+import re
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from benches import carry_margin, runner, width_study
+from tocml import ngspice
+
+CASES = Path(__file__).parent / "cases"
+FAKE = Template((CASES / "fake_buf.sp").read_text() + (CASES / "fake_carry2.sp").read_text())
+BUFFER = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"}
+CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
+
+
+def fake(**changes):
+    return FAKE.substitute(BUFFER | CARRY | changes)
+
+
+def deck(name, folder, netlist, corner="tt"):
+    log = runner.simulate(runner.BENCHES / name, folder, **runner.corners()[corner], netlist=netlist)
+    return log
+
+
+# the swing deck's carry figures, on a behavioural cell
+
+@pytest.mark.parametrize("net, output", [("w", "w"), ("wn", "w"), ("v", "v"), ("vn", "v")])
+def test_swing_takes_the_lesser_net_of_each_output(tmp_path, net, output):
+    found = runner.figures(deck("swing.sp", tmp_path, fake(**{f"{net}_low": 0.29})), ["carry2_w_mv", "carry2_v_mv"])
+    other = "v" if output == "w" else "w"
+
+    assert found[f"carry2_{output}_mv"] == pytest.approx(290.0, abs=0.05)
+    assert found[f"carry2_{other}_mv"] == pytest.approx(300.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [("w", "vn"), ("vn", "w")])
+def test_high_level_is_the_lowest_high_of_any_net(tmp_path, first, second):
+    changes = {f"{first}_high": 0.0505, f"{second}_high": 0.02}
+    found = runner.figures(deck("swing.sp", tmp_path, fake(**changes)), ["carry2_high_mv", "carry2_w_mv", "carry2_v_mv"])
+
+    assert found["carry2_high_mv"] == pytest.approx(50.5, abs=0.05)
+    assert min(found["carry2_w_mv"], found["carry2_v_mv"]) == pytest.approx(249.5, abs=0.05)
+
+
+@pytest.mark.parametrize("net", ["w", "vn"])
+def test_carry_delay_takes_the_slowest_edge(tmp_path, net):
+    fast = runner.figures(deck("delay.sp", tmp_path / "fast", fake()), ["carry2_ps"])["carry2_ps"]
+    slow = runner.figures(deck("delay.sp", tmp_path / net, fake(**{f"{net}_tau": "40p"})), ["carry2_ps"])["carry2_ps"]
+
+    assert slow > 1.3 * fast
+
+
+# picking the worst over runs
+
+def result(swing, high):
+    return {"swing_mv": swing, "high_mv": high}
+
+
+@pytest.mark.parametrize("results", [[result(260, 20), result(251, 49)], [result(251, 49), result(260, 20)]])
+def test_worst_is_least_swing_and_greatest_drop_in_either_order(results):
+    found = carry_margin.worst(results)
+
+    assert (found["swing_mv"], found["high_mv"]) == (251, 49)
+    assert (found["below"], found["over"]) == (0, 0)
+
+
+def test_worst_counts_runs_just_past_the_bounds():
+    found = carry_margin.worst([result(249.99, 20), result(250.0, 50.0), result(300, 50.01)])
+
+    assert (found["below"], found["over"]) == (1, 1)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(carry_margin.MarginError):
+        carry_margin.worst([])
+
+
+def printed(w, v, high):
+    return f"carry2_w_mv = {w}\ncarry2_v_mv = {v}\ncarry2_high_mv = {high}\n"
+
+
+@pytest.mark.parametrize("w, v", [(280, 270), (270, 280)])
+def test_levels_take_the_lesser_output(tmp_path, w, v):
+    found = carry_margin.levels("", carry_margin.CASES["slow"], tmp_path, simulate=lambda *args, **options: printed(w, v, 12))
+
+    assert found == {"swing_mv": 270, "high_mv": 12}
+
+
+@pytest.mark.parametrize("log", [printed(280, 270, 12).replace("carry2_v_mv", "carry2_vv"), printed("2.7e+0x", 270, 12),
+                                 printed("nan", 270, 12), printed(280, 270, 12) + "carry2_w_mv = 1\n", ""])
+def test_levels_refuse_a_missing_or_garbled_figure(tmp_path, log):
+    with pytest.raises(ngspice.SimulationError):
+        carry_margin.levels("", carry_margin.CASES["slow"], tmp_path, simulate=lambda *args, **options: log)
+
+
+def test_measure_runs_every_seed_and_takes_the_worst_drop_of_both_hot_cases(tmp_path):
+    seen = []
+
+    def simulate(deck, folder, process, vdd, temp, res, netlist, mismatch, seed):
+        seen.append((process, vdd, res, seed))
+        case = "slow" if process == "ss" else "hot" if vdd > 1.1 else "low_supply"
+        high = {"slow": 31.0, "hot": 42.0, "low_supply": 45.0}[case] if seed == 7 else 10.0
+        return printed(300 - (seed or 0), 300, high)
+
+    found = carry_margin.measure("", tmp_path, samples=9, jobs=2, simulate=simulate)
+
+    assert len(seen) == 3 * (9 + 1)
+    assert sorted(seed for process, vdd, res, seed in seen if process == "ss" and seed) == list(range(1, 10))
+    assert found["slow_mismatch_mv"] == 291
+    assert found["slow_mv"] == 300
+    # the low-supply case is not one of the high level's
+    assert found["mismatch_high_mv"] == 42.0
+    assert found["slow_mismatch_high_mv"] == 31.0
+
+
+# choosing the width
+
+def passing(**changes):
+    figures = {name: (300.0 if kind == "min" else 20.0) for name, (kind, _) in width_study.BOUNDS.items()}
+    return figures | changes
+
+
+@pytest.mark.parametrize("name, value", [("low_supply_mismatch_mv", 249.9), ("hot_mismatch_high_mv", 50.1)])
+def test_narrowest_passes_over_a_width_just_past_a_bound(name, value):
+    table = {16.0: passing(), 8.0: passing(**{name: value}), 12.0: passing()}
+
+    assert width_study.misses(table[8.0]) == [name]
+    assert width_study.narrowest(table) == 12.0
+
+
+def test_narrowest_takes_a_width_just_inside_the_bounds():
+    table = {12.0: passing(), 8.0: passing(low_supply_mismatch_mv=250.0, hot_mismatch_high_mv=50.0)}
+
+    assert width_study.narrowest(table) == 8.0
+
+
+def test_no_width_passes():
+    assert width_study.narrowest({8.0: passing(slow_mv=200.0), 12.0: passing(slow_mismatch_high_mv=60.0)}) is None
+
+
+def test_a_missing_figure_fails():
+    figures = passing()
+    del figures["slow_mismatch_mv"]
+    with pytest.raises(carry_margin.MarginError, match="slow_mismatch_mv"):
+        width_study.misses(figures)
+
+
+# hand checks on the schematic
+
+def load_ohm(folder, corner, drop):
+    width, length = re.search(r"(?im)^x\S+ VDD Y \S+ rppd w=(\S+) l=(\S+)", runner.schematic("tocml_buf_1")).groups()
+    log = runner.simulate(CASES / "load.sp", folder, **runner.corners()[corner], netlist="",
+                          params={"width": width, "length": length, "drop": drop})
+    return runner.figures(log, ["load_ohm"])["load_ohm"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_carry_swing_is_tail_current_times_load(tmp_path, corner):
+    netlist = width_study.netlist()
+    found = runner.figures(deck("swing.sp", tmp_path / "swing", netlist, corner),
+                           ["carry2_w_mv", "carry2_v_mv", "carry2_tail_ua"])
+    # both multiplexers draw from the meter, one tail each
+    tail_a = found["carry2_tail_ua"] / 2 * 1e-6
+    hand_mv = tail_a * load_ohm(tmp_path / "load", corner, 0.3) * 1e3
+
+    # the off branch of the upper pair still carries a little, so the swing sits under I R
+    for output in ("w", "v"):
+        assert 0.85 * hand_mv < found[f"carry2_{output}_mv"] <= 1.01 * hand_mv
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_replica_drop_is_tail_current_times_load(tmp_path, corner):
+    netlist = width_study.netlist()
+    text = (runner.BENCHES / "replica.sp").read_text().replace(
+        "print error_mv", "let tail_ua = 1e6 * @n.xbias.xmrt.nsg13_lv_nmos[ids]\nprint tail_ua\nprint error_mv")
+    log = runner.simulate(text, tmp_path / "replica", **runner.corners()[corner], netlist=netlist)
+    found = runner.figures(log, ["drop_mv", "tail_ua", "error_mv"])
+    hand_mv = found["tail_ua"] * 1e-6 * load_ohm(tmp_path / "load", corner, found["drop_mv"] / 1e3) * 1e3
+
+    assert found["drop_mv"] == pytest.approx(hand_mv, rel=0.005)
