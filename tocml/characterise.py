@@ -703,6 +703,14 @@ class StaticTask:
         return static_power(log, currents)
 
 
+def switched(plan, stimulus):
+    """The output pins that change when the stimulus's input changes."""
+    before = dict(stimulus.side) | {stimulus.related: 0}
+    after = dict(stimulus.side) | {stimulus.related: 1}
+    old, new = (outputs_of(plan, tuple(state[name] for name in plan.inputs)) for state in (before, after))
+    return {pin for pin in new if new[pin] != old[pin]}
+
+
 def when(plan, vector):
     return " & ".join(name if level else f"!{name}" for name, level in zip(plan.inputs, vector)) or "1"
 
@@ -719,9 +727,12 @@ def collect(plan, stimuli_found, rows, capacitances, slews, loads):
             if sense == "non_unate":
                 raise CharacterisationError(f"{plan.cell.name}: {pin} is not unate in {related}, which is not characterised yet")
             tables = {}
+            passing = [found for found in stimuli_found if found.related == related and pin in switched(plan, found)]
+            if not passing:
+                raise CharacterisationError(f"{plan.cell.name}: no legal side state passes {related} to {pin}")
             for kind in ("rise", "fall"):
                 grid = [[None] * len(loads) for _ in slews]
-                for stimulus in (found for found in stimuli_found if found.related == related):
+                for stimulus in passing:
                     for row, slew in enumerate(slews):
                         values = rows.get((stimulus, slew), {}).get((pin, kind))
                         if values is None or len(values) != len(loads):

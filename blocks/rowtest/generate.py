@@ -1,4 +1,4 @@
-"""Structural netlist of rowtest: buffer chains with fan-out on one bias cell."""
+"""Structural netlist of rowtest: buffer chains with fan-out and a carry tree on one bias cell."""
 
 import argparse
 from pathlib import Path
@@ -15,6 +15,8 @@ CHAINS = [
     (5, (2,)),
 ]
 TIE_STAGES = 2
+# bit groups of the carry tree, least significant first; each input pair is buffered on its way in
+CARRY_BITS = 3
 
 
 class Netlist:
@@ -33,6 +35,15 @@ class Netlist:
 
     def buffer(self, source, target):
         self.instance("tocml_buf_1", {"A": source, "A_N": source + "_N", "Y": target, "Y_N": target + "_N"})
+
+    def carry(self, upper, lower, target):
+        """Combine the not-kill and generate pairs of an upper and a lower group into target's pair."""
+        pins = {}
+        for index, (kill, generate) in ((1, upper), (0, lower)):
+            pins |= {f"A{index}": kill, f"A{index}_N": kill + "_N", f"B{index}": generate, f"B{index}_N": generate + "_N"}
+        kill, generate = target
+        pins |= {"V": kill, "V_N": kill + "_N", "W": generate, "W_N": generate + "_N"}
+        self.instance("tocml_carry2_1", pins)
 
 
 def build():
@@ -64,6 +75,27 @@ def build():
             netlist.buffer(net, output)
             netlist.outputs.append(output)
         netlist.wires += [net for net in level if net != source]
+
+    # a ripple of carry cells over buffered groups, whose result leaves through two buffers
+    groups = []
+    for bit in range(CARRY_BITS):
+        group = []
+        for term in ("k", "g"):
+            source, target = f"{term}{bit}", f"{term}{bit}_b"
+            netlist.inputs.append(source)
+            netlist.buffer(source, target)
+            netlist.wires.append(target)
+            group.append(target)
+        groups.append(tuple(group))
+    combined = groups[0]
+    for bit in range(1, CARRY_BITS):
+        target = (f"k{bit}_0", f"g{bit}_0")
+        netlist.carry(groups[bit], combined, target)
+        netlist.wires += list(target)
+        combined = target
+    for term, net in zip(("k", "g"), combined):
+        netlist.buffer(net, f"out_{term}")
+        netlist.outputs.append(f"out_{term}")
 
     netlist.instance("tocml_tie_1", {"Y": "tie", "Y_N": "tie_N"})
     netlist.wires.append("tie")
