@@ -354,7 +354,7 @@ def test_legal_naming_pins_the_cell_lacks_fails():
 
 def test_tie_is_characterised():
     names = [cell.name for cell in ch.logic_cells(template_module.load())]
-    assert names == ["tocml_buf_1", "tocml_tie_1"]
+    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1"]
 
 
 def test_tie_static_deck_holds_no_input_source():
@@ -487,3 +487,58 @@ def test_tie_static_power_against_its_tail_current(tmp_path):
 
     own, = ch.StaticTask(SETUP.for_cell(cell.name), found, corner, netlist, [()], (bias,))(tmp_path / "own")
     assert own == pytest.approx(corner.vdd * 0.30 * corner.vdd / 3e3, rel=0.15)
+
+
+# a cell whose input passes to each output only in some side states
+
+def two_outputs():
+    pins = [Pin("A", "input", "A_N"), Pin("B", "input", "B_N"), Pin("C", "input", "C_N"),
+            Pin("X", "output", "X_N"), Pin("Z", "output", "Z_N")]
+    return Cell(name="tocml_two_1", sites=1, devices=[], pins=pins, function={"X": "A B", "Z": "A C"})
+
+
+def switching_rows(found, delays):
+    """Rows that hold only the outputs that each stimulus switches, as the measurement gives them."""
+    rows = {}
+    for stimulus in ch.stimuli(found):
+        delay = delays.get((stimulus.related, stimulus.side), 10e-12)
+        timing = {}
+        for pin in ch.switched(found, stimulus):
+            for kind in ("rise", "fall"):
+                timing[pin, kind] = [(delay + load * 1e3, 5e-12, -1e-15) for load in (1e-15, 2e-15)]
+        for slew in (10e-12, 20e-12):
+            rows[stimulus, slew] = timing
+    return rows
+
+
+@pytest.mark.parametrize("both, only_x", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_arc_takes_only_the_side_states_that_pass_it(both, only_x):
+    cell = two_outputs()
+    found = ch.plan(cell, cell.ports, "1")
+    delays = {("A", (("B", 1), ("C", 1))): both, ("A", (("B", 1), ("C", 0))): only_x, ("A", (("B", 0), ("C", 1))): 90e-12}
+    capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
+    arcs, _ = ch.collect(found, ch.stimuli(found), switching_rows(found, delays), capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
+
+    x = next(arc for arc in arcs if (arc.pin, arc.related) == ("X", "A"))
+    z = next(arc for arc in arcs if (arc.pin, arc.related) == ("Z", "A"))
+    assert x.cell_rise[0][0] == pytest.approx(max(both, only_x) + 1e-12)
+    assert z.cell_fall[0][0] == pytest.approx(90e-12 + 1e-12)
+
+
+def test_switched_outputs_follow_the_function():
+    cell = two_outputs()
+    found = ch.plan(cell, cell.ports, "1")
+    switched = {(stimulus.related, stimulus.side): ch.switched(found, stimulus) for stimulus in ch.stimuli(found)}
+
+    assert switched["A", (("B", 1), ("C", 0))] == {"X", "X_N"}
+    assert switched["A", (("B", 0), ("C", 1))] == {"Z", "Z_N"}
+    assert switched["A", (("B", 1), ("C", 1))] == {"X", "X_N", "Z", "Z_N"}
+
+
+def test_arc_that_no_legal_side_state_passes_fails():
+    cell = two_outputs()
+    # with C held at 0, A never reaches Z
+    found = ch.plan(cell, cell.ports, "(A ^ A_N) & (B ^ B_N) & (C ^ C_N) & !C")
+    capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
+    with pytest.raises(ch.CharacterisationError, match="passes A to Z"):
+        ch.collect(found, ch.stimuli(found), switching_rows(found, {}), capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
