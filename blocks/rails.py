@@ -454,9 +454,14 @@ def check(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
 def library_sizes():
     from tocml import library
     from tocml import template as template_module
+    from tocml.devices import DescriptionError
 
-    template = template_module.load()
-    sizes = {cell.name: (cell, cell.width(template), template["site"]["height"]) for cell in library.cells(template)}
+    try:
+        template = template_module.load()
+        found = library.cells(template)
+    except (DescriptionError, template_module.TemplateError) as error:
+        raise RailError(str(error)) from error
+    sizes = {cell.name: (cell, cell.width(template), template["site"]["height"]) for cell in found}
     return sizes, template["bias_point"]["tail_current"]
 
 

@@ -181,4 +181,6 @@ Views
 
 Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own. ``make update`` writes every committed view again.
 
+A description that breaks a rule of the template or of the kit's models stops each of these commands with exit status 1 and one line that names the description file, the cell and the fault, for example ``cells/buf.py: tocml_buf_1: MA: w 8.003 um is off the 0.005 um grid``.
+
 The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change.

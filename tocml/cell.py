@@ -74,7 +74,10 @@ def validate(cell, template):
         if device.name in seen:
             raise DescriptionError(f"{cell.name}: device {device.name} is listed twice")
         seen.add(device.name)
-        check(device, template.grid)
+        try:
+            check(device, template.grid)
+        except DescriptionError as error:
+            raise DescriptionError(f"{cell.name}: {error}") from error
     nets = {net for device in cell.devices for net in device.nets}
     for port in cell.ports:
         if port in BIAS_PORTS or port in SUPPLIES:

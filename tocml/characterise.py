@@ -18,6 +18,7 @@ import numpy as np
 from tocml import ROOT, cdl, library, liberty, ngspice
 from tocml import template as template_module
 from tocml.cell import SUPPLIES
+from tocml.devices import DescriptionError
 
 CONFIG = ROOT / "signoff" / "tocml.toml"
 NETLIST = "build/extracted/{cell}.spice"
@@ -830,13 +831,17 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*", help="only these cells")
     args = parser.parse_args(argv)
 
-    setup = load_setup(args.config)
-    template = template_module.load()
-    chosen = [setup.corners[name] for name in args.corner] if args.corner else list(setup.corners.values())
+    try:
+        setup = load_setup(args.config)
+        template = template_module.load()
+        cells = logic_cells(template)
+    except (CharacterisationError, DescriptionError, template_module.TemplateError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
     unknown = [name for name in args.corner or [] if name not in setup.corners]
     if unknown:
         parser.error(f"no corner {unknown[0]}; the configuration has {', '.join(setup.corners)}")
-    cells = logic_cells(template)
+    chosen = [setup.corners[name] for name in args.corner] if args.corner else list(setup.corners.values())
     if args.cells:
         cells = [cell for cell in cells if cell.name in args.cells]
     if not cells:

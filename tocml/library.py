@@ -4,6 +4,7 @@ import importlib
 
 from tocml import template as template_module
 from tocml.cell import validate
+from tocml.devices import DescriptionError
 
 MODULES = ("buf", "tie", "bias", "tap", "fill")
 
@@ -11,13 +12,23 @@ MODULES = ("buf", "tie", "bias", "tap", "fill")
 def cells(template=None, modules=MODULES):
     template = template or template_module.load()
     found = []
+    sources = {}
     for module in modules:
-        for cell in importlib.import_module(f"cells.{module}").cells():
-            cell.source = f"cells/{module}.py"
-            found.append(validate(cell, template))
-    names = [cell.name for cell in found]
-    if len(set(names)) != len(names):
-        raise ValueError(f"duplicate cell names in {names}")
+        source = f"cells/{module}.py"
+        try:
+            described = importlib.import_module(f"cells.{module}").cells()
+        except DescriptionError as error:
+            raise DescriptionError(f"{source}: {error}") from error
+        for cell in described:
+            cell.source = source
+            try:
+                validate(cell, template)
+            except DescriptionError as error:
+                raise DescriptionError(f"{source}: {error}") from error
+            if cell.name in sources:
+                raise DescriptionError(f"{source}: {cell.name}: the name is already taken in {sources[cell.name]}")
+            sources[cell.name] = source
+            found.append(cell)
     return found
 
 
@@ -26,3 +37,4 @@ def get(name, template=None):
         if cell.name == name:
             return cell
     raise KeyError(f"no cell named {name}")
+

@@ -7,6 +7,7 @@ from pathlib import Path
 from tocml import library, liberty
 from tocml import template as template_module
 from tocml.characterise import CONFIG, CharacterisationError, load_setup, shown
+from tocml.devices import DescriptionError
 
 
 def typical(setup):
@@ -97,7 +98,7 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         texts = {cell.name: module(cell, group if cell.outputs else None, shown(path)) for cell in cells}
-    except (CharacterisationError, liberty.LibertyError) as error:
+    except (CharacterisationError, DescriptionError, template_module.TemplateError, liberty.LibertyError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():

@@ -7,6 +7,7 @@ from pathlib import Path
 from tocml import ROOT, cdl, conform, lef
 from tocml import library
 from tocml import template as template_module
+from tocml.devices import DescriptionError
 
 
 def activate():
@@ -31,8 +32,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     build, views = Path(args.build), Path(args.views)
-    template = template_module.load()
-    chosen = library.cells(template)
+    try:
+        template = template_module.load()
+        chosen = library.cells(template)
+    except (DescriptionError, template_module.TemplateError) as error:
+        print(f"views: {error}", file=sys.stderr)
+        return 1
     if args.cells:
         chosen = [cell for cell in chosen if cell.name in args.cells]
     for folder in ("cdl", "lef"):

@@ -1,10 +1,12 @@
 """Structural netlist of rowtest: buffer chains with fan-out on one bias cell."""
 
 import argparse
+import sys
 from pathlib import Path
 
 from tocml import library
 from tocml import template as template_module
+from tocml.devices import DescriptionError
 
 TOP = "rowtest"
 # series stages, then the fan-out of each level, for every chain
@@ -130,18 +132,25 @@ def settings(template):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path(__file__).with_name(f"{TOP}.v"))
     parser.add_argument("--settings", type=Path, help="also write the template's values for blocks/flow.tcl here")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     netlist = build()
-    arguments.out.write_text(verilog(netlist))
+    try:
+        text = verilog(netlist)
+        values = settings(template_module.load()) if arguments.settings else ""
+    except (DescriptionError, template_module.TemplateError) as error:
+        print(f"generate: {error}", file=sys.stderr)
+        return 1
+    arguments.out.write_text(text)
     if arguments.settings:
         arguments.settings.parent.mkdir(parents=True, exist_ok=True)
-        arguments.settings.write_text(settings(template_module.load()))
+        arguments.settings.write_text(values)
     print(f"{arguments.out}: {len(netlist.instances)} cells, {dict(sorted(netlist.count.items()))}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
