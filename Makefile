@@ -6,7 +6,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/tocml.toml
-CELLS := tocml_buf_1 tocml_tie_1 tocml_bias_1
+# the cells that the characteriser reads extracted: all of tocml/library.py but taps and fills
+EXTRACTED = $(PY) -m tocml.library --without tap fill
 JOBS ?= $(shell nproc)
 # uv reads the system's certificate store, which holds the machine's registry proxy
 export UV_NATIVE_TLS := 1
@@ -34,7 +35,7 @@ views: env
 	$(STAGE) views $(PY) -m tocml.views --views build/views
 
 extract: views
-	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
+	$(STAGE) extract sh -c 'cells=$$($(EXTRACTED)) && signoff extract $(CONFIG) $$cells'
 
 lib: extract
 	$(STAGE) lib $(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)

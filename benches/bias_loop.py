@@ -113,7 +113,7 @@ def main(argv=None):
     folder = Path(args.folder)
     misses = []
     try:
-        netlist = bias_rows.schematics(("tocml_bias_1",))
+        netlist = bias_rows.schematics((STEP, OFFSET))
         for name, corner in runner.corners().items():
             for tails in TAILS:
                 found = step(corner, tails, folder / "step" / f"{name}_{tails}", netlist)

@@ -16,7 +16,6 @@ FIGURES = {
 }
 ROWS = ("bias_overshoot", "bias_wake", "bias_swing",
         "standby_buf", "standby_tie", "standby_bias", "standby_bias_tails", "standby_vbn")
-CELLS = ("tocml_bias_1", "tocml_buf_1", "tocml_tie_1")
 DRIFT_PCT = 2.0
 
 
@@ -24,7 +23,8 @@ class RowError(RuntimeError):
     pass
 
 
-def schematics(names=CELLS):
+def schematics(decks=tuple(DECKS.values())):
+    names = dict.fromkeys(name for deck in decks for name in runner.instances(deck))
     return "\n".join(runner.schematic(name) for name in names)
 
 

@@ -36,6 +36,17 @@ def header(process, vdd, temp, res, mismatch=False, seed=None):
     return "\n".join(lines)
 
 
+def instances(deck):
+    """The library cells that a deck (a path or its text) places, in the order of their first instance."""
+    text = Path(deck).read_text() if isinstance(deck, Path) else deck
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines()[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1].startswith("tocml_") and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
 def schematic(name, folder=SCHEMATICS):
     path = Path(folder) / f"{name}.cdl"
     if not path.exists():
@@ -54,12 +65,11 @@ def compose(deck, netlist, header_text, params):
     return f"{title}\n{threads}\n{header_text}\n{netlist}\n{body.rstrip()}\n{overrides}\n.end\n"
 
 
-def simulate(deck, folder, process, vdd, temp, res, cells=("tocml_buf_1", "tocml_tie_1", "tocml_bias_1"), mismatch=False, seed=None,
-             params=None, netlist=None):
+def simulate(deck, folder, process, vdd, temp, res, cells=None, mismatch=False, seed=None, params=None, netlist=None):
     """Run a deck (a path or its text) at one set of conditions and return ngspice's log."""
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     if netlist is None:
-        netlist = "\n".join(schematic(name) for name in cells)
+        netlist = "\n".join(schematic(name) for name in (instances(text) if cells is None else cells))
     head = header(process, vdd, temp, res, mismatch, seed)
     full = compose(text, netlist, head, {"vdd": vdd} | dict(params or {}))
     return ngspice.run(full, folder)

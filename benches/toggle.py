@@ -45,7 +45,7 @@ def conditions(args):
         return header, netlist, float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]) / "toggle"
     corner = runner.corners()[args.corner]
     header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    netlist = runner.schematic("tocml_buf_1") + "\n" + runner.schematic("tocml_bias_1")
+    netlist = "\n".join(runner.schematic(name) for name in runner.instances(DECK))
     return header, netlist, corner["vdd"], Path(args.folder or runner.ROOT / "build" / "toggle" / args.corner)
 
 

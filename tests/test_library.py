@@ -64,6 +64,7 @@ def test_error_before_validation_names_the_file(monkeypatch):
 # command-line entry points
 
 COMMANDS = {
+    "tocml.library": lambda folder: [],
     "tocml.views": lambda folder: ["--build", str(folder), "--views", str(folder / "views")],
     "tocml.characterise": lambda folder: ["--out", str(folder / "lib")],
     "tocml.verilog": lambda folder: ["--lib", "views/lib", "--out", str(folder / "verilog")],
@@ -87,3 +88,11 @@ def test_command_prints_one_line(tmp_path, command, fault):
     assert result.stdout == ""
     assert not any(out.iterdir())
 
+
+def test_names_without_kinds(capsys):
+    assert library.main(["--without", "tap", "fill"]) == 0
+    printed = capsys.readouterr().out.split()
+
+    assert printed == [cell.name for cell in library.cells(TEMPLATE) if cell.kind not in ("tap", "fill")]
+    assert "tocml_buf_1" in printed and "tocml_bias_1" in printed
+    assert not any(name.startswith(("tocml_tap", "tocml_fill")) for name in printed)

@@ -1,10 +1,13 @@
 """The library's cells, in a fixed order, from the descriptions in cells/."""
 
+import argparse
 import importlib
+import sys
 
 from tocml import template as template_module
 from tocml.cell import validate
 from tocml.devices import DescriptionError
+from tocml.template import TemplateError
 
 MODULES = ("buf", "tie", "bias", "tap", "fill")
 
@@ -38,3 +41,19 @@ def get(name, template=None):
             return cell
     raise KeyError(f"no cell named {name}")
 
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the names of the library's cells")
+    parser.add_argument("--without", nargs="*", default=[], metavar="KIND", help="leave out cells of these kinds (tap, fill)")
+    args = parser.parse_args(argv)
+    try:
+        names = [cell.name for cell in cells() if cell.kind not in args.without]
+    except (DescriptionError, TemplateError) as error:
+        print(f"library: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(names))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
