@@ -14,6 +14,7 @@ export UV_NATIVE_TLS := 1
 # KLayout's own Python, which has klayout.db
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BLOCK := rowtest
+VIEWS := cdl lef lib verilog
 
 STAGE := .ci/stage
 
@@ -66,10 +67,15 @@ loop: env views
 
 test: unit loop signoff
 
-update: extract
-	$(PY) -m tocml.views --views views
-	$(PY) -m tocml.characterise --out views/lib --jobs $(JOBS)
-	$(PY) -m tocml.verilog --lib views/lib --out views/verilog
+# every view is made under build/views first, the extraction against the CDL made there and
+# the Verilog from the Liberty made there, and views/ takes them only once all are made
+update: env
+	rm -rf build/views
+	$(PY) -m tocml.views --views build/views
+	cells=$$($(EXTRACTED)) && signoff extract -D cdl=build/views/cdl $(CONFIG) $$cells
+	$(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)
+	$(PY) -m tocml.verilog --lib build/views/lib --out build/views/verilog
+	for folder in $(VIEWS); do rm -rf views/$$folder && cp -r build/views/$$folder views/ || exit 1; done
 
 clean:
 	rm -rf build

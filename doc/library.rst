@@ -179,7 +179,9 @@ The loop's response to a 6 to 10 mV step of the reference, from ``benches/bias_l
 Views
 -----
 
-Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own. ``make update`` writes every committed view again.
+Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own.
+
+``make update`` writes every committed view again. It makes the GDS, CDL and LEF under ``build/``, extracts the cells against the CDL that it has just written (``signoff extract -D cdl=build/views/cdl``), characterises them into ``build/views/lib/`` and writes the Verilog from that Liberty. Only then are the four folders of ``build/views/`` copied over those of ``views/``. ``make`` itself extracts against the committed CDL, and ``signoff run`` compares the committed views with the ones it has just built.
 
 A description that breaks a rule of the template or of the kit's models stops each of these commands with exit status 1 and one line that names the description file, the cell and the fault, for example ``cells/buf.py: tocml_buf_1: MA: w 8.003 um is off the 0.005 um grid``.
 

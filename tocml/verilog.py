@@ -52,7 +52,8 @@ def delays(group, cell, pin, related, where):
 
 
 def module(cell, group=None, lib_name=""):
-    sources = source_of(cell) + (f" and {lib_name}" if group is not None else "")
+    # the header names the Liberty file alone, so a model built from build/views/lib equals one built from views/lib
+    sources = source_of(cell) + (f" and {Path(lib_name).name}" if group is not None else "")
     ports = [port for port in cell.ports if port not in ("VDD", "VSS")]
     directions = {}
     for pin in cell.pins:

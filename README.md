@@ -26,7 +26,7 @@ The environment is made again when `pyproject.toml` changes.
 
 The cells of the library are the descriptions that `MODULES` in `tocml/library.py` lists. The Makefile asks `python -m tocml.library` for the names, and each bench script takes the cells that its deck places. `signoff/tocml.toml` keeps its own list in `[library] cells`, which `tests/test_cell_lists.py` compares with the library, together with the cells that the rowtest generator, the decks and the other entries of that file name.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser.
+Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
 
 ## Tools
 
