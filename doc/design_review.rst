@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviewers read the first plan of the library, each looking for one kind of failure, and found nine faults. They are described in full in "Design review of the tocml architecture", sections R1 to R9, and the fixes are part of "tocml architecture". The table below keeps, for each finding, the case that fails, its severity, the fix and the test or run that will show whether the fix holds. "Not built yet" means that the test belongs to a later part of the order of work ("tocml architecture", section Order of work). An entry that names a test or run says where it is, not that it has passed.
+Three reviewers read the first version of the architecture, each looking for one kind of failure, and found nine faults. They are described in full in "Design review of the tocml architecture", sections R1 to R9, and the fixes are part of "tocml architecture". The table below keeps, for each finding, the case that fails, its severity, the fix and the test or run that will show whether the fix holds. "Not built yet" means that the test belongs to a later part of the order of work ("tocml architecture", section Order of work). An entry that names a test or run says where it is, not that it has passed.
 
 Later work that changes the architecture goes through the same kind of reading and adds a row.
 
@@ -53,7 +53,7 @@ First review
      - Tails are W 4 um, L 0.5 um, and standby is budgeted per tail. The fast corner of the next release leaves the standby rows at the typical and slow corners.
      - ``tests/test_descriptions.py`` rejects a tail that differs from the template, and the standby rows of ``tocml_buf_1``, ``tocml_tie_1`` and ``tocml_bias_1`` at 25 and 125 C on both corners. The standby rows of the other cells: not built yet.
    * - R8
-     - The plan's carry cell text miscounted the codes on which the multiplexer form differs from Eq. 2 (3, not 7), gave non-unate arcs with the multiplexer form as the function, and needed the sharing of partial groups for its 12-cell tree.
+     - The architecture's first text on the carry cell miscounted the codes on which the multiplexer form differs from Eq. 2 (3, not 7), gave non-unate arcs with the multiplexer form as the function, and needed the sharing of partial groups for its 12-cell tree.
      - Minor
      - The Verilog and Liberty function is Eq. 2, positive unate, with ``legal`` holding both groups to G implies not-kill. The truth bench compares the nine legal codes with Eq. 2 and all sixteen with the multiplexer form, and prints the count of differing codes. The sharing is written out in the architecture.
      - The truth_carry2 row and the logic check of ``tocml_carry2_1``: not built yet (carry cell).
@@ -66,7 +66,7 @@ First review
 Second review
 -------------
 
-A second reading of the architecture and the specification (issue 6) raised three cases from hand estimates, with nothing simulated. Each held for the architecture as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
+A second reading of the architecture and the specification raised three cases from hand estimates, with nothing simulated. Each held for the architecture as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +81,11 @@ A second reading of the architecture and the specification (issue 6) raised thre
      - Holds for the buffer. Open for the two-level cells, which are not built yet.
      - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic.
    * - S2
-     - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the plan's own sensitivity, while every row simulates identical devices.
+     - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the sensitivity given in the architecture, while every row simulates identical devices.
      - Holds for the buffer, with the bias cell sampled too. Open for the two-level cells, which are not built yet.
      - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
-     - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The plan states neither the value nor a permitted driver.
+     - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The architecture then stated neither the value nor a permitted driver.
      - Not built yet.
      - A bench that requires 0.25 V on the terminated pair, once the termination's value and permitted driver are stated in its description.
 

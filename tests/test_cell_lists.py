@@ -82,3 +82,12 @@ def test_instances_leave_out_title_comments_and_kit_devices():
 
 def test_instances_of_a_deck_with_none():
     assert runner.instances("title\nvdd VDD 0 1.2\n.end\n") == []
+
+
+# the pending list
+
+def test_pending_cells_are_not_in_the_library():
+    rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.startswith("library:cell:")]
+
+    assert rows
+    assert not {row.removeprefix("library:cell:") for row in rows} & NAMES
