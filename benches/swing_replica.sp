@@ -1,9 +1,9 @@
 tocml_buf_1 static swing on a replica bias, least of Y and Y_N over both input states
-* tocml_bias_1 is not built yet, so its loop is modelled. the replica is a half circuit of the
-* deepest stack with the cells' device sizes: rppd load, upper and lower pair device with their
-* gates at vdd, and a unit tail. an ideal amplifier (gain 1e4, no offset) drives VBN until the
-* replica's load drops 0.30 vdd, and the buffer's tail shares that VBN. inputs and swing are as
-* in the plain swing bench.
+* the loop of tocml_bias_1 is modelled here, to compare its amplifier with an ideal one. the
+* replica is a half circuit of the deepest stack with the cells' device sizes: rppd load, upper
+* and lower pair device with their gates at vdd, and a unit tail. an ideal amplifier (gain 1e4,
+* no offset) drives VBN until the replica's load drops 0.30 vdd, and the buffer's tail shares
+* that VBN. inputs and swing are as in the plain swing bench.
 
 .param vdd=1.2
 .param drive=0.25

@@ -1,6 +1,6 @@
 # tocml
 
-tocml is a library of MOS current-mode logic (CML) cells for IHP SG13G2. The cells are drawn for the 1.2 V thin-oxide devices, with sg13_lv_nmos source-coupled pairs on unit tails and rppd loads, and are placed by OpenROAD in rows of their own. Every logic signal is a differential pair (`X` and `X_N`), and a replica bias cell will set the tail current so that the single-ended swing is 0.30 VDD.
+tocml is a library of MOS current-mode logic (CML) cells for IHP SG13G2. The cells are drawn for the 1.2 V thin-oxide devices, with sg13_lv_nmos source-coupled pairs on unit tails and rppd loads, and are placed by OpenROAD in rows of their own. Every logic signal is a differential pair (`X` and `X_N`), and a replica bias cell sets the tail current so that the single-ended swing is 0.30 VDD.
 
 Each cell is generated from one Python description in `cells/`, checked against the template record `template.toml`, and drawn with gdsfactory and ihp-gdsfactory. The CDL, LEF, Verilog and Liberty views are committed under `views/`, and GDS, extracted netlists and simulation runs stay in `build/`. The library is signed off by `signoff` after extraction.
 
@@ -26,7 +26,7 @@ The environment is made again when `pyproject.toml` changes.
 
 The cells of the library are the descriptions that `MODULES` in `tocml/library.py` lists. The Makefile asks `python -m tocml.library` for the names, and each bench script takes the cells that its deck places. `signoff/tocml.toml` keeps its own list in `[library] cells`, which `tests/test_cell_lists.py` compares with the library, together with the cells that the rowtest generator, the decks and the other entries of that file name.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
+Each stage is also a target of its own (`env`, `unit`, `views`, `loop`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
 
 ## Tools
 
@@ -66,7 +66,7 @@ The supply grid follows the rail budget of the architecture.
 
 Where a cell has its own Metal2 or Via1 next to a rail, a via stack cannot be placed beside it, so the flow moves all straps together to the first offset that clears every such cell. VBN and PDN run along each row on the cells' own Metal3 tracks, joined by abutment. Only the tap cells' VBN and PDN pins are on the nets while the router works, and it joins the rows through them. The other cells' pins are put back on the nets before the DEF is written. With every cell's full-width pin on these nets, pin access took several minutes.
 
-The rail check solves the resistor network of each supply: rail and strap segments, via cuts and the die-edge ends of the pins. Each cell's current enters its rail at the cell's centre, 120 uA for each tail of its description and 0.2 mA for the bias cell. Resistances are the largest sheet and via resistances of the process specification (sections 2.13 and 2.14), raised to 125 C by the sheet's temperature coefficient. The check reports the worst segment of each layer, the worst cut of each via level and the largest VSS difference between the bias cell and a tail, against the limits below.
+The rail check solves the resistor network of each supply: rail and strap segments, via cuts and the die-edge ends of the pins. Each cell's current enters its rail at the cell's centre, 120 uA for each tail of its description and 0.23 mA for the bias cell (`BIAS_CURRENT = 0.23e-3` in `blocks/rails.py`, the 0.224 mA of an operating point of its extracted netlist at tt and 25 C, rounded up). Resistances are the largest sheet and via resistances of the process specification (sections 2.13 and 2.14), raised to 125 C by the sheet's temperature coefficient. The check reports the worst segment of each layer, the worst cut of each via level and the largest VSS difference between the bias cell and a tail, against the limits below.
 
 | Item | Limit |
 |---|---|
@@ -81,11 +81,15 @@ These are half of the ratings of the process specification (section 2.15). `sign
 
 The last line of `signoff run` decides. Only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason, and the run exits 0. `SIGNOFF FAIL` exits 1 and fails `make`.
 
+While the rows of `signoff/pending` stand, a full run ends with `SIGNOFF OPEN`. `signoff` writes the verdict, the figures and the items of every check to `build/signoff/tocml/report.json`, and the rows of the specification with their worst figures to `build/signoff/tocml/spec/table.md`.
+
 ## Continuous integration
 
-`.ci/run` installs the Debian packages of any missing tool and runs `make test`, which fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end it prints `signoff/pending` and writes the wall time and core-minutes of each stage to `reports/ci_time.md`, against the budgets of the architecture. The budget of 120 core-minutes is checked on two cores:
+`.ci/run` installs the Debian packages of any missing tool and runs `make test`, which fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end it writes the wall time and core-minutes of each stage to `reports/ci_time.md`, against the budgets of the architecture, and prints that report and then `signoff/pending`, which are the last lines of a normal run. The budget of 120 core-minutes is checked on two cores:
 
     taskset -c 0,1 bash .ci/run
+
+The last measured run, whose times are in `reports/ci_time.md`, took 8.7 minutes of wall time on two cores, which is 17.5 of the 120 core-minutes.
 
 ## Documents
 
