@@ -67,8 +67,7 @@ loop: env views
 
 test: unit loop signoff
 
-# every view is made under build/views first, the extraction against the CDL made there and
-# the Verilog from the Liberty made there, and views/ takes them only once all are made
+# the extraction reads the CDL just made, and views/ is replaced only once every view is made
 update: env
 	rm -rf build/views
 	$(PY) -m tocml.views --views build/views
