@@ -6,13 +6,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/tocml.toml
-CELLS := tocml_buf_1 tocml_tie_1 tocml_bias_1
+# the cells that the characteriser reads extracted: all of tocml/library.py but taps and fills
+EXTRACTED = $(PY) -m tocml.library --without tap fill
 JOBS ?= $(shell nproc)
 # uv reads the system's certificate store, which holds the machine's registry proxy
 export UV_NATIVE_TLS := 1
 # KLayout's own Python, which has klayout.db
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BLOCK := rowtest
+VIEWS := cdl lef lib verilog
 
 STAGE := .ci/stage
 
@@ -34,7 +36,7 @@ views: env
 	$(STAGE) views $(PY) -m tocml.views --views build/views
 
 extract: views
-	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
+	$(STAGE) extract sh -c 'cells=$$($(EXTRACTED)) && signoff extract $(CONFIG) $$cells'
 
 lib: extract
 	$(STAGE) lib $(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)
@@ -65,10 +67,14 @@ loop: env views
 
 test: unit loop signoff
 
-update: extract
-	$(PY) -m tocml.views --views views
-	$(PY) -m tocml.characterise --out views/lib --jobs $(JOBS)
-	$(PY) -m tocml.verilog --lib views/lib --out views/verilog
+# the extraction reads the CDL just made, and views/ is replaced only once every view is made
+update: env
+	rm -rf build/views
+	$(PY) -m tocml.views --views build/views
+	cells=$$($(EXTRACTED)) && signoff extract -D cdl=build/views/cdl $(CONFIG) $$cells
+	$(PY) -m tocml.characterise --out build/views/lib --jobs $(JOBS)
+	$(PY) -m tocml.verilog --lib build/views/lib --out build/views/verilog
+	for folder in $(VIEWS); do rm -rf views/$$folder && cp -r build/views/$$folder views/ || exit 1; done
 
 clean:
 	rm -rf build

@@ -10,7 +10,6 @@ from benches import runner
 from tocml import ngspice
 
 DECK = runner.BENCHES / "swing.sp"
-CELLS = ("tocml_bias_1", "tocml_buf_1", "tocml_tie_1", "tocml_carry2_1")
 FIGURES = ("carry2_w_mv", "carry2_v_mv", "carry2_high_mv")
 LEAST_MV = 250.0
 MOST_HIGH_MV = 50.0
@@ -75,7 +74,7 @@ def measure(netlist, folder, samples=SAMPLES, jobs=1, simulate=None):
 def netlist_of(args):
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path(os.environ["SIGNOFF_DIR"]) / "carry_margin"
-    return "\n".join(runner.schematic(name) for name in CELLS), Path(args.folder)
+    return "\n".join(runner.schematic(name) for name in runner.instances(DECK)), Path(args.folder)
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ from pathlib import Path
 from tocml import library, liberty
 from tocml import template as template_module
 from tocml.characterise import CONFIG, CharacterisationError, load_setup, shown
+from tocml.devices import DescriptionError
 
 
 def typical(setup):
@@ -51,7 +52,8 @@ def delays(group, cell, pin, related, where):
 
 
 def module(cell, group=None, lib_name=""):
-    sources = source_of(cell) + (f" and {lib_name}" if group is not None else "")
+    # the header names the Liberty file alone, so a model built from build/views/lib equals one built from views/lib
+    sources = source_of(cell) + (f" and {Path(lib_name).name}" if group is not None else "")
     ports = [port for port in cell.ports if port not in ("VDD", "VSS")]
     directions = {}
     for pin in cell.pins:
@@ -97,7 +99,7 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         texts = {cell.name: module(cell, group if cell.outputs else None, shown(path)) for cell in cells}
-    except (CharacterisationError, liberty.LibertyError) as error:
+    except (CharacterisationError, DescriptionError, template_module.TemplateError, liberty.LibertyError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():
