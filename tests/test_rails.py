@@ -6,7 +6,7 @@ import pytest
 from blocks import rails
 
 ROW = Path(__file__).parent / "cases" / "rails_row.def"
-WIDTH = 82.56
+WIDTH = 122.88
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +39,7 @@ def test_one_row_against_hand_calculation(library):
     end = tail + bias / 2
     strap = sheet4 * 2.0 / 1.8
     stack = 3 * 20.0 / 8
-    buffer_centre, bias_centre, stack_x = 4.08, 41.28, 0.90
+    buffer_centre, bias_centre, stack_x = 4.08, 61.44, 0.90
     at_buffer = end * (stack + strap) + end * sheet1 * (buffer_centre - stack_x) / 0.9
     at_bias = at_buffer + bias / 2 * sheet1 * (bias_centre - buffer_centre) / 0.9
 
@@ -85,7 +85,7 @@ def test_narrow_strap_at_its_limit(tmp_path, library, factor, fails):
 @pytest.mark.parametrize("factor, fails", [(0.999, False), (1.001, True)])
 def test_vss_difference_at_its_limit(library, factor, fails):
     # a large bias current and small tails, so only the difference comes near its limit
-    middle = 0.135 * (1 + 3400e-6 * 100) * (41.28 - 4.08) / 0.9
+    middle = 0.135 * (1 + 3400e-6 * 100) * (61.44 - 4.08) / 0.9
     bias = 2 * 3e-3 * factor / middle
     _, faults, figures = run(ROW, library, 10e-6, bias)
     assert figures["VSS difference"] == pytest.approx(3e-3 * factor, rel=1e-6)
@@ -96,7 +96,7 @@ def test_vss_difference_at_its_limit(library, factor, fails):
 # the worst segment first and last
 
 def mirrored(block):
-    sizes = {"left": 8.16, "right": 8.16, "bias0": 66.24}
+    sizes = {"left": 8.16, "right": 8.16, "bias0": 106.56}
     flip = {"N": "FN", "FN": "N"}
 
     def point(xy):
@@ -127,7 +127,7 @@ def test_worst_segment_first_or_last_gives_one_answer(library):
     turned = rails.check(mirrored(block), library, 120e-6, 200e-6)
 
     assert "x 0.90 to 4.08" in " ".join(forward[0])
-    assert "x 78.48 to 81.66" in " ".join(turned[0])
+    assert "x 118.80 to 121.98" in " ".join(turned[0])
     for other in (backward, turned):
         assert other[2] == pytest.approx(forward[2], rel=1e-9)
 
@@ -171,11 +171,11 @@ def test_missing_def_fails(tmp_path, capsys):
         ([("+ PLACED ( 0 2000 ) N", "+ PLACED ( 0 4000 ) N", 1)], "has no Metal1"),
         ([("+ PLACED ( 0 2000 ) N", "+ PLACED ( 0 2000 ) E", 1)], "orientation E"),
         ([("- VSS + NET VSS", "- VSX + NET VSX", 1)], "no pin of VSS"),
-        ([("+ FIXED ( 81660 0 ) N", "+ FIXED ( 81660 300 ) N", 1), ("+ FIXED ( 900 0 ) N", "+ FIXED ( 900 300 ) N", 1)],
+        ([("+ FIXED ( 121980 0 ) N", "+ FIXED ( 121980 300 ) N", 1), ("+ FIXED ( 900 0 ) N", "+ FIXED ( 900 300 ) N", 1)],
          "no pin of VSS meets"),
         ([("NEW Metal2 0 + SHAPE STRIPE ( 900 2000 ) via2_3_1800_900_2_4_480_480\n", "", 1),
-          ("NEW Metal2 0 + SHAPE STRIPE ( 81660 2000 ) via2_3_1800_900_2_4_480_480\n", "", 1)], "no path on VSS"),
-        ([("( 0 9560 ) ( 82560 9560 )", "( 0 9560 ) ( 82560 9000 )", 1)], "neither horizontal"),
+          ("NEW Metal2 0 + SHAPE STRIPE ( 121980 2000 ) via2_3_1800_900_2_4_480_480\n", "", 1)], "no path on VSS"),
+        ([("( 0 9560 ) ( 122880 9560 )", "( 0 9560 ) ( 122880 9000 )", 1)], "neither horizontal"),
     ],
 )
 def test_garbled_def_fails(tmp_path, capsys, replacements, says):

@@ -3,8 +3,8 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN rails_row ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 82560 11560 ) ;
-ROW ROW_0 tocml_site 0 2000 N DO 172 BY 1 STEP 480 0 ;
+DIEAREA ( 0 0 ) ( 122880 11560 ) ;
+ROW ROW_0 tocml_site 0 2000 N DO 256 BY 1 STEP 480 0 ;
 VIAS 3 ;
     - via1_2_1800_900_2_4_480_480 + VIARULE via1Array + CUTSIZE 190 190  + LAYERS Metal1 Via1 Metal2  + CUTSPACING 290 290  + ENCLOSURE 50 115 5 50  + ROWCOL 2 4  ;
     - via2_3_1800_900_2_4_480_480 + VIARULE via2Array + CUTSIZE 190 190  + LAYERS Metal2 Via2 Metal3  + CUTSPACING 290 290  + ENCLOSURE 5 50 50 5  + ROWCOL 2 4  ;
@@ -13,7 +13,7 @@ END VIAS
 COMPONENTS 3 ;
     - left tocml_buf_1 + PLACED ( 0 2000 ) N ;
     - bias0 tocml_bias_1 + PLACED ( 8160 2000 ) N ;
-    - right tocml_buf_1 + PLACED ( 74400 2000 ) FN ;
+    - right tocml_buf_1 + PLACED ( 114720 2000 ) FN ;
 END COMPONENTS
 PINS 2 ;
     - VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND
@@ -22,34 +22,34 @@ PINS 2 ;
         + FIXED ( 900 0 ) N
       + PORT
         + LAYER Metal4 ( -900 0 ) ( 900 200 )
-        + FIXED ( 81660 0 ) N ;
+        + FIXED ( 121980 0 ) N ;
     - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER
       + PORT
         + LAYER Metal4 ( -900 -200 ) ( 900 0 )
-        + LAYER Metal4 ( 79860 -200 ) ( 81660 0 )
+        + LAYER Metal4 ( 120180 -200 ) ( 121980 0 )
         + FIXED ( 900 11560 ) N ;
 END PINS
 SPECIALNETS 2 ;
     - VSS ( * VSS ) + USE GROUND
-      + ROUTED Metal1 900 + SHAPE FOLLOWPIN ( 0 2000 ) ( 82560 2000 )
+      + ROUTED Metal1 900 + SHAPE FOLLOWPIN ( 0 2000 ) ( 122880 2000 )
       NEW Metal4 1800 + SHAPE STRIPE ( 900 0 ) ( 900 2000 )
-      NEW Metal4 1800 + SHAPE STRIPE ( 81660 0 ) ( 81660 2000 )
+      NEW Metal4 1800 + SHAPE STRIPE ( 121980 0 ) ( 121980 2000 )
       NEW Metal3 0 + SHAPE STRIPE ( 900 2000 ) via3_4_1800_900_2_4_480_480
       NEW Metal2 0 + SHAPE STRIPE ( 900 2000 ) via2_3_1800_900_2_4_480_480
       NEW Metal1 0 + SHAPE STRIPE ( 900 2000 ) via1_2_1800_900_2_4_480_480
-      NEW Metal3 0 + SHAPE STRIPE ( 81660 2000 ) via3_4_1800_900_2_4_480_480
-      NEW Metal2 0 + SHAPE STRIPE ( 81660 2000 ) via2_3_1800_900_2_4_480_480
-      NEW Metal1 0 + SHAPE STRIPE ( 81660 2000 ) via1_2_1800_900_2_4_480_480 ;
+      NEW Metal3 0 + SHAPE STRIPE ( 121980 2000 ) via3_4_1800_900_2_4_480_480
+      NEW Metal2 0 + SHAPE STRIPE ( 121980 2000 ) via2_3_1800_900_2_4_480_480
+      NEW Metal1 0 + SHAPE STRIPE ( 121980 2000 ) via1_2_1800_900_2_4_480_480 ;
     - VDD ( * VDD ) + USE POWER
-      + ROUTED Metal1 900 + SHAPE FOLLOWPIN ( 0 9560 ) ( 82560 9560 )
+      + ROUTED Metal1 900 + SHAPE FOLLOWPIN ( 0 9560 ) ( 122880 9560 )
       NEW Metal4 1800 + SHAPE STRIPE ( 900 9560 ) ( 900 11560 )
-      NEW Metal4 1800 + SHAPE STRIPE ( 81660 9560 ) ( 81660 11560 )
+      NEW Metal4 1800 + SHAPE STRIPE ( 121980 9560 ) ( 121980 11560 )
       NEW Metal3 0 + SHAPE STRIPE ( 900 9560 ) via3_4_1800_900_2_4_480_480
       NEW Metal2 0 + SHAPE STRIPE ( 900 9560 ) via2_3_1800_900_2_4_480_480
       NEW Metal1 0 + SHAPE STRIPE ( 900 9560 ) via1_2_1800_900_2_4_480_480
-      NEW Metal3 0 + SHAPE STRIPE ( 81660 9560 ) via3_4_1800_900_2_4_480_480
-      NEW Metal2 0 + SHAPE STRIPE ( 81660 9560 ) via2_3_1800_900_2_4_480_480
-      NEW Metal1 0 + SHAPE STRIPE ( 81660 9560 ) via1_2_1800_900_2_4_480_480 ;
+      NEW Metal3 0 + SHAPE STRIPE ( 121980 9560 ) via3_4_1800_900_2_4_480_480
+      NEW Metal2 0 + SHAPE STRIPE ( 121980 9560 ) via2_3_1800_900_2_4_480_480
+      NEW Metal1 0 + SHAPE STRIPE ( 121980 9560 ) via1_2_1800_900_2_4_480_480 ;
 END SPECIALNETS
 NETS 0 ;
 END NETS
