@@ -87,8 +87,8 @@ Cells
      - one tail, the buffer's layout with its gates tied
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
-     - 138
-     - 500.77
+     - 222
+     - 805.59
      - one per block, at most 128 unit tails on its VBN
    * - ``tocml_tap_1``
      - taps
@@ -107,6 +107,8 @@ Bias cell
 ``tocml_bias_1`` holds a replica half circuit of the deepest stack: a load, an upper and a lower pair device with their gates at VDD, and a unit tail on VBN. An amplifier sets VBN so that the replica's load drops the same voltage as the upper three of ten rppd units of a divider from VDD, that is 0.30 VDD. The amplifier is a five-transistor stage with W 4 um, L 2 um input devices and a PMOS mirror, biased by a mirror from four rppd units, so the cell has no state without current. Two MOS capacitors of W 4 um, L 4 um load VBN.
 
 With PDN low, an NMOS switch opens the foot of the divider, another opens the amplifier's bias, a PMOS switch opens the sources of the mirror, and an NMOS pulls VBN to VSS. Every tail on VBN then carries only leakage.
+
+The NMOS devices of the bias cell stand in one row along the cell. Above them, the rppd units lie in two rows on the left, and the PMOS devices form a second row on the right, over the two capacitors. RL and RD1 meet VDD through one strap. The replica's current and the divider's current reach their drains in Metal1 from the rppd heads, with no via on the way, and the amplifier senses rep at the head of RL, where no current flows, because a single via cut of about 9 Ohm in the replica's path would move its drop by about 1 mV.
 
 VBN may drive at most 128 unit tails. The loop was checked at 0 and 128 tails.
 
@@ -181,4 +183,4 @@ Views
 
 Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own. ``make update`` writes every committed view again.
 
-The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change.
+The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change. Its MOS functions refuse a total width over 10 um, although the models limit only the finger, so MSD (W 16 um) and the two capacitors (W 12 um) of the bias cell are each drawn as two kit devices of half the width that share their middle column.
