@@ -42,8 +42,8 @@ REFERENCE_TEMPERATURE = 25.0
 
 VSS_DIFFERENCE = 3e-3
 # the bias cell's own current: replica, divider and amplifier together, which an
-# operating point of its extracted netlist puts at 0.224 mA at tt and 25 C, and less hot
-BIAS_CURRENT = 0.23e-3
+# operating point of its extracted netlist puts at 0.240 mA at tt and 25 C, and 0.233 mA at 125 C
+BIAS_CURRENT = 0.25e-3
 
 
 class RailError(Exception):
