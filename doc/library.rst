@@ -29,8 +29,8 @@ Signals
      - sg13_lv_nmos, W 4 um, L 0.5 um
      - 120 uA at tt
    * - Pair devices
-     - sg13_lv_nmos, W 8 um, L 0.13 um
-     - four fingers of 2 um
+     - sg13_lv_nmos, W 8 um, L 0.13 um in cells of one level, W 12 um in cells of two levels
+     - fingers of 2 um
    * - Load
      - rppd, w 0.5 um, l 5.63 um
      - 3.0 kOhm at tt
@@ -104,9 +104,14 @@ Cells
 Bias cell
 ---------
 
-``tocml_bias_1`` holds a replica half circuit of the deepest stack: a load, an upper and a lower pair device with their gates at VDD, and a unit tail on VBN. An amplifier sets VBN so that the replica's load drops the same voltage as the upper three of ten rppd units of a divider from VDD, that is 0.30 VDD. The amplifier is a five-transistor stage with W 4 um, L 2 um input devices and a PMOS mirror, biased by a mirror from four rppd units, so the cell has no state without current. Two MOS capacitors of W 4 um, L 4 um load VBN.
+``tocml_bias_1`` holds a replica half circuit of the deepest stack: a load, an upper and a lower pair device of W 8 um with their gates at VDD, and a unit tail on VBN. An amplifier sets VBN so that the replica's load drops the same voltage as the upper three of ten rppd units of a divider from VDD, that is 0.30 VDD. Two losses of the first cell are removed, so the drop reaches 0.30 VDD within 3 mV with nominal devices at every corner and temperature.
 
-With PDN low, an NMOS switch opens the foot of the divider, another opens the amplifier's bias, a PMOS switch opens the sources of the mirror, and an NMOS pulls VBN to VSS. Every tail on VBN then carries only leakage.
+* The divider's foot switch is W 16 um, L 0.13 um. Its drop is 0.3 of the loss of the reference, and it is now 1.5 to 2.3 mV, a loss of 0.5 to 0.7 mV. The first switch (W 2 um, L 0.5 um) dropped 24 to 53 mV.
+* The amplifier is symmetric. The input pair (W 8 um, L 2 um) works into two PMOS diodes, so both of its drains stand at the same voltage, and PMOS mirrors (half size) and an NMOS mirror (W 0.8 um, L 4 um) bring the two currents to VBN. In the five-transistor stage of the first cell, the input pair's common mode of 0.70 VDD left both input devices near the triode region, with a gain of 4 to 25, and its two drains differed by up to 0.1 V, an error of up to 12 mV.
+
+The amplifier is biased by a mirror from four rppd units, so the cell has no state without current. Two MOS capacitors of W 12 um, L 4 um load VBN and hold the loop stable with no tails on it.
+
+With PDN low, an NMOS switch opens the foot of the divider, another opens the amplifier's bias, a PMOS switch opens the sources of the PMOS devices, and an NMOS pulls VBN to VSS. Every tail on VBN then carries only leakage.
 
 The NMOS devices of the bias cell stand in one row along the cell. Above them, the rppd units lie in two rows on the left, and the PMOS devices form a second row on the right, over the two capacitors. RL and RD1 meet VDD through one strap. The replica's current and the divider's current reach their drains in Metal1 from the rppd heads, with no via on the way, and the amplifier senses rep at the head of RL, where no current flows, because a single via cut of about 9 Ohm in the replica's path would move its drop by about 1 mV.
 
