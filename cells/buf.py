@@ -110,36 +110,7 @@ def draw(cell, template):
     layout.rect(component, "Metal2", vbn_x - 0.1, vbn_y - 0.1, vbn_x + 0.1, bar_mid + 0.1)
     layout.via2(component, vbn_x, vbn_y)
 
-    # loads, lying along the row, their output heads on Y's and Y_N's tracks
-    load = kit.rppd(dx=LOAD_W, dy=LOAD_L)
-    heads = sorted(layout.shapes(load, (8, 0)), key=lambda box: box[1])
-    ends = []
-    spans = []
-    for body_y, pin_track in zip(LOAD_Y, (y_track, y_n_track)):
-        head = heads[0]
-        # a rotation by -90 degrees maps (x, y) to (y, -x); the first head lands on the left
-        x = track(pin_track) - (head[1] + head[3]) / 2
-        y = body_y + LOAD_W
-        layout.place(component, load, x, y, angle=-90)
-        spans.append((x, y))
-        far = heads[1]
-        ends.append((x + (far[1] + far[3]) / 2, y - (far[0] + far[2]) / 2))
-    # one block and implant over both loads, so the stagger leaves no notch
-    for layer in ((111, 0), (14, 0)):
-        left, bottom, right, top = layout.shapes(load, layer)[0]
-        layout.rect(component, layer, spans[0][0] + bottom, spans[0][1] - right, spans[1][0] + top, spans[1][1] - left)
-    layout.via1(component, track(y_track), LOAD_Y[0] + LOAD_W / 2)
-    layout.via1(component, track(y_n_track), LOAD_Y[1] + LOAD_W / 2)
-
-    # load heads to VDD: the lower through Metal2 past the upper load
-    rail = template.height - template["rails"]["width"] / 2
-    lower, upper = ends
-    over = LOAD_Y[1] + LOAD_W + 0.45
-    layout.via1(component, lower[0], lower[1])
-    layout.rect(component, "Metal2", lower[0] - 0.1, lower[1] - 0.1, lower[0] + 0.1, over + 0.1)
-    layout.via1(component, lower[0], over)
-    layout.rect(component, "Metal1", lower[0] - 0.15, over - 0.15, upper[0] + 0.15, rail + 0.1)
-    layout.rect(component, "Metal1", upper[0] - 0.15, upper[1], upper[0] + 0.15, over)
+    loads(component, template, track(y_track), track(y_n_track))
 
     # pins
     pin_top = LOAD_Y[1] + LOAD_W + 0.2
@@ -151,6 +122,7 @@ def draw(cell, template):
         return component
 
     # tie: MA's gate to VDD, MB's gate to its own source
+    rail = template.height - template["rails"]["width"] / 2
     strap = rail - 0.16
     layout.rect(component, "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, strap + 0.1)
     layout.via1(component, a_x, strap)
@@ -158,6 +130,41 @@ def draw(cell, template):
     layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, mb[-1], link_y + 0.1)
     layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, a_n_x + 0.1, bar_mid + 0.1)
     return component
+
+
+def loads(component, template, lower_x, upper_x):
+    """Two rppd loads lying along the row, their output heads at lower_x and upper_x; the far heads go to VDD."""
+    from ihp import cells as kit
+
+    load = kit.rppd(dx=LOAD_W, dy=LOAD_L)
+    heads = sorted(layout.shapes(load, (8, 0)), key=lambda box: box[1])
+    ends = []
+    spans = []
+    for body_y, pin_x in zip(LOAD_Y, (lower_x, upper_x)):
+        head = heads[0]
+        # a rotation by -90 degrees maps (x, y) to (y, -x); the first head lands on the left
+        x = pin_x - (head[1] + head[3]) / 2
+        y = body_y + LOAD_W
+        layout.place(component, load, x, y, angle=-90)
+        spans.append((x, y))
+        far = heads[1]
+        ends.append((x + (far[1] + far[3]) / 2, y - (far[0] + far[2]) / 2))
+    # one block and implant over both loads, so the stagger leaves no notch
+    for layer in ((111, 0), (14, 0)):
+        left, bottom, right, top = layout.shapes(load, layer)[0]
+        layout.rect(component, layer, spans[0][0] + bottom, spans[0][1] - right, spans[1][0] + top, spans[1][1] - left)
+    layout.via1(component, lower_x, LOAD_Y[0] + LOAD_W / 2)
+    layout.via1(component, upper_x, LOAD_Y[1] + LOAD_W / 2)
+
+    # load heads to VDD: the lower through Metal2 past the upper load
+    rail = template.height - template["rails"]["width"] / 2
+    lower, upper = ends
+    over = LOAD_Y[1] + LOAD_W + 0.45
+    layout.via1(component, lower[0], lower[1])
+    layout.rect(component, "Metal2", lower[0] - 0.1, lower[1] - 0.1, lower[0] + 0.1, over + 0.1)
+    layout.via1(component, lower[0], over)
+    layout.rect(component, "Metal1", lower[0] - 0.15, over - 0.15, upper[0] + 0.15, rail + 0.1)
+    layout.rect(component, "Metal1", upper[0] - 0.15, upper[1], upper[0] + 0.15, over)
 
 
 def cells():
