@@ -5,7 +5,7 @@ import importlib
 from tocml import template as template_module
 from tocml.cell import validate
 
-MODULES = ("buf", "tie", "bias", "tap", "fill")
+MODULES = ("buf", "tie", "carry2", "bias", "tap", "fill")
 
 
 def cells(template=None, modules=MODULES):
