@@ -85,6 +85,11 @@ Cells
      - 17
      - 61.69
      - one tail, the buffer's layout with its gates tied
+   * - ``tocml_carry2_1``
+     - W = A1 (B1 + B0), V = A1 (B1 + A0)
+     - 122
+     - 442.71
+     - two tails, pairs of 16 um (97 sites with pairs of 12 um)
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
      - 138
