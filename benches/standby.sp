@@ -64,8 +64,19 @@ let carry2_na = -1e9 * carry_late
 let bias_tails_ua = -1e6 * tails_late
 let vbn_mv = 1000 * vbn_late
 
-compose late_a values $&bias_late $&buf_late $&tie_late $&carry_late $&tails_late
-compose early_a values $&bias_early $&buf_early $&tie_early $&carry_early $&tails_early
+* compose would read a list of negative values as one difference, so each element is set by index
+let late_a = vector(5)
+let early_a = vector(5)
+let late_a[0] = bias_late
+let late_a[1] = buf_late
+let late_a[2] = tie_late
+let late_a[3] = carry_late
+let late_a[4] = tails_late
+let early_a[0] = bias_early
+let early_a[1] = buf_early
+let early_a[2] = tie_early
+let early_a[3] = carry_early
+let early_a[4] = tails_early
 let drift_pct = 100 * vecmax(abs(late_a - early_a) / abs(late_a))
 print drift_pct
 print buf_na tie_na carry2_na bias_na bias_tails_ua vbn_mv
