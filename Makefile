@@ -18,7 +18,7 @@ VIEWS := cdl lef lib verilog
 
 STAGE := .ci/stage
 
-.PHONY: all env views extract lib verilog block signoff test unit loop update clean
+.PHONY: all env views extract lib verilog block signoff test unit loop study update clean
 
 all: signoff
 
@@ -65,7 +65,11 @@ unit: env
 loop: env views
 	$(STAGE) loop $(PY) benches/bias_loop.py
 
-test: unit loop signoff
+# the carry cell's margins at each pair width on the schematic; fails unless the template draws the narrowest that passes
+study: env
+	$(STAGE) study $(PY) benches/width_study.py --jobs $(JOBS)
+
+test: unit loop study signoff
 
 # the extraction reads the CDL just made, and views/ is replaced only once every view is made
 update: env

@@ -8,6 +8,7 @@ from pathlib import Path
 from benches import carry_margin, runner
 from cells import bias, buf, carry2, tie
 from tocml import characterise, ngspice
+from tocml import template as template_module
 
 WIDTHS = (8.0, 12.0, 16.0)
 # each figure with the bound it must meet
@@ -67,6 +68,11 @@ def main(argv=None):
         print("width_study: no width meets every bound", file=sys.stderr)
         return 1
     print(f"narrowest_um = {chosen:g}")
+    drawn = template_module.load()["bias_point"]["stacked_pair_w"]
+    if chosen != drawn:
+        print(f"width_study: the template draws {drawn:g} um pairs, and the narrowest that meets every bound is {chosen:g} um",
+              file=sys.stderr)
+        return 1
     return 0
 
 

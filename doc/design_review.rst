@@ -142,3 +142,53 @@ Building the bias cell showed two faults of its first circuit, both fixed before
      - Minor
      - A second MOS capacitor on VBN (W 4 um, L 4 um) brought it to 5.5 %.
      - ``benches/bias_loop.py``, which exits 1 above 10 %, and the bias_overshoot row.
+   * - B3
+     - The five-transistor amplifier of the first cell compared the replica and the divider tap at 0.70 VDD while its output, VBN, stood near 0.6 V. Its input devices worked near the triode region (a gain of 4 to 25) and its two drains differed by up to 0.1 V, so the replica dropped up to 12 mV too little on the schematic. The divider's foot switch (W 2 um, L 0.5 um) took another 0.3 of 24 to 53 mV from the reference.
+     - Serious
+     - A symmetric amplifier, whose input pair works into two diodes and so sees equal drain voltages, and a foot switch of W 16 um, L 0.13 um. The loop was held stable with no tails by two capacitors of W 12 um, L 4 um.
+     - The project rows replica_error_mv (-40, 25 and 125 C on both corners) and replica_error_low_supply (tt, 1.08 V, 125 C), from ``benches/replica.sp``, and the loop study ``benches/bias_loop.py``.
+
+Two-level design point
+----------------------
+
+A schematic study of a two-level multiplexer and a latch with VBN from the drawn bias cell, and a reading of the changed architecture, found six more faults. They are described in "Design review of the tocml architecture", sections R10 to R15. "Not built yet" marks a test of a later cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At typical devices, 1.08 V, 125 C and best-case resistors, with 8 um pairs and the first bias cell, the multiplexer gave 0.244 V and the holding latch 0.222 V, and 3 of 30 mismatch samples of the latch lost their state.
+     - Serious
+     - The replica reaches 0.30 VDD within 3 mV (B3), and two-level cells take the narrowest pair width that passes every swing, high-level and mismatch case, 12 um for the carry cell (``benches/width_study.py``).
+     - The carry cell's project rows swing_carry2_low_supply, swing_carry2_low_supply_mismatch and swing_carry2_slow_mismatch, from ``benches/carry_margin.py``. The latch's rows and its hold-failure count: not built yet (latch).
+   * - R11
+     - ``tocml_drv_1`` has logic (Y = A) but was planned as a bench-only cell, so its delays would never be simulated again, and with the library's fixture its open drains never reach a high level.
+     - Serious
+     - The driver's fixture holds a ``tocml_term_1`` beside the bias cell, and the driver takes the logic and arcs checks.
+     - Not built yet (line driver).
+   * - R12
+     - An off-chip source on ``tocml_term_1`` keeps 120 uA in its loads with PDN low, 600 times the standby limit, and a pad of about 1 pF on 3 kOhm holds 0.25 V only below about 100 MHz.
+     - Serious
+     - Only ``tocml_drv_1`` drives ``tocml_term_1``, and off-chip inputs come in through ``tocml_cmos2cml_1``.
+     - The connection rule of the netlist generators and its tests: not built yet (line driver and converters).
+   * - R13
+     - No fixed divider tap meets the replica's 3 mV, because the first cell's loss ran from 9.7 mV to 21.5 mV over the corners, and a tap at 0.32 VDD left errors from -2.4 to +14.3 mV.
+     - Minor
+     - The tap stays at 0.30 VDD and the losses are removed (B3). Mismatch is budgeted apart as the amplifier's random offset, 10 mV at three sigma.
+     - The rows replica_error_mv and replica_error_low_supply, and the offset over 30 samples in ``benches/bias_loop.py``, which exits 1 above 10 mV at three sigma.
+   * - R14
+     - The logic check judges the high level only at its own corners, while it is lowest at typical devices, 1.20 V and 125 C.
+     - Minor
+     - Every two-level cell has a project row on its high level at 125 C, at both supplies and over 30 mismatch samples, and widths are chosen against it too.
+     - The carry cell's project row high_carry2 (tt at 1.20 V and ss at 1.08 V, each at 125 C over 30 samples), from ``benches/carry_margin.py``, and the width study. The rows of the other two-level cells: not built yet.
+   * - R15
+     - The differential swing was quoted as a peak of 0.72 V, where a single-ended swing of 0.36 V gives 0.72 V peak to peak.
+     - Minor
+     - The architecture and the datasheet quote the differential swing peak to peak.
+     - The datasheet's hand check against 2 I R: not built yet (datasheet).

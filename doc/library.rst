@@ -87,9 +87,9 @@ Cells
      - one tail, the buffer's layout with its gates tied
    * - ``tocml_carry2_1``
      - W = A1 (B1 + B0), V = A1 (B1 + A0)
-     - 122
-     - 442.71
-     - two tails, pairs of 16 um (97 sites with pairs of 12 um)
+     - 97
+     - 351.99
+     - two tails, pairs of 12 um
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
      - 222
@@ -122,10 +122,92 @@ The NMOS devices of the bias cell stand in one row along the cell. Above them, t
 
 VBN may drive at most 128 unit tails. The loop was checked at 0 and 128 tails.
 
+Carry cell
+----------
+
+``tocml_carry2_1`` combines two groups of the recoded carry scheme of "A Novel Area-Efficient Binary Adder" (Furber and Liu). An ``A`` input is the not-kill term of a group and a ``B`` input its generate term, and index 1 is the more significant group. ``V`` is the combined not-kill term and ``W`` the combined generate term. The cell is two multiplexers that share their data inputs, W = B0 ? A1 : B1 and V = A0 ? A1 : B1, each a two-level gate on one unit tail with the select pair below and the pairs of A1 and B1 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Note
+   * - ``A1``, ``A1_N``
+     - input
+     - not-kill of the upper group, a data pair of both multiplexers, 46.6 fF at tt
+   * - ``B1``, ``B1_N``
+     - input
+     - generate of the upper group, a data pair of both multiplexers, 54.6 fF at tt
+   * - ``A0``, ``A0_N``
+     - input
+     - not-kill of the lower group, the select of V, 21.1 fF at tt
+   * - ``B0``, ``B0_N``
+     - input
+     - generate of the lower group, the select of W, 21.0 fF at tt
+   * - ``W``, ``W_N``
+     - output
+     - A1 (B1 + B0)
+   * - ``V``, ``V_N``
+     - output
+     - A1 (B1 + A0)
+
+The multiplexers equal Eq. 2 of the paper on every code in which each group's generate term implies its not-kill term (B1 implies A1 and B0 implies A0, nine codes). They differ from it on the three codes with B1 = 1, A1 = 0 and A0 B0 = 0, which a tree never forms, because its first layer makes G = a b and not-kill = a + b and every carry cell keeps the relation. A block must keep it too, so never drive a carry cell from anything else. The Verilog model and the Liberty function are Eq. 2, every arc is positive unate, and ``legal`` in ``signoff/tocml.toml`` holds both groups to the relation. ``tocml/carry.py`` holds both forms.
+
+The data inputs reach the outputs in 64 to 75 ps at tt with 10 fF on each output, and the selects in 116 to 128 ps, because a select moves the common node of both upper pairs (``benches/delay.sp``). The Liberty tables hold every arc's slowest side state.
+
+Pair widths
+-----------
+
+The pairs of a cell with two levels are as narrow as every margin of the carry cell allows. ``benches/width_study.py`` measures the carry cell's schematic with the bias cell's at each width, with every input at a swing of 0.25 V, and ``make test`` runs it. It fails unless the template draws the narrowest width that meets every bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Case
+     - 8 um
+     - 12 um
+     - 16 um
+     - Bound
+   * - least swing, ss, 1.08 V, 125 C
+     - 278.7 mV
+     - 296.3 mV
+     - 305.2 mV
+     - at least 250 mV
+   * - same, least of 30 mismatch samples
+     - 262.5 mV
+     - 280.5 mV
+     - 289.2 mV
+     - at least 250 mV
+   * - least swing, tt, 1.08 V, 125 C, best-case rppd
+     - 260.1 mV
+     - 281.3 mV
+     - 292.4 mV
+     - at least 250 mV
+   * - same, least of 30 mismatch samples
+     - 243.9 mV
+     - 266.1 mV
+     - 277.5 mV
+     - at least 250 mV
+   * - high level under VDD, ss, 1.08 V, 125 C, worst of 30 samples
+     - 28.6 mV
+     - 20.0 mV
+     - 15.9 mV
+     - at most 50 mV
+   * - high level under VDD, tt, 1.20 V, 125 C, worst of 30 samples
+     - 45.7 mV
+     - 33.6 mV
+     - 27.3 mV
+     - at most 50 mV
+
+The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bias cell sampled with the carry cell. 8 um misses the mismatch case at the low supply, so the cells of two levels take 12 um (``stacked_pair_w`` in ``template.toml``). The buffer and the tie keep 8 um, and so does the replica, whose pairs stand for the narrowest pair of any cell. The table is the output of ``benches/width_study.py`` run on this machine with the carry cell and bias cell of this release.
+
 Figures
 -------
 
-The figures below were taken on the extracted netlists by ``signoff run signoff/tocml.toml --only spec`` after the bias cell's second capacitor was added. Each is the worst over the corners and temperatures that its row names.
+The figures below are from ``signoff run signoff/tocml.toml`` on the extracted netlists of this release, read from its ``spec/values.csv``. Each is the worst over the corners and temperatures that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -136,57 +218,125 @@ The figures below were taken on the extracted netlists by ``signoff run signoff/
      - Limit
      - Where
    * - swing of ``tocml_buf_1``
-     - 294.1 mV
+     - 315.1 mV
      - at least 250 mV
      - ss, 125 C
    * - swing of ``tocml_tie_1``
-     - 306.6 mV
+     - 329.6 mV
+     - at least 250 mV
+     - ss, -40 C
+   * - swing of ``tocml_carry2_1``, V and W
+     - 296.3 mV
      - at least 250 mV
      - ss, 125 C
+   * - same, tt, 1.08 V, 125 C, best-case rppd
+     - 281.3 mV
+     - at least 250 mV
+     - project row
+   * - same, least of 30 mismatch samples
+     - 266.5 mV
+     - at least 250 mV
+     - project row
+   * - same, ss, 1.08 V, 125 C, least of 30 mismatch samples
+     - 279.4 mV
+     - at least 250 mV
+     - project row
+   * - high level of ``tocml_carry2_1`` under VDD, worst of 30 samples
+     - 34.0 mV
+     - at most 50 mV
+     - tt, 1.20 V, 125 C
+   * - truth table of ``tocml_carry2_1``
+     - 0 errors, 3 codes differ from Eq. 2
+     - no error, 3 codes
+     - tt and ss
+   * - replica drop against 0.30 VDD
+     - 1.69 mV
+     - at most 3 mV
+     - ss, -40 C
    * - standby of ``tocml_buf_1``
-     - 53.2 nA
+     - 53.1 nA
      - at most 200 nA
      - tt, 125 C
    * - standby of ``tocml_tie_1``
-     - 53.2 nA
+     - 53.1 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_carry2_1``
+     - 105.0 nA
      - at most 200 nA
      - tt, 125 C
    * - standby of ``tocml_bias_1``
-     - 123.6 nA
+     - 131.4 nA
      - at most 200 nA
      - tt, 125 C
    * - standby of 128 tails on VBN
-     - 6.15 uA
+     - 6.14 uA
      - at most 10 uA
      - tt, 125 C
    * - VBN in standby, 128 tails
-     - 0.061 mV
+     - 0.0047 mV
      - at most 50 mV
      - tt, 125 C
    * - VBN overshoot after PDN rises
-     - 0.58 %
+     - 0.14 %
      - at most 10 %
      - tt, no tails
    * - wake-up after PDN rises
-     - 146.7 ns
+     - 544.3 ns
      - at most 1000 ns
      - ss, 128 tails
    * - buffer swing with 128 tails on VBN
-     - 294.1 mV
+     - 315.1 mV
      - at least 250 mV
      - ss, 128 tails
    * - delay of ``tocml_buf_1``, stretch
-     - 47.9 ps
+     - 47.4 ps
      - at most 35 ps
      - ss
+   * - delay of ``tocml_carry2_1``, stretch
+     - 149.9 ps
+     - at most 45 ps
+     - ss
    * - toggle rate of a buffer chain, stretch
-     - 1.27 GHz
+     - 1.46 GHz
      - at least 5 GHz
      - ss
 
-The static power of ``tocml_buf_1`` in its Liberty is 142.5 uW at tt and 99.3 uW at ss, which is its tail current of 118.8 uA and 92 uA. Its input capacitance is 16.3 fF at tt.
+The replica's drop lies within 0.4 mV of 0.30 VDD at tt (-40, 25 and 125 C), 1.48 to 1.69 mV under it at ss, and 0.61 mV under it at tt, 1.08 V and 125 C. The carry cell draws 242.7 uA at tt and 25 C and 196.4 uA at ss and 125 C, two tails. The static power of ``tocml_buf_1`` in its Liberty is 146.7 uW at tt and 107.0 uW at ss, and that of ``tocml_carry2_1`` 291.2 uW and 212.1 uW. The buffer's input capacitance is 16.4 fF at tt.
 
-The loop's response to a 6 to 10 mV step of the reference, from ``benches/bias_loop.py`` on the schematic, overshoots by 5.5 % at tt with no tails and not at all with 128 tails. Over 30 mismatch samples the amplifier's offset has a sigma of 2.2 mV at tt and 2.5 mV at ss. At ss its mean is 10.6 mV, a systematic error of the five-transistor stage whose mirror sees different drain voltages on its two sides, so the replica drops 0.28 VDD there rather than 0.30 VDD.
+Wake-up takes longer than with the first bias cell (146.7 ns at ss with 128 tails), because the new amplifier drives VBN from a mirror of half its input branch, so less current charges the gates of the tails.
+
+The loop's response to a 6 to 9 mV step of the reference, from ``benches/bias_loop.py`` on the schematic, overshoots by 4.3 % at tt with no tails and not at all otherwise. Over 30 mismatch samples the amplifier's offset has a sigma of 2.1 mV at tt and 2.8 mV at ss (three sigma 6.3 and 8.4 mV, inside the budget of 10 mV), with means of +0.3 and -1.2 mV.
+
+Using the cells in a block
+--------------------------
+
+A block reads these views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Use
+   * - ``views/lef/tocml_site.lef`` and ``views/lef/*.lef``
+     - placement and routing, with the site first
+   * - ``views/lib/tocml_tt.lib``, ``views/lib/tocml_ss.lib``
+     - timing at the typical and slow corners
+   * - ``views/verilog/*.v``
+     - simulation of the netlist, with delays from the typical Liberty
+   * - ``views/cdl/*.cdl``
+     - LVS of the block
+   * - ``build/gds/*.gds``
+     - the layout, written by ``make views``, never committed
+
+Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. OpenROAD cannot buffer a pair, so the netlist generator of a block places its own ``tocml_buf_1`` cells where fan-out must be split, and the flow runs no repair_design, resizing or buffering. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell).
+
+One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer and the tie have one tail, and the carry cell two. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
+
+Every cell has its own tap strips under both rails, so rows need no tap cells for the wells. ``tocml_tap_1`` goes at each row end, where the flow also picks up VBN and PDN, and the ``tocml_fill_*`` cells fill the gaps and carry the rails, wells, VBN and PDN across them. Rows alternate in orientation on ``tocml_site``.
+
+The rails carry the DC current of every tail, 120 uA at tt, so the supply grid of a block is sized as in ``rowtest``: Metal1 rails of 0.9 um, Metal4 straps every 8.64 um for each net, and a via stack of 2 by 4 cuts at each crossing of a rail and a strap of its net. ``blocks/rails.py`` checks a routed DEF against half of the rated current densities at 125 C and holds the VSS difference between the bias cell and any tail to 3 mV, and a block should run it.
 
 Views
 -----
@@ -197,4 +347,15 @@ Each cell has one description in ``cells/``. ``python -m tocml.views`` writes fr
 
 A description that breaks a rule of the template or of the kit's models stops each of these commands with exit status 1 and one line that names the description file, the cell and the fault, for example ``cells/buf.py: tocml_buf_1: MA: w 8.003 um is off the 0.005 um grid``.
 
-The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change. Its MOS functions refuse a total width over 10 um, although the models limit only the finger, so MSD (W 16 um) and the two capacitors (W 12 um) of the bias cell are each drawn as two kit devices of half the width that share their middle column.
+The tap strips of every cell are drawn as plain rectangles, not with the ``ptap1`` and ``ntap1`` cells of ihp-gdsfactory, whose least size of 0.78 um cannot form strips that join by abutment. The MOS devices and rppd loads come from ihp-gdsfactory 2.0.1 without change. Its MOS functions refuse a total width over 10 um, although the models limit only the finger, so MSD (W 16 um) and the two capacitors (W 12 um) of the bias cell are each drawn as two kit devices of half the width that share their middle column, and the carry cell's pairs are tiled from single fingers.
+
+Adding a cell
+-------------
+
+A new cell needs the following.
+
+1. A description ``cells/NAME.py`` with ``cells()`` returning its ``Cell``: devices from the kit's lv MOS and rppd with their nets, role ``tail`` on each unit tail, role ``pair`` or ``stacked`` on the pair devices of one or two levels, the pins as pairs, and the function in Liberty syntax. Its ``draw()`` keeps the template (``tocml.conform`` checks it).
+2. Its module in ``MODULES`` of ``tocml/library.py``, which every tool reads, and its name in ``[library] cells`` of ``signoff/tocml.toml``, with a ``[[cell]]`` entry for its own ``legal`` and ``levels`` where its pins are not ``A`` and ``Y``. ``tests/test_cell_lists.py`` fails until the lists agree, and until ``blocks/rowtest/generate.py`` places the cell.
+3. Its rows: a figure of each locked row on it in the swing and standby decks, and the project's own rows where its margins need them.
+4. ``make update``, which writes and characterises every view, then ``make test``.
+

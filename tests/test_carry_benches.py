@@ -178,3 +178,16 @@ def test_replica_drop_is_tail_current_times_load(tmp_path, corner):
     hand_mv = found["tail_ua"] * 1e-6 * load_ohm(tmp_path / "load", corner, found["drop_mv"] / 1e3) * 1e3
 
     assert found["drop_mv"] == pytest.approx(hand_mv, rel=0.005)
+
+
+@pytest.mark.parametrize("failing, code", [((8.0,), 0), ((), 1), ((8.0, 12.0), 1)])
+def test_study_holds_the_template_to_the_narrowest_width(monkeypatch, tmp_path, capsys, failing, code):
+    # the template draws 12 um pairs
+    def measure(netlist, folder, samples, jobs):
+        width = float(Path(folder).name.removeprefix("w"))
+        return passing(slow_mv=200.0) if width in failing else passing()
+
+    monkeypatch.setattr(carry_margin, "measure", measure)
+    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
+
+    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
