@@ -191,3 +191,32 @@ def test_study_holds_the_template_to_the_narrowest_width(monkeypatch, tmp_path, 
     monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
 
     assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
+
+
+# the replica deck, on a behavioural bias cell
+
+def replica(folder, error, corner="tt"):
+    netlist = Template((CASES / "fake_replica.sp").read_text()).substitute(error=error)
+    log = runner.simulate(runner.BENCHES / "replica.sp", folder, **runner.corners()[corner], netlist=netlist)
+    return runner.figures(log, ["error_mv", "signed_mv", "drop_mv", "target_mv"])
+
+
+@pytest.mark.parametrize("error", [0.0025, -0.0025])
+def test_replica_error_is_the_distance_on_either_side(tmp_path, error):
+    found = replica(tmp_path, error)
+
+    assert found["error_mv"] == pytest.approx(2.5, abs=1e-6)
+    assert found["signed_mv"] == pytest.approx(1000 * error, abs=1e-6)
+    assert found["target_mv"] == pytest.approx(360.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_replica_error_just_past_the_limit(tmp_path, corner):
+    assert replica(tmp_path, 0.00301, corner)["error_mv"] == pytest.approx(3.01, abs=1e-6)
+
+
+def test_replica_without_its_node_fails(tmp_path):
+    netlist = ".subckt tocml_bias_1 VBN PDN VDD VSS\nvbn VBN VSS 0.6\n.ends\n"
+    with pytest.raises(ngspice.SimulationError):
+        log = runner.simulate(runner.BENCHES / "replica.sp", tmp_path, **runner.corners()["tt"], netlist=netlist)
+        runner.figures(log, ["error_mv"])
