@@ -42,7 +42,10 @@ def test_swing_is_tail_current_times_load(tmp_path, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_delay_is_0p69_rc(tmp_path, corner):
-    delay = runner.figures(run(runner.BENCHES / "delay.sp", tmp_path / "delay", corner), ["buf_ps"])["buf_ps"]
+    # the deck's carry cells share only ideal sources with the buffer, so stand-ins keep the run short
+    carry = Template((CASES / "fake_carry2.sp").read_text()).substitute(CARRY)
+    netlist = "\n".join([runner.schematic("tocml_buf_1"), runner.schematic("tocml_bias_1"), carry])
+    delay = runner.figures(run(runner.BENCHES / "delay.sp", tmp_path / "delay", corner, netlist=netlist), ["buf_ps"])["buf_ps"]
     pole = runner.figures(run(CASES / "output_pole.sp", tmp_path / "pole", corner), ["y_ff", "yn_ff"])
     hand_ps = 0.69 * load_ohm(tmp_path / "load", corner) * max(pole.values()) * 1e-15 * 1e12
 
