@@ -21,12 +21,12 @@ First review
      - With the first replica (one tail and one load at a drop of 0.25 VDD), cells under two pairs carried too little current, and the reviewers' schematic run of a two-level multiplexer driven with 0.25 V gave 0.192 V at ss, 1.08 V and 125 C.
      - Serious
      - The replica is a half circuit of the deepest stack, its drop is 0.30 VDD, pairs are W 8 um, L 0.13 um and tails W 4 um, L 0.5 um. The template record holds these sizes.
-     - The swing_buf and swing_tie rows of ``signoff run`` at -40, 25 and 125 C on both corners, with VBN from ``tocml_bias_1``, whose replica is the deepest stack, and the logic check of ``tocml_buf_1`` and ``tocml_tie_1``. The swing rows of the two-level cells and a chain bench through the select and clock inputs: not built yet.
+     - The swing_buf and swing_tie rows of ``signoff run`` at -40, 25 and 125 C on both corners, with VBN from ``tocml_bias_1``, whose replica is the deepest stack, and the logic check of ``tocml_buf_1`` and ``tocml_tie_1``. The swing_carry2_v and swing_carry2_w rows, which drive the carry cell's select inputs with 0.25 V as well as its data inputs, and the logic check of ``tocml_carry2_1``. The swing rows of the other two-level cells and a chain bench through the select and clock inputs: not built yet.
    * - R2
      - Delays taken at the crossing of ``X`` and ``X_N`` differed from the single-ended re-simulation of the arcs check by up to 18.7 ps at ss and 125 C in the reviewers' runs, against an allowance of 5 % or 2 ps.
      - Serious
      - The characteriser measures every pin single-ended, at the thresholds and input ramp of the arcs check, with separate rise and fall tables. The buffer's first tables are compared with ``signoff run --only arcs`` before any other cell is characterised.
-     - The arcs check of ``tocml_buf_1`` at tt and ss. The arcs of every other cell: not built yet.
+     - The arcs check of ``tocml_buf_1`` and ``tocml_carry2_1`` at tt and ss. The arcs of the cells not built yet follow with them.
    * - R3
      - Every inner rail serves two rows, so a 0.44 um Metal1 rail strapped every 22 um carried twice its current limit, and the limits of the process specification were used at 125 C although they are rated at 105 C.
      - Serious
@@ -51,12 +51,12 @@ First review
      - In the reviewers' runs, tails of 8 um leaked 127 nA each at tt and 125 C, so the two-tail carry cell would leak 254 nA against the 200 nA standby row.
      - Minor
      - Tails are W 4 um, L 0.5 um, and standby is budgeted per tail. The fast corner of the next release leaves the standby rows at the typical and slow corners.
-     - ``tests/test_descriptions.py`` rejects a tail that differs from the template, and the standby rows of ``tocml_buf_1``, ``tocml_tie_1`` and ``tocml_bias_1`` at 25 and 125 C on both corners. The standby rows of the other cells: not built yet.
+     - ``tests/test_descriptions.py`` rejects a tail that differs from the template, and the standby rows of ``tocml_buf_1``, ``tocml_tie_1``, ``tocml_carry2_1`` (two tails, 105 nA at tt and 125 C) and ``tocml_bias_1`` at 25 and 125 C on both corners. The standby rows of the other cells: not built yet.
    * - R8
      - The architecture's first text on the carry cell miscounted the codes on which the multiplexer form differs from Eq. 2 (3, not 7), gave non-unate arcs with the multiplexer form as the function, and needed the sharing of partial groups for its 12-cell tree.
      - Minor
      - The Verilog and Liberty function is Eq. 2, positive unate, with ``legal`` holding both groups to G implies not-kill. The truth bench compares the nine legal codes with Eq. 2 and all sixteen with the multiplexer form, and prints the count of differing codes. The sharing is written out in the architecture.
-     - The truth_carry2 row and the logic check of ``tocml_carry2_1``: not built yet (carry cell).
+     - The truth_carry2 row and the project row truth_carry2_differs (3 codes), from ``benches/truth.py`` on the extracted cell at tt and ss, the logic check of ``tocml_carry2_1``, and the ``[[fault]]`` carry2_inputs_exchanged, which that check catches.
    * - R9
      - A structure proof called by the netlist generator with the cell's own function would stop the build under the don't-care fault, and a crash catches nothing.
      - Minor
