@@ -66,7 +66,7 @@ First review
 Second review
 -------------
 
-A second reading of the architecture and the specification raised three cases from hand estimates, with nothing simulated. Each held for the architecture as written. The buffer was simulated in the first two, with VBN from the bias cell, and the cells in which the cases bite hardest are not built yet.
+A second reading of the architecture and the specification raised three cases from hand estimates, with nothing simulated. Each held for the architecture as written. The buffer and the carry cell are simulated in the first two, with VBN from the bias cell, and the other two-level cells, where the cases bite too, are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +78,11 @@ A second reading of the architecture and the specification raised three cases fr
      - Shown by
    * - S1
      - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate for a two-level cell gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No locked row pairs 1.08 V with tt.
-     - Holds for the buffer. Open for the two-level cells, which are not built yet.
+     - Holds for the buffer and the carry cell. Open for the latch, AND2, XOR2 and MUX2, which are not built yet.
      - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic.
    * - S2
      - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the sensitivity given in the architecture, while every row simulates identical devices.
-     - Holds for the buffer, with the bias cell sampled too. Open for the two-level cells, which are not built yet.
+     - Holds for the buffer and the carry cell, with the bias cell sampled too. Open for the latch, AND2, XOR2 and MUX2, which are not built yet.
      - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
      - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The architecture then stated neither the value nor a permitted driver.
@@ -92,6 +92,8 @@ A second reading of the architecture and the specification raised three cases fr
 Measured figures
 ----------------
 
+The extracted figures are from ``signoff run signoff/tocml.toml`` with the redrawn bias cell, and the schematic ones from ``benches/swing_margin.py`` on the same cells.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -100,21 +102,30 @@ Measured figures
      - Least swing
      - Run
    * - S1, extracted buffer and bias cell, tt, 1.08 V, 125 C, typical rppd
-     - 290.1 mV
-     - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_low_supply
-   * - S1, schematic, tt, 1.08 V, 125 C, rppd res_bcs, bias cell
-     - 284.3 mV
+     - 309.1 mV
+     - ``signoff run``, row swing_buf_low_supply
+   * - S1, extracted carry cell and bias cell, tt, 1.08 V, 125 C, rppd res_bcs
+     - 281.3 mV
+     - ``signoff run``, row swing_carry2_low_supply
+   * - S1, schematic buffer, tt, 1.08 V, 125 C, rppd res_bcs, bias cell
+     - 307.2 mV
      - ``benches/swing_margin.py``
-   * - S1, schematic, same corner, replica modelled with an ideal amplifier
+   * - S1, schematic buffer, same corner, replica modelled with an ideal amplifier
      - 308.0 mV
      - ``benches/swing_margin.py``
    * - S2, extracted buffer and bias cell, tt, 125 C, 30 samples
-     - 313.6 mV
-     - ``signoff run signoff/tocml.toml --only spec``, row swing_buf_mismatch
-   * - S2, schematic, ss, 125 C, 30 samples of the buffer and the bias cell
-     - 281.9 mV (sigma 6.7 mV)
+     - 319.4 mV
+     - ``signoff run``, row swing_buf_mismatch
+   * - S2, extracted carry cell and bias cell, tt, 1.08 V, 125 C, rppd res_bcs, 30 samples
+     - 266.5 mV
+     - ``signoff run``, row swing_carry2_low_supply_mismatch
+   * - S2, extracted carry cell and bias cell, ss, 125 C, 30 samples
+     - 279.4 mV
+     - ``signoff run``, row swing_carry2_slow_mismatch
+   * - S2, schematic buffer, ss, 125 C, 30 samples of the buffer and the bias cell
+     - 296.4 mV (sigma 7.2 mV)
      - ``benches/swing_margin.py``
-   * - S2, schematic, ss, 125 C, 30 samples, replica modelled with an ideal amplifier
+   * - S2, schematic buffer, ss, 125 C, 30 samples, replica modelled with an ideal amplifier
      - 302.7 mV (sigma 8.0 mV)
      - ``benches/swing_margin.py``
 
