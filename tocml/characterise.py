@@ -32,7 +32,9 @@ LOADS = (2e-15, 10e-15, 40e-15)
 LEAD = 50e-12
 SETTLE = 2.5e-9
 GUARD = 20e-12
-STEP = 1e-12
+# the largest time step; ngspice takes finer steps on its own through every edge, and a carry cell's
+# delays and slews at 4 ps moved by at most 0.12 ps from those at 1 ps, at a third of the run time
+STEP = 4e-12
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 
 

@@ -13,7 +13,7 @@ module tocml_buf_1 (A, A_N, Y, Y_N, VBN, PDN);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (0.0443, 0.0422);
-    (A => Y_N) = (0.0440, 0.0420);
+    (A => Y) = (0.0444, 0.0423);
+    (A => Y_N) = (0.0440, 0.0421);
   endspecify
 endmodule
