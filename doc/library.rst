@@ -25,6 +25,9 @@ Signals
    * - Single-ended swing
      - 0.30 VDD nominal, at least 0.25 V
      - set by the replica in ``tocml_bias_1``
+   * - Differential swing
+     - 0.72 V peak to peak nominal
+     - twice the single-ended swing, from -0.36 V to +0.36 V
    * - Unit tail
      - sg13_lv_nmos, W 4 um, L 0.5 um
      - 120 uA at tt
