@@ -7,10 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import runner
-from cells import carry2
 from tocml import carry, characterise, ngspice
-from tocml import template as template_module
-from tocml.cell import validate
 
 CELL = "tocml_carry2_1"
 BIAS = "tocml_bias_1"
@@ -156,9 +153,7 @@ def conditions(args):
         raise TruthError(f"no corner {args.corner} in {runner.LIMITS}; there are {', '.join(found)}")
     corner = found[args.corner]
     header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    # the carry cell has no committed CDL until its layout is drawn, so its schematic comes from the description
-    cell = validate(carry2.describe(), template_module.load())
-    netlist = characterise.schematic_netlist(cell) + "\n" + runner.schematic(BIAS)
+    netlist = runner.schematic(CELL) + "\n" + runner.schematic(BIAS)
     return header, netlist, corner["vdd"], Path(args.folder or runner.ROOT / "build" / "truth" / args.corner)
 
 
