@@ -210,7 +210,7 @@ The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bi
 Figures
 -------
 
-The figures below are from ``signoff run signoff/tocml.toml`` on the extracted netlists of this release, read from its ``spec/values.csv``. Each is the worst over the corners and temperatures that its row names.
+The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``.ci/run`` (the run whose stage times are in ``reports/ci_time.md``), on the extracted netlists of this release, read from its ``spec/values.csv``. Each is the worst over the corners and temperatures that its row names.
 
 .. list-table::
    :header-rows: 1
