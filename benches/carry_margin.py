@@ -72,14 +72,14 @@ def measure(netlist, folder, samples=SAMPLES, jobs=1, simulate=None):
 
 
 def netlist_of(args):
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path(os.environ["SIGNOFF_DIR"]) / "carry_margin"
-    return "\n".join(runner.schematic(name) for name in runner.instances(DECK)), Path(args.folder)
+    # the cases set their own corners, so only the netlist and the folder are taken
+    _, netlist, _, folder = runner.conditions("carry_margin", "tt", args.folder, runner.instances(DECK))
+    return netlist, folder
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="swing and high level of tocml_carry2_1 in the second review's cases")
-    parser.add_argument("--folder", default=str(runner.ROOT / "build" / "carry_margin"))
+    parser.add_argument("--folder")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)

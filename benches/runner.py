@@ -1,5 +1,6 @@
 """Runs the project's decks outside signoff, with the same models and cells that signoff supplies."""
 
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -73,6 +74,26 @@ def simulate(deck, folder, process, vdd, temp, res, cells=None, mismatch=False, 
     head = header(process, vdd, temp, res, mismatch, seed)
     full = compose(text, netlist, head, {"vdd": vdd} | dict(params or {}))
     return ngspice.run(full, folder)
+
+
+def conditions(bench, corner_name, folder, cells):
+    """Header, netlist, vdd and run folder of a command bench: from signoff when it runs the bench,
+    else from a corner of the limits file and the committed schematics of the cells."""
+    if "SIGNOFF_DIR" in os.environ:
+        try:
+            header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, OSError, ValueError) as error:
+            raise ngspice.SimulationError(f"signoff did not give the {bench} bench its conditions: {error}") from error
+        return header_text, netlist, vdd, Path(os.environ["SIGNOFF_DIR"]) / bench
+    found = corners()
+    if corner_name not in found:
+        raise ngspice.SimulationError(f"no corner {corner_name} in {LIMITS}; there are {', '.join(found)}")
+    corner = found[corner_name]
+    header_text = header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
+    netlist = "\n".join(schematic(name) for name in cells)
+    return header_text, netlist, corner["vdd"], Path(folder or ROOT / "build" / bench / corner_name)
 
 
 def figures(log, names):

@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 from benches import runner
 from tocml import ngspice
@@ -38,15 +36,7 @@ def fastest(swing_at, low, high, steps, least=LEAST_MV):
 
 
 def conditions(args):
-    """Header, cells, vdd and run folder: from signoff when it runs the bench, else from a corner of the limits file."""
-    if "SIGNOFF_DIR" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return header, netlist, float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]) / "toggle"
-    corner = runner.corners()[args.corner]
-    header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    netlist = "\n".join(runner.schematic(name) for name in runner.instances(DECK))
-    return header, netlist, corner["vdd"], Path(args.folder or runner.ROOT / "build" / "toggle" / args.corner)
+    return runner.conditions("toggle", args.corner, args.folder, runner.instances(DECK))
 
 
 def measure(header, netlist, vdd, folder, low=LOW_GHZ, high=HIGH_GHZ, steps=STEPS, simulate=None):

@@ -1,10 +1,8 @@
 """Truth table of tocml_carry2_1: every input code at one operating point, in one ngspice run."""
 
 import argparse
-import os
 import re
 import sys
-from pathlib import Path
 
 from benches import runner
 from tocml import carry, characterise, ngspice
@@ -139,22 +137,7 @@ def read(log):
 # runs
 
 def conditions(args):
-    """Header, cells, vdd and run folder: from signoff when it runs the bench, else from a corner of the limits file."""
-    if "SIGNOFF_DIR" in os.environ:
-        try:
-            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, OSError, ValueError) as error:
-            raise TruthError(f"signoff did not give the bench its conditions: {error}") from error
-        return header, netlist, vdd, Path(os.environ["SIGNOFF_DIR"]) / "truth"
-    found = runner.corners()
-    if args.corner not in found:
-        raise TruthError(f"no corner {args.corner} in {runner.LIMITS}; there are {', '.join(found)}")
-    corner = found[args.corner]
-    header = runner.header(corner["process"], corner["vdd"], corner["temp"], corner["res"])
-    netlist = runner.schematic(CELL) + "\n" + runner.schematic(BIAS)
-    return header, netlist, corner["vdd"], Path(args.folder or runner.ROOT / "build" / "truth" / args.corner)
+    return runner.conditions("truth", args.corner, args.folder, (CELL, BIAS))
 
 
 def measure(header, netlist, vdd, folder, simulate=None, config=CONFIG):
