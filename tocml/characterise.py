@@ -231,6 +231,12 @@ class Stimulus:
         return "_".join([self.related] + [f"{name}{level}" for name, level in self.side])
 
 
+def ends(plan, stimulus):
+    """The input vectors before and after the stimulus's input rises."""
+    side = dict(stimulus.side)
+    return tuple(tuple(level if name == stimulus.related else side[name] for name in plan.inputs) for level in (0, 1))
+
+
 def stimuli(plan):
     """For each input, the side states in which it switches an output, both ends legal."""
     vectors = set(legal_vectors(plan))
@@ -589,9 +595,8 @@ def measure_row(setup, plan, corner, stimulus, line, loads, data):
     vdd = corner.vdd
     sources = fixed_sources(setup, plan, vdd)
     toggled = [stimulus.related] + [plan.complements[stimulus.related]] * (stimulus.related in plan.complements)
-    before = dict(stimulus.side) | {stimulus.related: 0}
-    after = dict(stimulus.side) | {stimulus.related: 1}
-    vectors = [tuple(state[name] for name in plan.inputs) for state in (before, after, before)]
+    before, after = ends(plan, stimulus)
+    vectors = [before, after, before]
     times = data["time"]
     timing, capacitance = {}, {pin: [] for pin in toggled}
     for index in range(2):
@@ -708,9 +713,7 @@ class StaticTask:
 
 def switched(plan, stimulus):
     """The output pins that change when the stimulus's input changes."""
-    before = dict(stimulus.side) | {stimulus.related: 0}
-    after = dict(stimulus.side) | {stimulus.related: 1}
-    old, new = (outputs_of(plan, tuple(state[name] for name in plan.inputs)) for state in (before, after))
+    old, new = (outputs_of(plan, vector) for vector in ends(plan, stimulus))
     return {pin for pin in new if new[pin] != old[pin]}
 
 
