@@ -30,10 +30,14 @@ PIN_TOP = 5.82
 
 @dataclass
 class Drawn:
+    # the x of each data gate's contact, by its net (the last where a net drives two) and by its role
     gates: dict
     select_track: int
     output_x: float
     complement_x: float
+    contacts: dict
+    select_x: float
+    select_n_x: float
 
 
 def sites(x, site):
@@ -197,7 +201,7 @@ def draw(component, template, devices, names, plan, runs, shift=0.0):
         layout.pin(component, roles[role].nets[1], "Metal2", x - 0.1, bar_mid - 0.1, x + 0.1, PIN_TOP)
 
     # data gates: a contact on the track nearest each bar's middle, and a stub to its net's run
-    gates = {}
+    gates, contacts = {}, {}
     taken = {output_track, output_track + 1}
     for role in ("AN", "A", "BN", "B"):
         left, right = fingers_of[role][0][0], fingers_of[role][-1][1]
@@ -212,6 +216,7 @@ def draw(component, template, devices, names, plan, runs, shift=0.0):
         stub(component, x, bar_mid, runs[net])
         layout.via2(component, x, runs[net])
         gates[net] = x
+        contacts[role] = x
 
     # loads, their output heads on the output pins' tracks
     buf.loads(component, template, output_x, complement_x)
@@ -220,4 +225,4 @@ def draw(component, template, devices, names, plan, runs, shift=0.0):
         component, complement, "Metal2",
         complement_x - 0.1, HIGH - 0.1, complement_x + 0.1, buf.LOAD_Y[1] + buf.LOAD_W / 2 + 0.1,
     )
-    return Drawn(gates, select_track, output_x, complement_x)
+    return Drawn(gates, select_track, output_x, complement_x, contacts, select_x, select_n_x)
