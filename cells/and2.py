@@ -8,6 +8,7 @@ with exchanged nets: A_N, B_N in and Y_N out give Y_N = A + B.
 """
 
 from cells import mux2
+from tocml import template as template_module
 
 GATES = {"AN": "A_N", "A": "A", "BN": "B_N", "B": "B"}
 # Metal3 levels: A and A_N as the latch's data, B and B_N from the select pins
@@ -15,8 +16,9 @@ RUNS = {"A": 2.74, "B": 3.16, "B_N": 3.58, "A_N": 4.00}
 PINS = {"A": 3, "A_N": 4}
 
 
-def describe():
-    return mux2.describe_gate("tocml_and2_1", "B", GATES, ("A", "B"), {"Y": "A & B"}, draw)
+def describe(width=None):
+    width = width or template_module.load()["bias_point"]["and2_pair_w"]
+    return mux2.describe_gate("tocml_and2_1", "B", GATES, ("A", "B"), {"Y": "A & B"}, draw, width, role="and2")
 
 
 def draw(cell, template):

@@ -15,16 +15,17 @@ from tocml.devices import Device
 LEFT_MARGIN = 0.19
 
 
-def describe_gate(name, select, gates, inputs, function, draw):
+def describe_gate(name, select, gates, inputs, function, draw, width=None, role="stacked"):
     """One multiplexer with select pair `select` and the gate nets of its upper devices in `gates`
     ({role: net} for AN and A, the pair that S selects, and BN and B, the pair that S_N selects;
-    AN and BN drain Y, A and B drain Y_N)."""
+    AN and BN drain Y, A and B drain Y_N). Its pairs are `width` wide, the template's stacked width unless
+    given, and `role` names the template item that they must equal."""
     template = template_module.load()
-    width = template["bias_point"]["stacked_pair_w"]
+    width = width or template["bias_point"]["stacked_pair_w"]
     fingers = round(width / 2.0)
 
     def pair(role, drain, gate, source):
-        return Device(f"M{role}", "sg13_lv_nmos", (drain, gate, source, "VSS"), w=width, l=0.13, ng=fingers, role="stacked")
+        return Device(f"M{role}", "sg13_lv_nmos", (drain, gate, source, "VSS"), w=width, l=0.13, ng=fingers, role=role)
 
     devices = [
         Device("MT", "sg13_lv_nmos", ("tail", "VBN", "VSS", "VSS"), w=4.0, l=0.5, ng=2, role="tail"),
@@ -103,8 +104,8 @@ RUNS = {"A1": 2.74, "A0": 3.16, "A0_N": 3.58, "A1_N": 4.00}
 PINS = {"A1": 3, "A1_N": 4, "A0": -3, "A0_N": -2}
 
 
-def describe():
-    return describe_gate("tocml_mux2_1", "S", GATES, ("A0", "A1", "S"), {"Y": "(S & A1) | (!S & A0)"}, draw)
+def describe(width=None):
+    return describe_gate("tocml_mux2_1", "S", GATES, ("A0", "A1", "S"), {"Y": "(S & A1) | (!S & A0)"}, draw, width)
 
 
 def draw(cell, template):

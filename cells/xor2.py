@@ -12,8 +12,8 @@ RUNS = {"A": 3.16, "A_N": 3.58}
 PINS = {"A": 3, "A_N": 4}
 
 
-def describe():
-    return mux2.describe_gate("tocml_xor2_1", "B", GATES, ("A", "B"), {"Y": "A ^ B"}, draw)
+def describe(width=None):
+    return mux2.describe_gate("tocml_xor2_1", "B", GATES, ("A", "B"), {"Y": "A ^ B"}, draw, width)
 
 
 def draw(cell, template):

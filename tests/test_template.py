@@ -156,6 +156,7 @@ POSITIVE = [
     ("bias_point", "pair_l"),
     ("bias_point", "stacked_pair_w"),
     ("bias_point", "holding_pair_w"),
+    ("bias_point", "and2_pair_w"),
 ]
 
 
@@ -254,7 +255,7 @@ def test_supply_not_positive(value):
     rejected(changed, r"process\.vdd")
 
 
-@pytest.mark.parametrize("key", ["tail_w", "tail_l", "pair_w", "pair_l", "stacked_pair_w", "holding_pair_w"])
+@pytest.mark.parametrize("key", ["tail_w", "tail_l", "pair_w", "pair_l", "stacked_pair_w", "holding_pair_w", "and2_pair_w"])
 def test_device_size_off_grid(key):
     changed = record()
     changed["bias_point"][key] = round(changed["bias_point"][key] + 0.001, 6)

@@ -122,6 +122,7 @@ def validate(cell, template):
             ("pair", "pair_w", "pair"),
             ("stacked", "stacked_pair_w", "pair of a cell with two levels"),
             ("holding", "holding_pair_w", "holding pair of a latch"),
+            ("and2", "and2_pair_w", "pair of the AND2"),
         ):
             if device.role == role and (abs(device.w - bias[key]) > 1e-9 or abs(device.l - bias["pair_l"]) > 1e-9):
                 raise DescriptionError(

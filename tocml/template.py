@@ -45,6 +45,7 @@ SCHEMA = {
         "pair_l": float,
         "stacked_pair_w": float,
         "holding_pair_w": float,
+        "and2_pair_w": float,
     },
 }
 
@@ -140,6 +141,7 @@ def validate(record):
         ("bias_point", "pair_l"),
         ("bias_point", "stacked_pair_w"),
         ("bias_point", "holding_pair_w"),
+        ("bias_point", "and2_pair_w"),
     ]:
         if record[section][key] <= 0:
             raise TemplateError(f"template: {section}.{key} must be positive")
