@@ -55,7 +55,31 @@ xcell a a_n vdd low y y_n vbn vdd vdd vss tocml_dlat_1
 .ends""",
     low=0.5, high=1.1, steps=5, step="8p",
 )
-CHAINS = {"carry2": CARRY2, "dlat": DLAT}
+# each gate is chained through its lower input, which is its slower, with the upper inputs at levels that
+# pass it: the AND2 through B with A = 1, the XOR2 through B with A = 0, and the MUX2 through S with
+# A1 = 1 and A0 = 0. these chains show that a signal regenerates through the lower pairs alone
+AND2 = Chain(
+    "tocml_and2_1",
+    """.subckt stage a a_n y y_n vbn vdd low vss
+xcell vdd low a a_n y y_n vbn vdd vdd vss tocml_and2_1
+.ends""",
+    low=0.3, high=1.5, steps=5, step="8p",
+)
+XOR2 = Chain(
+    "tocml_xor2_1",
+    """.subckt stage a a_n y y_n vbn vdd low vss
+xcell low vdd a a_n y y_n vbn vdd vdd vss tocml_xor2_1
+.ends""",
+    low=0.3, high=1.5, steps=5, step="8p",
+)
+MUX2 = Chain(
+    "tocml_mux2_1",
+    """.subckt stage a a_n y y_n vbn vdd low vss
+xcell low vdd vdd low a a_n y y_n vbn vdd vdd vss tocml_mux2_1
+.ends""",
+    low=0.3, high=1.5, steps=5, step="8p",
+)
+CHAINS = {"carry2": CARRY2, "dlat": DLAT, "and2": AND2, "xor2": XOR2, "mux2": MUX2}
 
 DIVIDER = runner.BENCHES / "divider.sp"
 DIVIDER_LOW_GHZ = 1.0

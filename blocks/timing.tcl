@@ -12,6 +12,8 @@ set cases {
     {k1_0_N carry21/A0_N {-through k1_0_N}}
     {div dlat0/D_N {-through div -to dlat0/D_N}}
     {clk_b dlat1/CLK_N {-from dlat1/CLK_N}}
+    {a1 and22/A_N {-through and22/A_N}}
+    {p1 mux20/A1_N {-through mux20/A1_N}}
 }
 
 proc fail {message} {

@@ -1,4 +1,5 @@
-"""Structural netlist of rowtest: buffer chains with fan-out, a carry tree and a divide-by-two on one bias cell."""
+"""Structural netlist of rowtest: buffer chains with fan-out, a small adder's first layer, carry ripple and sums, and a
+divide-by-two on one bias cell."""
 
 import argparse
 import sys
@@ -17,7 +18,7 @@ CHAINS = [
     (5, (2,)),
 ]
 TIE_STAGES = 2
-# bit groups of the carry tree, least significant first; each input pair is buffered on its way in
+# bits of the adder, least significant first
 CARRY_BITS = 3
 
 
@@ -46,6 +47,15 @@ class Netlist:
         kill, generate = target
         pins |= {"V": kill, "V_N": kill + "_N", "W": generate, "W_N": generate + "_N"}
         self.instance("tocml_carry2_1", pins)
+
+    def gate(self, master, pins, target):
+        """An AND2, XOR2 or MUX2; pins maps each input to its net, and a net given as NET_N, here or as the
+        target, is the pair NET with its nets exchanged."""
+        connections = {}
+        for pin, net in (pins | {"Y": target}).items():
+            base = net.removesuffix("_N")
+            connections |= {pin: net, f"{pin}_N": base if net.endswith("_N") else base + "_N"}
+        self.instance(master, connections)
 
     def latch(self, data, clock, target, inverted=False, falling=False):
         """A latch from data to target, open while clock is 1; an inversion exchanges a pair's nets."""
@@ -84,26 +94,38 @@ def build():
             netlist.outputs.append(output)
         netlist.wires += [net for net in level if net != source]
 
-    # a ripple of carry cells over buffered groups, whose result leaves through two buffers
-    groups = []
+    # each bit's not-kill a + b (the AND2 with every net exchanged), generate a b and propagate a xor b
+    groups, propagates = [], []
     for bit in range(CARRY_BITS):
-        group = []
-        for term in ("k", "g"):
-            source, target = f"{term}{bit}", f"{term}{bit}_b"
-            netlist.inputs.append(source)
-            netlist.buffer(source, target)
-            netlist.wires.append(target)
-            group.append(target)
-        groups.append(tuple(group))
+        a, b = f"a{bit}", f"b{bit}"
+        netlist.inputs += [a, b]
+        netlist.gate("tocml_and2_1", {"A": f"{a}_N", "B": f"{b}_N"}, f"k{bit}_N")
+        netlist.gate("tocml_and2_1", {"A": a, "B": b}, f"g{bit}")
+        netlist.gate("tocml_xor2_1", {"A": a, "B": b}, f"p{bit}")
+        netlist.wires += [f"k{bit}", f"g{bit}", f"p{bit}"]
+        groups.append((f"k{bit}", f"g{bit}"))
+        propagates.append(f"p{bit}")
+
+    # a ripple of carry cells, whose result leaves through two buffers; each carry into a bit selects
+    # its sum as p or p inverted, and the sums leave through buffers
+    carries = [None, groups[0][1]]
     combined = groups[0]
     for bit in range(1, CARRY_BITS):
         target = (f"k{bit}_0", f"g{bit}_0")
         netlist.carry(groups[bit], combined, target)
         netlist.wires += list(target)
         combined = target
+        carries.append(target[1])
     for term, net in zip(("k", "g"), combined):
         netlist.buffer(net, f"out_{term}")
         netlist.outputs.append(f"out_{term}")
+    netlist.buffer(propagates[0], "out_s0")
+    netlist.outputs.append("out_s0")
+    for bit in range(1, CARRY_BITS):
+        netlist.gate("tocml_mux2_1", {"A0": propagates[bit], "A1": f"{propagates[bit]}_N", "S": carries[bit]}, f"s{bit}")
+        netlist.wires.append(f"s{bit}")
+        netlist.buffer(f"s{bit}", f"out_s{bit}")
+        netlist.outputs.append(f"out_s{bit}")
 
     # a divide-by-two of two latches on a buffered clock, whose output leaves through a buffer
     netlist.inputs.append("clk")

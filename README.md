@@ -2,7 +2,7 @@
 
 tocml is a library of MOS current-mode logic (CML) cells for IHP SG13G2. The cells are drawn for the 1.2 V thin-oxide devices, with sg13_lv_nmos source-coupled pairs on unit tails and rppd loads, and are placed by OpenROAD in rows of their own. Every logic signal is a differential pair (`X` and `X_N`), and a replica bias cell sets the tail current so that the single-ended swing is 0.30 VDD.
 
-The library holds the buffer `tocml_buf_1`, the constant `tocml_tie_1`, the two-input carry cell `tocml_carry2_1` of the recoded carry scheme, the D-latch `tocml_dlat_1`, the bias cell `tocml_bias_1`, the tap `tocml_tap_1` and the fills `tocml_fill_1` to `_8`. The reference manual `doc/library.rst` says which views a block reads, how one bias cell serves at most 128 unit tails, how PDN powers a block down, what the taps and the supply grid need, and how a cell is added.
+The library holds the buffer `tocml_buf_1`, the constant `tocml_tie_1`, the two-input carry cell `tocml_carry2_1` of the recoded carry scheme, the D-latch `tocml_dlat_1`, the gates `tocml_and2_1`, `tocml_xor2_1` and `tocml_mux2_1`, the bias cell `tocml_bias_1`, the tap `tocml_tap_1` and the fills `tocml_fill_1` to `_8`. The reference manual `doc/library.rst` says which views a block reads, how one bias cell serves at most 128 unit tails, how PDN powers a block down, what the taps and the supply grid need, and how a cell is added.
 
 Each cell is generated from one Python description in `cells/`, checked against the template record `template.toml`, and drawn with gdsfactory and ihp-gdsfactory. The CDL, LEF, Verilog and Liberty views are committed under `views/`, and GDS, extracted netlists and simulation runs stay in `build/`. The library is signed off by `signoff` after extraction.
 
@@ -54,7 +54,7 @@ The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT`.
 4. `blocks/rails.py` checks the supply grid of the routed DEF and fails the build on a violation or on a DEF that it cannot read.
 5. `blocks/timing.tcl` reads the routed database and both Liberty files into OpenSTA in OpenROAD and times paths that enter a cell through an `_N` pin (see Timing through `_N` nets). Its log is `timing.log`, and its paths are in `timing.rpt`.
 
-The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, two `tocml_carry2_1` that combine three buffered groups, a divide-by-two of two `tocml_dlat_1` on a buffered clock input, and a `tocml_tie_1` with two buffers. Every chain input and every leaf output is a pair of block pins, and PDN is a block pin. The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
+The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, the first layer of a 3-bit adder (a `tocml_and2_1` for each bit's generate term a b and another with exchanged nets for its not-kill term a + b, and a `tocml_xor2_1` for a xor b), two `tocml_carry2_1` that combine the three groups, two `tocml_mux2_1` that select each upper bit's sum by the carry into it, a divide-by-two of two `tocml_dlat_1` on a buffered clock input, and a `tocml_tie_1` with two buffers. Every chain input and every leaf output is a pair of block pins, and PDN is a block pin. The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
 
 The flow sizes the core for 55 % utilisation and makes rows of `tocml_site` that alternate in orientation, with tracks of 0.48 um in X and 0.42 um in Y on Metal1 to Metal5. A `tocml_tap_1` is placed at each row end, and the gaps are filled with the `tocml_fill_*` cells after placement. The flow stops when a row cell is missing from the placed block.
 
@@ -90,6 +90,8 @@ Every arc of the Liberty has a twin from the complement of its input pin, so Ope
 | through the select of a carry cell | `carry21/A0_N` | `k1_0_N` |
 | setup and hold of a latch at its D_N | `dlat0/D_N` | `div` |
 | launched by a latch opened through CLK_N | `dlat1/CLK_N` | `clk_b` |
+| through an AND2 used as an OR | `and22/A_N` | `a1` |
+| through the upper pair of a multiplexer | `mux20/A1_N` | `p1` |
 
 The script fails when a case has no constrained max or min path, when a path misses its pin, or when `check_setup -verbose` reports anything but the expected warning that the clock pins of the latches each have two clocks. The stage also fails on any warning in `timing.log`. Slack is printed but not judged, because the constraints are arbitrary.
 
