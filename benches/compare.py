@@ -138,10 +138,53 @@ PAIRS = (
         # an operating point of a closed latch may settle in either state or none, so only open ones
         states=({"D": 0, "GATE": 1}, {"D": 1, "GATE": 1}), figure="dlat_over_kit",
     ),
+    Pair(
+        name="and2", cell="tocml_and2_1", kit="sg13g2_and2_1", count=1, transitions=1,
+        copies=(
+            Copy("cml_a", "tocml_and2_1", {"A": DATA, "B": HIGH}, "A", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_b", "tocml_and2_1", {"A": HIGH, "B": DATA}, "B", DATA.edges, ("Y", "Y_N")),
+            Copy("kit_a", "sg13g2_and2_1", {"A": DATA, "B": HIGH}, "A", DATA.edges, ("X",)),
+            Copy("kit_b", "sg13g2_and2_1", {"A": HIGH, "B": DATA}, "B", DATA.edges, ("X",)),
+        ),
+        windows=EDGE_WINDOWS, stop=EDGE_STOP, energy_copies=("kit_a", "kit_b"),
+        states=tuple({"A": a, "B": b} for a in (0, 1) for b in (0, 1)), figure="and2_over_kit",
+    ),
+    # a binate input (A and B of the XOR2, S of the MUX2) moves Y up or down by the levels of the other
+    # inputs, through another branch each way, so it moves in one copy at each such level and the slowest
+    # arc covers both directions of Y at every edge
+    Pair(
+        name="xor2", cell="tocml_xor2_1", kit="sg13g2_xor2_1", count=1, transitions=1,
+        copies=(
+            Copy("cml_a0", "tocml_xor2_1", {"A": DATA, "B": LOW}, "A", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_a1", "tocml_xor2_1", {"A": DATA, "B": HIGH}, "A", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_b0", "tocml_xor2_1", {"A": LOW, "B": DATA}, "B", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_b1", "tocml_xor2_1", {"A": HIGH, "B": DATA}, "B", DATA.edges, ("Y", "Y_N")),
+            Copy("kit_a0", "sg13g2_xor2_1", {"A": DATA, "B": LOW}, "A", DATA.edges, ("X",)),
+            Copy("kit_a1", "sg13g2_xor2_1", {"A": DATA, "B": HIGH}, "A", DATA.edges, ("X",)),
+            Copy("kit_b0", "sg13g2_xor2_1", {"A": LOW, "B": DATA}, "B", DATA.edges, ("X",)),
+            Copy("kit_b1", "sg13g2_xor2_1", {"A": HIGH, "B": DATA}, "B", DATA.edges, ("X",)),
+        ),
+        windows=EDGE_WINDOWS, stop=EDGE_STOP, energy_copies=("kit_a0", "kit_a1", "kit_b0", "kit_b1"),
+        states=tuple({"A": a, "B": b} for a in (0, 1) for b in (0, 1)), figure="xor2_over_kit",
+    ),
+    # S moves Y up where A1 = 1 and A0 = 0 and down where A1 = 0 and A0 = 1
+    Pair(
+        name="mux2", cell="tocml_mux2_1", kit="sg13g2_mux2_1", count=1, transitions=1,
+        copies=(
+            Copy("cml_a0", "tocml_mux2_1", {"A0": DATA, "A1": LOW, "S": LOW}, "A0", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_a1", "tocml_mux2_1", {"A0": LOW, "A1": DATA, "S": HIGH}, "A1", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_s01", "tocml_mux2_1", {"A0": LOW, "A1": HIGH, "S": DATA}, "S", DATA.edges, ("Y", "Y_N")),
+            Copy("cml_s10", "tocml_mux2_1", {"A0": HIGH, "A1": LOW, "S": DATA}, "S", DATA.edges, ("Y", "Y_N")),
+            Copy("kit_a0", "sg13g2_mux2_1", {"A0": DATA, "A1": LOW, "S": LOW}, "A0", DATA.edges, ("X",)),
+            Copy("kit_a1", "sg13g2_mux2_1", {"A0": LOW, "A1": DATA, "S": HIGH}, "A1", DATA.edges, ("X",)),
+            Copy("kit_s01", "sg13g2_mux2_1", {"A0": LOW, "A1": HIGH, "S": DATA}, "S", DATA.edges, ("X",)),
+            Copy("kit_s10", "sg13g2_mux2_1", {"A0": HIGH, "A1": LOW, "S": DATA}, "S", DATA.edges, ("X",)),
+        ),
+        windows=EDGE_WINDOWS, stop=EDGE_STOP, energy_copies=("kit_a0", "kit_a1", "kit_s01", "kit_s10"),
+        states=tuple({"A0": a0, "A1": a1, "S": s} for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1)),
+        figure="mux2_over_kit",
+    ),
 )
-
-# the kit neighbours of the architecture whose tocml cell is not built yet
-WAITING = {"tocml_xor2_1": "sg13g2_xor2_1", "tocml_mux2_1": "sg13g2_mux2_1"}
 
 
 # deck
@@ -339,10 +382,16 @@ def energy(pair, copy, values, vdd, leakage):
     found = []
     for index, (start, end) in enumerate(pair.windows):
         drawn = -values[f"{copy.name}_q{index}"] * vdd - leakage * vdd * (end - start)
-        if not math.isfinite(drawn) or drawn <= 0:
+        if not math.isfinite(drawn):
             raise CompareError(f"{copy.name}: the energy of window {index} is {drawn!r}")
         found.append(drawn)
-    return sum(found) / len(found)
+    # in a window where the output falls, the supply can take back charge that the input's edge pushes
+    # through the gates of PMOS devices on VDD (0.7 fC of the 5.8 fC that A rising gives sg13g2_xor2_1
+    # at tt with B = 1), so only the mean over a rising and a falling output must be positive
+    mean = sum(found) / len(found) if found else math.nan
+    if not mean > 0:
+        raise CompareError(f"{copy.name}: the energy over its windows is {found!r}, no positive mean")
+    return mean
 
 
 def crossover(static, leakage, energy_each, transitions=1):
@@ -419,10 +468,7 @@ def pair_figures(pair, values, vdd, bounds, ramp, areas):
 # runs
 
 def built(cells):
-    """The pairs whose tocml cell is in the library. A built cell whose neighbour has no pair yet fails."""
-    waiting = sorted(cell for cell in cells if cell in WAITING)
-    if waiting:
-        raise CompareError(f"{', '.join(waiting)} is built, but the bench has no comparison with {', '.join(WAITING[cell] for cell in waiting)}")
+    """The pairs whose tocml cell is in the library."""
     return [pair for pair in PAIRS if pair.cell in cells]
 
 
@@ -506,7 +552,7 @@ def run(args):
     header, netlist, vdd, temp, folder, netlists = conditions(corner, args.folder, pairs)
     found = measure(pairs, header, netlist, vdd, folder)
     record = {"corner": corner, "vdd": vdd, "temp": temp, "netlists": netlists, "revision": revision(),
-              "waiting": WAITING, "pairs": found}
+              "pairs": found}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -575,7 +621,8 @@ def report(records):
         "(VDD - 0.25 V and VDD) and CMOS inputs from rail to rail. Every net is timed at the midpoint of its own settled "
         "levels, and the delay of a cell is its slowest arc over both input edges and every output. The carry cell "
         "is compared with two sg13g2_a21o_1, one for W and one for V, and the latch's D-to-Q and CLK-to-Q arcs with "
-        "those of sg13g2_dlhq_1.",
+        "those of sg13g2_dlhq_1. A binate input (A and B of the XOR2, S of the MUX2) is moved at each level of the "
+        "other inputs, on both sides, so the delay covers Y rising and falling at each of its edges.",
         "",
         "| Cell | Kit cells | Corner | Delay, ps | Kit delay, ps | Ratio | Area, um2 | Kit area, um2 | "
         "Static power, uW | Kit energy a transition, fJ | Kit leakage, nW | Equal power, GHz |",
@@ -611,10 +658,6 @@ def report(records):
         for corner, record in records.items():
             figures = record["pairs"][name]
             lines.append(f"| {figures['cell']} | {corner} | {figures['delay_arc']} | {figures['kit_delay_arc']} |")
-    waiting = next(iter(records.values())).get("waiting") or {}
-    if waiting:
-        lines += ["", "Not compared yet, because the tocml cell is not built: "
-                  + ", ".join(f"{cell} (beside {kit})" for cell, kit in waiting.items()) + "."]
     return "\n".join(lines) + "\n"
 
 

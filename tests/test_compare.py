@@ -75,6 +75,32 @@ def test_crossover_refuses_what_is_no_power(figures):
         compare.crossover(*figures)
 
 
+# the kit cell's energy
+
+def energy_of(charges, leakage=0.0):
+    pair = compare.Pair("kit", "tocml_buf_1", "sg13g2_buf_1", 1, 1, (), compare.EDGE_WINDOWS, compare.EDGE_STOP, ("kit",), (), "kit")
+    copy = compare.Copy("kit", "sg13g2_buf_1", {"A": compare.DATA}, "A", compare.DATA.edges, ("X",))
+    return compare.energy(pair, copy, {f"kit_q{index}": -charge for index, charge in enumerate(charges)}, 1.0, leakage)
+
+
+@pytest.mark.parametrize("charges", [(20e-15, -1e-15), (-1e-15, 20e-15)])
+def test_energy_takes_a_window_that_returns_charge_in_either_order(charges):
+    assert energy_of(charges) == pytest.approx(9.5e-15)
+
+
+def test_energy_needs_a_positive_mean_over_its_windows():
+    assert energy_of((1.001e-15, -1e-15)) > 0
+    with pytest.raises(compare.CompareError, match="no positive mean"):
+        energy_of((1e-15, -1e-15))
+    with pytest.raises(compare.CompareError, match="no positive mean"):
+        energy_of((20e-15, 1e-15), leakage=3e-5)
+
+
+def test_energy_refuses_a_window_that_is_no_number():
+    with pytest.raises(compare.CompareError, match="window 1"):
+        energy_of((20e-15, math.nan))
+
+
 # the simulator's output
 
 def test_readings_take_an_integral_with_its_bounds():
@@ -110,6 +136,70 @@ def test_buffer_figures_from_a_logged_run():
     assert figures["delay_ps"] == pytest.approx(367.138 - 325, abs=0.01)
     assert figures["delay_arc"] == "cml: A rise to Y rise"
     assert figures["ratio"] == pytest.approx(figures["delay_ps"] / figures["kit_delay_ps"])
+
+
+GATES = {"and2": (96.5853, "cml_b: B fall to Y_N rise", 0.981704), "xor2": (126.967, "cml_b1: B fall to Y_N fall", 0.987443),
+         "mux2": (127.092, "cml_s10: S fall to Y_N fall", 0.723324)}
+
+
+def gate_figures(name, change=None):
+    """The figures of a gate's pair from its logged run at tt, with change(values) applied first."""
+    pair = next(pair for pair in compare.PAIRS if pair.name == name)
+    log = (CASES / f"compare_{name}_tt.txt").read_text()
+    values = compare.readings(log, [name for copy in pair.copies for name in compare.names(pair, copy)] + compare.leakage_names(pair))
+    if change:
+        change(values)
+    areas = {pair.cell: 174.18, pair.kit: 14.52}
+    return compare.pair_figures(pair, values, 1.2, (0.95, 1.15), liberty.ramp_length(compare.SLEW), areas)
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_gate_figures_from_a_logged_run(name):
+    delay, arc, ratio = GATES[name]
+    figures = gate_figures(name)
+
+    # the bench printed these figures from the same run
+    assert figures["delay_ps"] == pytest.approx(delay, rel=1e-5)
+    assert figures["delay_arc"] == arc
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-5)
+
+
+@pytest.mark.parametrize("name, slow, other", [("xor2", "cml_b0", "cml_b1"), ("xor2", "cml_b1", "cml_b0"),
+                                               ("mux2", "cml_s01", "cml_s10"), ("mux2", "cml_s10", "cml_s01")])
+def test_gate_delay_is_the_slower_level_of_the_other_inputs(name, slow, other):
+    def delay(values):
+        # the slow copy's Y crosses 100 ps late at the input's rising edge
+        values[f"{slow}_y_t0"] += 100 * PS
+
+    figures = gate_figures(name, delay)
+
+    assert figures["delay_arc"].startswith(f"{slow}: ")
+    assert figures["arcs_ps"][figures["delay_arc"]] == pytest.approx(max(figures["arcs_ps"].values()))
+    assert max(value for arc, value in figures["arcs_ps"].items() if arc.startswith(other)) < figures["delay_ps"] - 50
+
+
+@pytest.mark.parametrize("line", ["cml_b1_y_n_t1", "kit_b0_x_l1", "kit_b1_q0", "i(vsupply_leak3)"])
+def test_gate_log_with_a_missing_line_fails(line):
+    log = (CASES / "compare_xor2_tt.txt").read_text()
+    pair = next(pair for pair in compare.PAIRS if pair.name == "xor2")
+    lines = [text for text in log.splitlines() if not text.startswith(f"{line} ")]
+    assert len(lines) == len(log.splitlines()) - 1
+
+    with pytest.raises(compare.CompareError, match="no value"):
+        compare.readings("\n".join(lines), [name for copy in pair.copies for name in compare.names(pair, copy)] + compare.leakage_names(pair))
+
+
+def test_gate_log_with_a_garbled_or_stuck_output_fails():
+    def garble(values):
+        values["cml_s01_y_t0"] = math.nan
+
+    def stick(values):
+        values["kit_s10_x_l1"] = values["kit_s10_x_l0"]
+
+    with pytest.raises(compare.CompareError, match="not a time"):
+        gate_figures("mux2", garble)
+    with pytest.raises(compare.CompareError, match="no full transition"):
+        gate_figures("mux2", stick)
 
 
 def test_an_output_that_stops_short_of_its_level_fails():
@@ -184,8 +274,7 @@ def test_area_of_a_missing_macro_fails():
 
 def test_every_built_cell_with_a_neighbour_is_compared():
     assert [pair.name for pair in compare.built({"tocml_buf_1", "tocml_tie_1", "tocml_dlat_1"})] == ["buf", "dlat"]
-    with pytest.raises(compare.CompareError, match="tocml_xor2_1"):
-        compare.built({"tocml_buf_1", "tocml_xor2_1"})
+    assert [pair.name for pair in compare.built({"tocml_mux2_1", "tocml_xor2_1", "tocml_and2_1"})] == ["and2", "xor2", "mux2"]
 
 
 def test_pairs_of_the_carry_cell_move_every_input_once():
@@ -193,6 +282,28 @@ def test_pairs_of_the_carry_cell_move_every_input_once():
 
     assert sorted(copy.moving for copy in carry.copies if copy.cml) == ["A0", "A1", "B0", "B1"]
     assert sorted(copy.moving for copy in carry.copies if not copy.cml) == ["A1", "A2", "B1"]
+
+
+FUNCTIONS = {
+    "and2": lambda levels: levels["A"] & levels["B"],
+    "xor2": lambda levels: levels["A"] ^ levels["B"],
+    "mux2": lambda levels: levels["A1"] if levels["S"] else levels["A0"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(FUNCTIONS))
+def test_gates_move_each_input_both_ways_where_it_is_binate(name):
+    pair = next(pair for pair in compare.PAIRS if pair.name == name)
+    senses = {}
+    for copy in pair.copies:
+        held = {pin: wave.start for pin, wave in copy.inputs.items()}
+        low, high = (FUNCTIONS[name](held | {copy.moving: level}) for level in (0, 1))
+        assert low != high, copy.name
+        senses.setdefault((copy.cml, copy.moving), set()).add("positive" if high else "negative")
+
+    binate = {"and2": set(), "xor2": {"A", "B"}, "mux2": {"S"}}[name]
+    assert {pin for (_, pin), found in senses.items() if len(found) == 2} == binate
+    assert {cml for cml, _ in senses} == {True, False}
 
 
 # the report
@@ -204,7 +315,7 @@ def record(corner, **changes):
                "static_ua": 122.2, "static_uw": 146.7, "kit_leakage_nw": 0.093, "kit_energy_fj": 13.1,
                "crossover_ghz": 11.2} | changes
     return {"corner": corner, "vdd": 1.2, "temp": 25, "netlists": "signoff", "revision": "abc1234",
-            "waiting": {"tocml_xor2_1": "sg13g2_xor2_1"}, "pairs": {"buf": figures}}
+            "pairs": {"buf": figures}}
 
 
 def write(folder, corner, content):
@@ -223,7 +334,6 @@ def test_report_has_a_row_for_each_corner(tmp_path):
     rows = [line for line in text.splitlines() if line.startswith("| tocml_buf_1 | sg13g2_buf_1 |")]
     assert [row.split("|")[3].strip() for row in rows] == ["tt", "ss"]
     assert "| 42.1 | 77.7 | 0.54 |" in rows[0]
-    assert "tocml_xor2_1" in text
 
 
 def test_report_fails_without_a_corner(tmp_path):
@@ -270,4 +380,5 @@ def test_signoff_gives_the_bench_every_cell_it_compares():
 def test_kit_configuration_lists_every_neighbour():
     listed = tomllib.loads((ROOT / "signoff" / "kit.toml").read_text())["library"]["cells"]
 
-    assert {pair.kit for pair in compare.PAIRS} | set(compare.WAITING.values()) <= set(listed)
+    assert {pair.kit for pair in compare.PAIRS} <= set(listed)
+
