@@ -1,6 +1,7 @@
 import hashlib
 import json
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -29,8 +30,8 @@ def sign(root):
     path.write_text(json.dumps(report))
 
 
-def gather(root):
-    return datasheet.gather(root / "run", root / "views" / "lib", root / "views" / "lef", root=root, cells=CELLS)
+def gather(root, cells=CELLS):
+    return datasheet.gather(root / "run", root / "views" / "lib", root / "views" / "lef", root=root, cells=cells)
 
 
 def edit(path, old, new):
@@ -132,10 +133,41 @@ def test_a_failed_bias_row_leaves_no_largest_load(case):
         gather(case)
 
 
+def test_a_gate_row_holds_its_figures(case):
+    found = gather(case, CELLS + ["tocml_xor2_1"])
+    xor2 = found["cells"]["tocml_xor2_1"]
+
+    assert xor2["delay"] == {"tt": 126.967, "ss": 146.285}
+    assert xor2["swing"] == {"tt": 680.0, "ss": 600.0}
+    assert found["kit"]["tocml_xor2_1"]["kit_delay_ps"] == {"tt": 128.582, "ss": 196.436}
+    assert "Y = A xor B" in datasheet.page(found) and "``sg13g2_xor2_1``" in datasheet.page(found)
+
+
+@pytest.mark.parametrize("path, old", [
+    ("run/spec/toggle/ss/command.log", "xor2_ghz = 0.8\n"),
+    ("run/spec/compare/tt/command.log", "xor2_delay_ps = 126.967\n"),
+    ("run/spec/swing/ss_temp_125/run.log", "xor2_tail_ua = 9.8000000000e+01\n"),
+    ("run/spec/values.csv", "standby_xor2,ss temp=125,13.0,nA,layout\n"),
+])
+def test_a_gate_row_without_a_figure_fails(case, path, old):
+    edit(case / path, old, "")
+
+    with pytest.raises(datasheet.DatasheetError, match="xor2"):
+        gather(case, CELLS + ["tocml_xor2_1"])
+
+
+def test_rows_name_rows_of_the_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "tocml.limits.toml").read_text())
+    names = {row["name"] for row in limits["spec"]}
+
+    for row in datasheet.ROWS:
+        assert set(row.swing) | {row.standby} <= names, row.cell
+
+
 def test_a_cell_without_a_row_fails(case):
-    with pytest.raises(datasheet.DatasheetError, match="tocml_and2_1"):
+    with pytest.raises(datasheet.DatasheetError, match="tocml_drv_1"):
         datasheet.gather(case / "run", case / "views" / "lib", case / "views" / "lef", root=case,
-                         cells=CELLS + ["tocml_and2_1"])
+                         cells=CELLS + ["tocml_drv_1"])
 
 
 def test_rows_name_the_pairs_of_the_compare_bench():

@@ -55,6 +55,11 @@ ROWS = (
         "carry2_tail_ua", "carry2_ghz", "carry2", "sg13g2_a21o_1", 2),
     Row("tocml_dlat_1", "Q = D while CLK = 1", ("swing_dlat",), "standby_dlat", "dlat_tail_ua", "dlat_ghz", "dlat",
         "sg13g2_dlhq_1", 1),
+    Row("tocml_and2_1", "Y = A B", ("swing_and2",), "standby_and2", "and2_tail_ua", "and2_ghz", "and2", "sg13g2_and2_1", 1),
+    Row("tocml_xor2_1", "Y = A xor B", ("swing_xor2",), "standby_xor2", "xor2_tail_ua", "xor2_ghz", "xor2",
+        "sg13g2_xor2_1", 1),
+    Row("tocml_mux2_1", "Y = S ? A1 : A0", ("swing_mux2",), "standby_mux2", "mux2_tail_ua", "mux2_ghz", "mux2",
+        "sg13g2_mux2_1", 1),
 )
 BIAS = "tocml_bias_1"
 BIAS_ROWS = ("bias_overshoot", "bias_wake", "bias_swing")
@@ -363,7 +368,8 @@ def page(found):
     lines += [
         "The differential swing is peak to peak, twice the least single-ended swing of the outputs over every "
         "input state. The delay is the slowest arc in the compare bench, with 10 fF on each output and 30 ps input "
-        "edges (20 to 80 %). "
+        "edges (20 to 80 %). A binate input (A and B of the XOR2, S of the MUX2) is moved at each level of the other "
+        "inputs, so the delay covers Y rising and falling at each of its edges. "
         "The toggle rate is the highest rate of a square wave at which the fourth cell of a chain of five, each "
         "driving the next and 10 fF on each output, still swings 250 mV. The carry cell is chained through B1, its "
         "slowest input in a chain, with A1 = 1 and A0 = B0 = 0, and the latch from D to Q with CLK = 1. The tie has no input, and so no delay "
