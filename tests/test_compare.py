@@ -416,8 +416,9 @@ def xor2_nodes(folder, corner):
     netlist = (FIXTURES / "tocml_xor2_1.spice").read_text() + "\n" + runner.schematic("tocml_bias_1")
     drive = characterise.rails(characterise.load_setup(compare.CONFIG), "A", vdd)
     order = compare.ports(netlist, XOR2.cell)
+    bias = {"VBN": "vbn", "PDN": "pdn", "VDD": "vdd_bias", "VSS": "0"}
     lines = ["tocml_xor2_1 nodes at 100 MHz", f"vpdn pdn 0 {vdd}", f"vsupply_bias vdd_bias 0 {vdd}",
-             f"xbias {' '.join({'VBN': 'vbn', 'PDN': 'pdn', 'VDD': 'vdd_bias', 'VSS': '0'}[port] for port in compare.ports(netlist, compare.BIAS))} {compare.BIAS}"]
+             f"xbias {' '.join(bias[port] for port in compare.ports(netlist, compare.BIAS))} {compare.BIAS}"]
     for name in ("out", "node"):
         held = compare.Copy(name, XOR2.cell, {"A": compare.LOW, "B": compare.LOW}, "A", (), ("Y", "Y_N"))
         lines += compare.copy_lines(held, order, vdd, drive, liberty.ramp_length(compare.SLEW))
