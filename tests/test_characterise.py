@@ -421,7 +421,7 @@ def test_legal_naming_pins_the_cell_lacks_fails():
 
 def test_tie_is_characterised():
     names = [cell.name for cell in ch.logic_cells(template_module.load())]
-    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1"]
+    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1", "tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1"]
 
 
 def test_tie_static_deck_holds_no_input_source():
@@ -613,3 +613,26 @@ def test_arc_that_no_legal_side_state_passes_fails():
     capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
     with pytest.raises(ch.CharacterisationError, match="passes A to Z"):
         ch.collect(found, ch.stimuli(found), switching_rows(found, {}), capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
+
+
+# a cell that is not unate in its inputs
+
+def exclusive():
+    pins = [Pin("A", "input", "A_N"), Pin("B", "input", "B_N"), Pin("Y", "output", "Y_N")]
+    return Cell(name="tocml_xor_1", sites=1, devices=[], pins=pins, function={"Y": "A ^ B"})
+
+
+@pytest.mark.parametrize("low, high", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_non_unate_arc_takes_the_slower_edge_of_its_input(low, high):
+    cell = exclusive()
+    found = ch.plan(cell, cell.ports, "1")
+    delays = {("A", (("B", 0),)): low, ("A", (("B", 1),)): high}
+    capacitance = {pin: [1e-15] for pin in ("A", "A_N", "B", "B_N")}
+    arcs, _ = ch.collect(found, ch.stimuli(found), switching_rows(found, delays), capacitance, (10e-12, 20e-12), (1e-15, 2e-15))
+
+    senses = {(arc.pin, arc.related): arc.sense for arc in arcs}
+    assert set(senses.values()) == {"non_unate"}
+    assert len(senses) == 8
+    arc = next(arc for arc in arcs if (arc.pin, arc.related) == ("Y", "A"))
+    assert arc.cell_rise[0][0] == pytest.approx(30e-12 + 1e-12)
+    assert arc.cell_fall[0][0] == pytest.approx(30e-12 + 1e-12)

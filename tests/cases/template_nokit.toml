@@ -59,3 +59,4 @@ pair_w = 8.0
 pair_l = 0.13
 stacked_pair_w = 12.0
 holding_pair_w = 12.0
+and2_pair_w = 8.0
