@@ -98,6 +98,21 @@ Cells
      - 48
      - 174.18
      - one tail, pairs of 12 um
+   * - ``tocml_and2_1``
+     - Y = A B
+     - 35
+     - 127.01
+     - one tail, pairs of 8 um
+   * - ``tocml_xor2_1``
+     - Y = A xor B
+     - 48
+     - 174.18
+     - one tail, pairs of 12 um
+   * - ``tocml_mux2_1``
+     - Y = S ? A1 : A0
+     - 48
+     - 174.18
+     - one tail, pairs of 12 um
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
      - 222
@@ -188,6 +203,91 @@ Latch
      - the state, ``IQ``
 
 The latch has no reset. Its Liberty view is a ``latch`` group with setup and hold of D and D_N against the closing edges of CLK and CLK_N and the least pulse of each clock pin (see Latch timing), and ``signoff`` starts its logic check from Q low, the state that Liberty calls 0 (``start`` in ``signoff/tocml.toml``). A flip-flop is two latches on exchanged clock nets, as in the divide-by-two of ``rowtest``.
+
+Gates
+-----
+
+``tocml_and2_1``, ``tocml_xor2_1`` and ``tocml_mux2_1`` are each one multiplexer of the carry cell on one unit tail, drawn on the latch's floor plan (``cells/mux2.py``). The lower pair steers the tail into one of two upper pairs, and the nets on the upper gates make the function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 12 12
+
+   * - Cell
+     - Lower pair
+     - Upper pair while it is 1
+     - Upper pair while it is 0
+     - Pairs
+     - Built as
+   * - ``tocml_and2_1``
+     - B
+     - A
+     - B itself
+     - 8 um
+     - B ? A : B
+   * - ``tocml_xor2_1``
+     - B
+     - A, nets exchanged
+     - A
+     - 12 um
+     - B ? A_N : A
+   * - ``tocml_mux2_1``
+     - S
+     - A1
+     - A0
+     - 12 um
+     - S ? A1 : A0
+
+The usual CML AND2 drains its lower B_N device straight into Y. In ``tocml_and2_1`` that device feeds an upper pair whose gates are B and B_N, so both lower devices sit under an upper pair, and the current that the off lower device still carries while B is 1 flows mostly into Y_N, away from the high level of Y. The design review's AND2 of the usual form gave a high level 44 mV under VDD at tt, 1.20 V and 125 C with 12 um pairs (48.5 mV at the worst of 30 mismatch samples), close to the limit of 50 mV. This form passes every margin with 8 um pairs (see Pair widths). The cost is a second gate on B, so B loads its driver about twice as much as A.
+
+OR and NOR need no cell of their own. An AND2 with A_N and B_N on its A and B pins (and A and B on A_N and B_N) gives A + B on Y_N and the NOR on Y, which is how a block forms a group's not-kill term. XNOR is the XOR2 with Y and Y_N exchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cell
+     - Pin
+     - Capacitance at tt, fF
+   * - ``tocml_and2_1``
+     - A, A_N; B, B_N
+     - 17.7, 16.4; 31.5, 36.0
+   * - ``tocml_xor2_1``
+     - A, A_N; B, B_N
+     - 33.7, 33.2; 21.0, 21.0
+   * - ``tocml_mux2_1``
+     - A0, A0_N; A1, A1_N; S, S_N
+     - 31.3, 30.2; 25.6, 24.2; 21.1, 21.1
+
+The lower inputs are the slow arcs, as in the carry cell, because they move the common nodes of both upper pairs. The middle entries of the Liberty (60 ps, 10 fF) are below, rise and fall of Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Arc
+     - tt
+     - ss
+   * - AND2, A to Y
+     - 58.4 and 54.3 ps
+     - 65.6 and 60.1 ps
+   * - AND2, B to Y
+     - 52.4 and 91.8 ps
+     - 60.3 and 105.9 ps
+   * - XOR2, A to Y
+     - 59.3 and 57.1 ps
+     - 65.8 and 63.4 ps
+   * - XOR2, B to Y
+     - 122.5 and 127.8 ps
+     - 141.3 and 148.8 ps
+   * - MUX2, A0 or A1 to Y
+     - 74.8 and 64.9 ps
+     - 85.0 and 73.5 ps
+   * - MUX2, S to Y
+     - 122.6 and 127.9 ps
+     - 141.4 and 148.9 ps
+
+Every arc of the XOR2 and the arcs from S are ``non_unate``, because each edge of such an input moves Y either way, depending on the other inputs. Each table of such an arc holds the slower of the two input edges that give that edge of the output, over every legal side state, and the arcs check of ``signoff`` simulates them like the others.
 
 Pair widths
 -----------
@@ -514,7 +614,7 @@ The hand figure is 1 / (2 (t_CLK-to-Q + t_setup)). The CLK-to-Q delay (130.5 ps 
 Comparison with the kit's cells
 -------------------------------
 
-The bench ``compare`` (``benches/compare.py``) simulates each cell of the library beside its nearest cell of sg13g2_stdcell, both extracted, in one ngspice deck a pair, and ``signoff`` runs it at both corners. The ``extract`` stage extracts the kit cells with ``signoff extract signoff/kit.toml``, which lists sg13g2_buf_1, sg13g2_a21o_1, sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_dlhq_1 with the corners of the locked limits.
+The bench ``compare`` (``benches/compare.py``) simulates each cell of the library beside its nearest cell of sg13g2_stdcell, both extracted, in one ngspice deck a pair, and ``signoff`` runs it at both corners. The ``extract`` stage extracts the kit cells with ``signoff extract signoff/kit.toml``, which lists sg13g2_buf_1, sg13g2_a21o_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_dlhq_1 with the corners of the locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -532,6 +632,15 @@ The bench ``compare`` (``benches/compare.py``) simulates each cell of the librar
    * - ``tocml_dlat_1``
      - sg13g2_dlhq_1
      - D to Q and Q_N while transparent, and the opening edge of CLK to Q and Q_N onto a D that changed while the latch was closed, against D and GATE to Q
+   * - ``tocml_and2_1``
+     - sg13g2_and2_1
+     - A and B to Y and Y_N with the other input at 1, against A and B to X
+   * - ``tocml_xor2_1``
+     - sg13g2_xor2_1
+     - A and B to Y and Y_N with the other input at 0 and at 1, against A and B to X likewise
+   * - ``tocml_mux2_1``
+     - sg13g2_mux2_1
+     - A0 and A1 with S selecting them, and S with A0 and A1 unequal both ways, against the same arcs to X
 
 Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o`` and ``dlat_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its three decks took 105 s at tt and 87 s at ss, on one core each, in a run of ``.ci/run``.
 
@@ -572,7 +681,7 @@ A block reads these views.
 
 Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. OpenROAD cannot buffer a pair, so the netlist generator of a block places its own ``tocml_buf_1`` cells where fan-out must be split, and the flow runs no repair_design, resizing or buffering. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
 
-One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie and the latch have one tail, and the carry cell two. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
+One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch and the three gates have one tail, and the carry cell two. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
 
 Every cell has its own tap strips under both rails, so rows need no tap cells for the wells. ``tocml_tap_1`` goes at each row end, where the flow also picks up VBN and PDN, and the ``tocml_fill_*`` cells fill the gaps and carry the rails, wells, VBN and PDN across them. Rows alternate in orientation on ``tocml_site``.
 
@@ -598,7 +707,7 @@ Adding a cell
 
 A new cell needs the following.
 
-1. A description ``cells/NAME.py`` with ``cells()`` returning its ``Cell``: devices from the kit's lv MOS and rppd with their nets, role ``tail`` on each unit tail, role ``pair`` or ``stacked`` on the pair devices of one or two levels and ``holding`` on a latch's cross-coupled pair, the pins as pairs, and the function in Liberty syntax (a latch names its state ``IQ`` and gives its enable and data pins in ``latch``). Its ``draw()`` keeps the template (``tocml.conform`` checks it).
+1. A description ``cells/NAME.py`` with ``cells()`` returning its ``Cell``: devices from the kit's lv MOS and rppd with their nets, role ``tail`` on each unit tail, role ``pair`` or ``stacked`` on the pair devices of one or two levels, ``and2`` on those of the AND2 and ``holding`` on a latch's cross-coupled pair, the pins as pairs, and the function in Liberty syntax (a latch names its state ``IQ`` and gives its enable and data pins in ``latch``). Its ``draw()`` keeps the template (``tocml.conform`` checks it).
 2. Its module in ``MODULES`` of ``tocml/library.py``, which every tool reads, and its name in ``[library] cells`` of ``signoff/tocml.toml``, with a ``[[cell]]`` entry for its own ``legal`` and ``levels`` where its pins are not ``A`` and ``Y``, and for a latch its state at power-up in ``start``. ``tests/test_cell_lists.py`` fails until the lists agree, and until ``blocks/rowtest/generate.py`` places the cell.
 3. Its rows: a figure of each locked row on it in the swing and standby decks, and the project's own rows where its margins need them.
 4. Where the architecture names a kit cell beside it, a pair in ``PAIRS`` of ``benches/compare.py`` and the kit cell in ``signoff/kit.toml``. The compare bench fails while a built cell of its ``WAITING`` list has no pair.
