@@ -1,10 +1,12 @@
-tocml_buf_1, tocml_tie_1, tocml_carry2_1 and tocml_dlat_1 static swing, least over every input state
+tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2_1 and tocml_mux2_1 static swing, least over every input state
 * the inputs sit at vdd and vdd - 0.25 V. each cell is one copy stepped through its states, so
 * that a mismatch sample stays one circuit. the swing of a net is its lowest level in the states
 * that drive it high less its highest level in the states that drive it low, and a cell's swing is
 * the least over its output nets. the tie has one state, so its swing is its Y less its Y_N. the
 * carry cell steps through all sixteen codes and is judged by its multiplexer form, which is what
-* it drives on every code. high_mv is how far the lowest high level of an output lies under vdd.
+* it drives on every code. the AND2, XOR2 and MUX2 take their inputs from bits of the same codes, so
+* each meets every state of its own inputs. high_mv is how far the lowest high level of an output
+* lies under vdd.
 * the latch runs through six states of {phase} each in a transient, since it holds two states at
 * one input: transparent with D high, holding 1 with D high and then low, transparent with D low,
 * holding 0 with D low and then high. D moves only while CLK is low, a whole state from any clock
@@ -60,6 +62,15 @@ vd d 0 pwl(0 {vdd} {2 * phase} {vdd} {2 * phase + ramp} {vdd - drive} {5 * phase
 vdn dn 0 pwl(0 {vdd - drive} {2 * phase} {vdd - drive} {2 * phase + ramp} {vdd} {5 * phase} {vdd} {5 * phase + ramp} {vdd - drive})
 vlatch VDD latch 0
 xdlat d dn clk clkn q qn VBN VDD latch VSS tocml_dlat_1
+
+* the gates on the code bits: A and A1 on A1, A0 on B1, and the lower pair B or S on B0. they are
+* placed after the other cells, so that the mismatch samples of those draw as they did without them
+vand2 VDD and2 0
+xand2 a1 a1n b0 b0n and2_y and2_yn VBN VDD and2 VSS tocml_and2_1
+vxor2 VDD xor2 0
+xxor2 a1 a1n b0 b0n xor2_y xor2_yn VBN VDD xor2 VSS tocml_xor2_1
+vmux2 VDD mux2 0
+xmux2 b1 b1n a1 a1n b0 b0n mux2_y mux2_yn VBN VDD mux2 VSS tocml_mux2_1
 
 .control
 dc vstate 0 1 1
@@ -122,6 +133,56 @@ let carry2_high_mv = 1000 * (v(VDD)[0] - lowest_high)
 let carry2_tail_ua = 1e6 * mean(i(vcarry))
 print carry2_tail_ua
 print carry2_w_mv carry2_v_mv carry2_high_mv
+
+* the gates, each judged as the carry cell's outputs
+let want_and2 = in_a1 * in_b0
+let want_xor2 = in_a1 + in_b0 - 2 * in_a1 * in_b0
+let want_mux2 = in_b0 * in_a1 + (1 - in_b0) * in_b1
+let and2_y_high = vecmin(v(and2_y) + (1 - want_and2))
+let and2_y_low = vecmax(v(and2_y) - want_and2)
+let and2_yn_high = vecmin(v(and2_yn) + want_and2)
+let and2_yn_low = vecmax(v(and2_yn) - (1 - want_and2))
+let xor2_y_high = vecmin(v(xor2_y) + (1 - want_xor2))
+let xor2_y_low = vecmax(v(xor2_y) - want_xor2)
+let xor2_yn_high = vecmin(v(xor2_yn) + want_xor2)
+let xor2_yn_low = vecmax(v(xor2_yn) - (1 - want_xor2))
+let mux2_y_high = vecmin(v(mux2_y) + (1 - want_mux2))
+let mux2_y_low = vecmax(v(mux2_y) - want_mux2)
+let mux2_yn_high = vecmin(v(mux2_yn) + want_mux2)
+let mux2_yn_low = vecmax(v(mux2_yn) - (1 - want_mux2))
+let and2_mv = 1000 * (and2_y_high - and2_y_low)
+if 1000 * (and2_yn_high - and2_yn_low) < and2_mv
+  let and2_mv = 1000 * (and2_yn_high - and2_yn_low)
+end
+let xor2_mv = 1000 * (xor2_y_high - xor2_y_low)
+if 1000 * (xor2_yn_high - xor2_yn_low) < xor2_mv
+  let xor2_mv = 1000 * (xor2_yn_high - xor2_yn_low)
+end
+let mux2_mv = 1000 * (mux2_y_high - mux2_y_low)
+if 1000 * (mux2_yn_high - mux2_yn_low) < mux2_mv
+  let mux2_mv = 1000 * (mux2_yn_high - mux2_yn_low)
+end
+let lowest_high = and2_y_high
+if and2_yn_high < lowest_high
+  let lowest_high = and2_yn_high
+end
+let and2_high_mv = 1000 * (v(VDD)[0] - lowest_high)
+let lowest_high = xor2_y_high
+if xor2_yn_high < lowest_high
+  let lowest_high = xor2_yn_high
+end
+let xor2_high_mv = 1000 * (v(VDD)[0] - lowest_high)
+let lowest_high = mux2_y_high
+if mux2_yn_high < lowest_high
+  let lowest_high = mux2_yn_high
+end
+let mux2_high_mv = 1000 * (v(VDD)[0] - lowest_high)
+let and2_tail_ua = 1e6 * mean(i(vand2))
+let xor2_tail_ua = 1e6 * mean(i(vxor2))
+let mux2_tail_ua = 1e6 * mean(i(vmux2))
+print and2_tail_ua xor2_tail_ua mux2_tail_ua
+print and2_mv xor2_mv mux2_mv
+print and2_high_mv xor2_high_mv mux2_high_mv
 
 if with_latch > 0
   tran 50p $&stop 0 50p
