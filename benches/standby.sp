@@ -1,4 +1,4 @@
-tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1 and tocml_bias_1 in standby, 128 unit tails on VBN, entered by PDN falling
+tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2_1, tocml_mux2_1 and tocml_bias_1 in standby, 128 unit tails on VBN, entered by PDN falling
 * the circuit starts active and PDN falls at {fall}, never from an operating point in standby, where a
 * floating VBN would settle near 0 V. each figure is the mean over the last {window} of the run, and
 * drift_pct is the largest change of a current from the window before it.
@@ -39,6 +39,14 @@ xcarry high low high low high low high low w wn v vn VBN PDN carry_vdd VSS tocml
 vdlat_supply dlat_vdd 0 {vdd}
 xdlat high low high low q qn VBN PDN dlat_vdd VSS tocml_dlat_1
 
+* the gates with every input at 1
+vand2_supply and2_vdd 0 {vdd}
+xand2 high low high low and2_y and2_yn VBN PDN and2_vdd VSS tocml_and2_1
+vxor2_supply xor2_vdd 0 {vdd}
+xxor2 high low high low xor2_y xor2_yn VBN PDN xor2_vdd VSS tocml_xor2_1
+vmux2_supply mux2_vdd 0 {vdd}
+xmux2 high low high low high low mux2_y mux2_yn VBN PDN mux2_vdd VSS tocml_mux2_1
+
 * the largest stated load, drains 0.4 V under VDD
 vtails_supply drain 0 {vdd - 0.4}
 xtails drain VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=128
@@ -53,6 +61,9 @@ meas tran buf_late avg i(vbuf_supply) from=$&late to=$&stop
 meas tran tie_late avg i(vtie_supply) from=$&late to=$&stop
 meas tran carry_late avg i(vcarry_supply) from=$&late to=$&stop
 meas tran dlat_late avg i(vdlat_supply) from=$&late to=$&stop
+meas tran and2_late avg i(vand2_supply) from=$&late to=$&stop
+meas tran xor2_late avg i(vxor2_supply) from=$&late to=$&stop
+meas tran mux2_late avg i(vmux2_supply) from=$&late to=$&stop
 meas tran tails_late avg i(vtails_supply) from=$&late to=$&stop
 meas tran vbn_late avg v(VBN) from=$&late to=$&stop
 meas tran bias_early avg i(vbias_supply) from=$&early to=$&late
@@ -60,6 +71,9 @@ meas tran buf_early avg i(vbuf_supply) from=$&early to=$&late
 meas tran tie_early avg i(vtie_supply) from=$&early to=$&late
 meas tran carry_early avg i(vcarry_supply) from=$&early to=$&late
 meas tran dlat_early avg i(vdlat_supply) from=$&early to=$&late
+meas tran and2_early avg i(vand2_supply) from=$&early to=$&late
+meas tran xor2_early avg i(vxor2_supply) from=$&early to=$&late
+meas tran mux2_early avg i(vmux2_supply) from=$&early to=$&late
 meas tran tails_early avg i(vtails_supply) from=$&early to=$&late
 
 * sources report the current that flows into their positive node
@@ -68,12 +82,15 @@ let buf_na = -1e9 * buf_late
 let tie_na = -1e9 * tie_late
 let carry2_na = -1e9 * carry_late
 let dlat_na = -1e9 * dlat_late
+let and2_na = -1e9 * and2_late
+let xor2_na = -1e9 * xor2_late
+let mux2_na = -1e9 * mux2_late
 let bias_tails_ua = -1e6 * tails_late
 let vbn_mv = 1000 * vbn_late
 
 * compose would read a list of negative values as one difference, so each element is set by index
-let late_a = vector(6)
-let early_a = vector(6)
+let late_a = vector(9)
+let early_a = vector(9)
 let late_a[0] = bias_late
 let late_a[1] = buf_late
 let late_a[2] = tie_late
@@ -86,8 +103,14 @@ let early_a[2] = tie_early
 let early_a[3] = carry_early
 let early_a[4] = tails_early
 let early_a[5] = dlat_early
+let late_a[6] = and2_late
+let late_a[7] = xor2_late
+let late_a[8] = mux2_late
+let early_a[6] = and2_early
+let early_a[7] = xor2_early
+let early_a[8] = mux2_early
 let drift_pct = 100 * vecmax(abs(late_a - early_a) / abs(late_a))
 print drift_pct
-print buf_na tie_na carry2_na dlat_na bias_na bias_tails_ua vbn_mv
+print buf_na tie_na carry2_na dlat_na and2_na xor2_na mux2_na bias_na bias_tails_ua vbn_mv
 .endc
 .end

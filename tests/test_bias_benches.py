@@ -10,13 +10,16 @@ from tocml import ngspice
 CASES = Path(__file__).parent / "cases"
 WAKE = Template((CASES / "fake_wake.sp").read_text())
 STANDBY = Template((CASES / "fake_standby.sp").read_text())
-FAKE_BUF = Template((CASES / "fake_buf.sp").read_text() + (CASES / "fake_carry2.sp").read_text() + (CASES / "fake_dlat.sp").read_text())
+FAKE_BUF = Template("".join((CASES / name).read_text() for name in ("fake_buf.sp", "fake_carry2.sp", "fake_dlat.sp", "fake_gates.sp")))
 CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
 CARRY |= {"q_low": 0.3, "q_high": 0.0, "qn_low": 0.3, "qn_high": 0.0, "q_leak": 0}
+CARRY |= {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2") for net in ("y", "yn")
+          for level, value in (("low", 0.3), ("high", 0.0))}
 WAKE_LEVELS = {"first": 0.6, "second": 0.6, "level": 0.6, "y_ramp": "100n", "yn_ramp": "100n",
                "y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31}
 STANDBY_LEVELS = {"pulldown": 1e-3, "held": 0, "bias_standby": 90, "slow": 0, "tau": "1n",
-                  "buf_standby": 50, "tie_standby": 70, "carry_standby": 60, "dlat_standby": 80}
+                  "buf_standby": 50, "tie_standby": 70, "carry_standby": 60, "dlat_standby": 80,
+                  "and2_standby": 55, "xor2_standby": 65, "mux2_standby": 75}
 # Y_N leaves its band when its ramp is this far along: 1 - 0.1 * 0.30 / 0.31
 YN_OUT = 1 - 0.03 / 0.31
 
@@ -124,29 +127,40 @@ def test_tie_swing_is_its_high_less_its_low(tmp_path):
 
 # the standby deck on behavioural cells
 
-@pytest.mark.parametrize("buf, tie, carry, latch", [(50, 70, 60, 80), (70, 60, 80, 50), (80, 50, 70, 60)])
-def test_standby_reads_each_cell_on_its_own_supply(tmp_path, buf, tie, carry, latch):
-    found = standby_bench(tmp_path, buf_standby=buf, tie_standby=tie, carry_standby=carry, dlat_standby=latch)
+# the stand-ins' parameter and the deck's figure of each cell
+STANDBY_CELLS = {"buf": "buf_na", "tie": "tie_na", "carry": "carry2_na", "dlat": "dlat_na", "and2": "and2_na",
+                 "xor2": "xor2_na", "mux2": "mux2_na"}
 
-    assert found["buf_na"] == pytest.approx(buf, rel=0.002)
-    assert found["tie_na"] == pytest.approx(tie, rel=0.002)
-    assert found["carry2_na"] == pytest.approx(carry, rel=0.002)
-    assert found["dlat_na"] == pytest.approx(latch, rel=0.002)
+
+@pytest.mark.parametrize("currents", [(50, 70, 60, 80, 55, 65, 75), (70, 60, 80, 50, 75, 55, 65), (80, 50, 70, 60, 65, 75, 55)])
+def test_standby_reads_each_cell_on_its_own_supply(tmp_path, currents):
+    chosen = dict(zip(STANDBY_CELLS, currents))
+    found = standby_bench(tmp_path, **{f"{cell}_standby": current for cell, current in chosen.items()})
+
+    for cell, figure in STANDBY_CELLS.items():
+        assert found[figure] == pytest.approx(chosen[cell], rel=0.002), figure
     assert found["bias_na"] == pytest.approx(90, rel=0.002)
     assert found["vbn_mv"] < 0.01
 
 
 def test_standby_just_past_the_limits(tmp_path):
     found = standby_bench(tmp_path / "currents", buf_standby=201, tie_standby=199, bias_standby=200.5, carry_standby=200.4,
-                          dlat_standby=200.3)
+                          dlat_standby=200.3, and2_standby=200.2, xor2_standby=200.35, mux2_standby=200.45)
     held = standby_bench(tmp_path / "held", held=0.0505)
 
     assert 200 < found["buf_na"] < 201.5
     assert 198.5 < found["tie_na"] < 200
-    assert 200 < found["carry2_na"] < 201
-    assert 200 < found["dlat_na"] < 201
-    assert 200 < found["bias_na"] < 201
+    for figure in ("carry2_na", "dlat_na", "and2_na", "xor2_na", "mux2_na", "bias_na"):
+        assert 200 < found[figure] < 201, figure
     assert 50 < held["vbn_mv"] < 51
+
+
+@pytest.mark.parametrize("cell", ["tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1"])
+def test_standby_without_a_gate_fails(tmp_path, cell):
+    netlist = STANDBY.substitute(STANDBY_LEVELS).replace(f".subckt {cell}", ".subckt tocml_other_1")
+    with pytest.raises(ngspice.SimulationError):
+        log = runner.simulate(bias_rows.DECKS["standby"], tmp_path, **corner(), netlist=netlist)
+        runner.figures(log, bias_rows.FIGURES["standby"])
 
 
 def test_standby_catches_a_missing_pulldown(tmp_path):

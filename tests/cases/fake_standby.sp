@@ -1,7 +1,7 @@
 * behavioural stand-ins for the standby bench. the bias cell drives VBN to 0.6 V through 100 Ohm while
 * PDN is high, and once PDN is low pulls it towards $held through a conductance of $pulldown S. its own
 * supply current is $bias_standby nA once PDN is low, with $slow nA more that decays with a time constant
-* of $tau. the buffer, the tie, the carry cell and the latch draw their standby current and tails that follow VBN.
+* of $tau. the other cells draw their standby current and tails that follow VBN.
 .subckt tocml_bias_1 VBN PDN VDD VSS
 bon on 0 v = 0.5 * (1 + tanh((v(PDN) - 0.5 * v(VDD)) / 0.02))
 bdrive VSS VBN i = v(on) * 1e-2 * (0.6 - v(VBN)) + (1 - v(on)) * $pulldown * ($held - v(VBN))
@@ -31,4 +31,19 @@ rvn VDD V_N 3k
 bsupply VDD VSS i = $dlat_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
 rq VDD Q 3k
 rqn VDD Q_N 3k
+.ends
+.subckt tocml_and2_1 A A_N B B_N Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $and2_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
+.ends
+.subckt tocml_xor2_1 A A_N B B_N Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $xor2_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
+.ends
+.subckt tocml_mux2_1 A0 A0_N A1 A1_N S S_N Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $mux2_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
 .ends
