@@ -18,6 +18,9 @@ SAMPLES = 30
 CELLS = {
     "carry2": {"swing": ("carry2_w_mv", "carry2_v_mv"), "high": "carry2_high_mv"},
     "dlat": {"swing": ("dlat_mv",), "high": "dlat_high_mv", "lost": "dlat_lost"},
+    "and2": {"swing": ("and2_mv",), "high": "and2_high_mv"},
+    "xor2": {"swing": ("xor2_mv",), "high": "xor2_high_mv"},
+    "mux2": {"swing": ("mux2_mv",), "high": "mux2_high_mv"},
 }
 
 # typical devices at the low supply with best-case resistors, the slow corner, and typical devices hot
@@ -109,8 +112,9 @@ def netlist_of(bench, args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="swing, high level and held state of a two-level cell in the second review's cases")
-    parser.add_argument("--cell", required=True, choices=sorted(CELLS))
+    parser = argparse.ArgumentParser(description="swing, high level and held state of two-level cells in the second review's cases")
+    parser.add_argument("--cell", required=True, nargs="+", choices=sorted(CELLS),
+                        help="with more than one cell, each figure is printed with its cell's name in front")
     parser.add_argument("--bench", required=True, help="the bench's name in the configuration, which names its run folder")
     parser.add_argument("--folder")
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -118,12 +122,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         netlist, folder = netlist_of(args.bench, args)
-        figures = measure(netlist, folder, args.samples, args.jobs, cells=(args.cell,))[args.cell]
+        cells = tuple(dict.fromkeys(args.cell))
+        figures = measure(netlist, folder, args.samples, args.jobs, cells=cells)
     except (ngspice.SimulationError, MarginError, OSError) as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for cell in cells:
+        prefix = f"{cell}_" if len(cells) > 1 else ""
+        for name, value in figures[cell].items():
+            print(f"{prefix}{name} = {value:.6g}")
     return 0
 
 

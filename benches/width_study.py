@@ -1,4 +1,5 @@
-"""Pair widths of the two-level cells on the schematic: the carry cell's pairs and the latch's holding pair at 8, 12 and 16 um."""
+"""Pair widths of the two-level cells on the schematic at 8, 12 and 16 um: the pairs of the carry cell, the AND2, the XOR2
+and the MUX2, and the latch's holding pair."""
 
 import argparse
 import os
@@ -6,7 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import margin, runner
-from cells import bias, buf, carry2, dlat, tie
+from cells import and2, bias, buf, carry2, dlat, mux2, tie, xor2
 from tocml import characterise, ngspice
 from tocml import template as template_module
 
@@ -22,13 +23,15 @@ BOUNDS = {
 }
 OWN_BOUNDS = {"dlat": {"hold_failures": ("max", 0)}}
 # the template item that each cell's study sets
-ITEMS = {"carry2": "stacked_pair_w", "dlat": "holding_pair_w"}
+ITEMS = {"carry2": "stacked_pair_w", "dlat": "holding_pair_w", "and2": "and2_pair_w", "xor2": "stacked_pair_w",
+         "mux2": "stacked_pair_w"}
 
 
 def netlist(width=None):
-    """The carry cell with pairs of this width, and the latch with a holding pair of this width; the two do not
-    interact, so one run serves both studies."""
-    cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(width), dlat.describe(holding=width)]
+    """The carry cell and the gates with pairs of this width, and the latch with a holding pair of this width. The
+    cells share only ideal sources and VBN, so one run serves every study."""
+    cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(width), dlat.describe(holding=width),
+             and2.describe(width), xor2.describe(width), mux2.describe(width)]
     return "\n".join(characterise.schematic_netlist(cell) for cell in cells)
 
 
@@ -63,10 +66,13 @@ def main(argv=None):
             folder = Path(args.folder) / f"w{width:g}"
             found = margin.measure(netlist(width), folder, args.samples, args.jobs)
             for cell, table in tables.items():
+                if cell not in found:
+                    raise margin.MarginError(f"the run at {width:g} um has no figures of {cell}")
+                missed = misses(found[cell], cell)
                 table[width] = found[cell]
                 for name in BOUNDS | OWN_BOUNDS.get(cell, {}):
                     print(f"{cell}_w{width:g}_{name} = {found[cell][name]:.6g}")
-                print(f"{cell}_w{width:g}_misses = {len(misses(found[cell], cell))}")
+                print(f"{cell}_w{width:g}_misses = {len(missed)}")
         chosen = {cell: narrowest(table, cell) for cell, table in tables.items()}
     except (ngspice.SimulationError, margin.MarginError) as error:
         print(f"width_study: {error}", file=sys.stderr)

@@ -8,14 +8,16 @@ from benches import margin, runner, width_study
 from tocml import ngspice
 
 CASES = Path(__file__).parent / "cases"
-FAKE = Template((CASES / "fake_buf.sp").read_text() + (CASES / "fake_carry2.sp").read_text() + (CASES / "fake_dlat.sp").read_text())
+FAKE = Template("".join((CASES / name).read_text() for name in ("fake_buf.sp", "fake_carry2.sp", "fake_dlat.sp", "fake_gates.sp")))
 BUFFER = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"}
 CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
 CARRY |= {"q_low": 0.3, "q_high": 0.0, "qn_low": 0.3, "qn_high": 0.0, "q_leak": 0}
+GATES = {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2") for net in ("y", "yn")
+         for level, value in (("low", 0.3), ("high", 0.0))}
 
 
 def fake(**changes):
-    return FAKE.substitute(BUFFER | CARRY | changes)
+    return FAKE.substitute(BUFFER | CARRY | GATES | changes)
 
 
 def deck(name, folder, netlist, corner="tt"):
@@ -81,8 +83,9 @@ def test_worst_of_nothing_fails():
         margin.worst([])
 
 
-def printed(w, v, high, latch=280, latch_high=20, lost=0):
-    return (f"carry2_w_mv = {w}\ncarry2_v_mv = {v}\ncarry2_high_mv = {high}\n"
+def printed(w, v, high, latch=280, latch_high=20, lost=0, gate=290, gate_high=15):
+    gates = "".join(f"{cell}_mv = {gate}\n{cell}_high_mv = {gate_high}\n" for cell in ("and2", "xor2", "mux2"))
+    return (gates + f"carry2_w_mv = {w}\ncarry2_v_mv = {v}\ncarry2_high_mv = {high}\n"
             f"dlat_mv = {latch}\ndlat_high_mv = {latch_high}\ndlat_lost = {lost}\n")
 
 
@@ -90,7 +93,8 @@ def printed(w, v, high, latch=280, latch_high=20, lost=0):
 def test_levels_take_the_lesser_output(tmp_path, w, v):
     found = margin.levels("", margin.CASES["slow"], tmp_path, simulate=lambda *args, **options: printed(w, v, 12, 275, 21, 1))
 
-    assert found == {"carry2": {"swing_mv": 270, "high_mv": 12, "lost": 0}, "dlat": {"swing_mv": 275, "high_mv": 21, "lost": 1}}
+    assert found == {"carry2": {"swing_mv": 270, "high_mv": 12, "lost": 0}, "dlat": {"swing_mv": 275, "high_mv": 21, "lost": 1}} | {
+        cell: {"swing_mv": 290, "high_mv": 15, "lost": 0} for cell in ("and2", "xor2", "mux2")}
 
 
 @pytest.mark.parametrize("log", [printed(280, 270, 12).replace("carry2_v_mv", "carry2_vv"), printed("2.7e+0x", 270, 12),
@@ -224,17 +228,21 @@ def load_ohm(folder, corner, drop):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_carry_swing_is_tail_current_times_load(tmp_path, corner):
+def test_two_level_swing_is_tail_current_times_load(tmp_path, corner):
     netlist = width_study.netlist()
-    found = runner.figures(deck("swing.sp", tmp_path / "swing", netlist, corner),
-                           ["carry2_w_mv", "carry2_v_mv", "carry2_tail_ua"])
+    gates = ("and2", "xor2", "mux2")
+    names = ["carry2_w_mv", "carry2_v_mv", "carry2_tail_ua"] + [f"{cell}_{name}" for cell in gates for name in ("mv", "tail_ua")]
+    found = runner.figures(deck("swing.sp", tmp_path / "swing", netlist, corner), names)
+    load = load_ohm(tmp_path / "load", corner, 0.3)
     # both multiplexers draw from the meter, one tail each
-    tail_a = found["carry2_tail_ua"] / 2 * 1e-6
-    hand_mv = tail_a * load_ohm(tmp_path / "load", corner, 0.3) * 1e3
+    hand_mv = found["carry2_tail_ua"] / 2 * 1e-6 * load * 1e3
 
     # the off branch of the upper pair still carries a little, so the swing sits under I R
     for output in ("w", "v"):
         assert 0.85 * hand_mv < found[f"carry2_{output}_mv"] <= 1.01 * hand_mv
+    for cell in gates:
+        hand_mv = found[f"{cell}_tail_ua"] * 1e-6 * load * 1e3
+        assert 0.85 * hand_mv < found[f"{cell}_mv"] <= 1.01 * hand_mv, cell
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -255,10 +263,13 @@ def test_study_holds_the_template_to_the_narrowest_widths(monkeypatch, tmp_path,
     # the template draws 12 um pairs and a 12 um holding pair; the tuples are the widths that fail
     def measure(netlist, folder, samples, jobs):
         width = float(Path(folder).name.removeprefix("w"))
+        # the gates as the template draws them: the AND2 at 8 um, the XOR2 and the MUX2 at 12 um
+        gates = {cell: passing(slow_mv=200.0) if width < 12.0 else passing() for cell in ("xor2", "mux2")}
         return {
             "carry2": passing(slow_mv=200.0) if width in carry else passing(),
             "dlat": passing("dlat", hold_failures=1) if width in latch else passing("dlat"),
-        }
+            "and2": passing(),
+        } | gates
 
     monkeypatch.setattr(margin, "measure", measure)
     monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
