@@ -76,7 +76,7 @@ unit: env
 loop: env views
 	$(STAGE) loop $(PY) benches/bias_loop.py
 
-# the carry cell's margins at each pair width on the schematic; fails unless the template draws the narrowest that passes
+# the margins of the two-level cells at each pair width on the schematic; fails unless the template draws the narrowest that passes
 study: env
 	$(STAGE) study $(PY) benches/width_study.py --jobs $(JOBS)
 

@@ -63,8 +63,9 @@ vdn dn 0 pwl(0 {vdd - drive} {2 * phase} {vdd - drive} {2 * phase + ramp} {vdd} 
 vlatch VDD latch 0
 xdlat d dn clk clkn q qn VBN VDD latch VSS tocml_dlat_1
 
-* the gates on the code bits: A and A1 on A1, A0 on B1, and the lower pair B or S on B0. they are
-* placed after the other cells, so that the mismatch samples of those draw as they did without them
+* the gates' inputs are bits of the code. A of the AND2 and XOR2 and A1 of the MUX2 are on A1, A0 of
+* the MUX2 on B1, and every lower pair (B or S) on B0. the gates are placed after the other cells, so
+* that the mismatch samples of those draw as they did without the gates
 vand2 VDD and2 0
 xand2 a1 a1n b0 b0n and2_y and2_yn VBN VDD and2 VSS tocml_and2_1
 vxor2 VDD xor2 0
