@@ -24,34 +24,34 @@ def swing(folder, netlist=None, **changes):
     return runner.figures(log, FIGURES)
 
 
-# the swing deck's gate figures, on behavioural gates
+# the swing deck's gate figures, on behavioural gates; each run sets every gate, so that few runs are needed
 
-@pytest.mark.parametrize("cell", GATES)
-@pytest.mark.parametrize("net", ["y", "yn"])
-def test_gate_swing_is_the_lesser_net(tmp_path, cell, net):
-    found = swing(tmp_path, **{f"{cell}_{net}_low": 0.29})
+@pytest.mark.parametrize("lower", [("y", "yn", "y"), ("yn", "y", "yn")])
+def test_gate_swing_is_the_lesser_net(tmp_path, lower):
+    drops = dict(zip(GATES, (0.29, 0.28, 0.27)))
+    found = swing(tmp_path, **{f"{cell}_{net}_low": drops[cell] for cell, net in zip(GATES, lower)})
 
-    assert found[f"{cell}_mv"] == pytest.approx(290.0, abs=0.05)
-    for other in GATES:
-        if other != cell:
-            assert found[f"{other}_mv"] == pytest.approx(300.0, abs=0.05)
+    for cell in GATES:
+        assert found[f"{cell}_mv"] == pytest.approx(1000 * drops[cell], abs=0.05), cell
 
 
-@pytest.mark.parametrize("cell", GATES)
 @pytest.mark.parametrize("first, second", [("y", "yn"), ("yn", "y")])
-def test_gate_high_level_is_the_lower_high_just_past_the_limits(tmp_path, cell, first, second):
-    found = swing(tmp_path, **{f"{cell}_{first}_high": 0.0505, f"{cell}_{second}_high": 0.02})
+def test_gate_high_level_is_the_lower_high_just_past_the_limits(tmp_path, first, second):
+    highs = {f"{cell}_{first}_high": 0.0505 for cell in GATES} | {f"{cell}_{second}_high": 0.02 for cell in GATES}
+    found = swing(tmp_path, **highs)
 
-    assert found[f"{cell}_high_mv"] == pytest.approx(50.5, abs=0.05)
-    assert found[f"{cell}_mv"] == pytest.approx(249.5, abs=0.05)
+    for cell in GATES:
+        assert found[f"{cell}_high_mv"] == pytest.approx(50.5, abs=0.05), cell
+        assert found[f"{cell}_mv"] == pytest.approx(249.5, abs=0.05), cell
 
 
-@pytest.mark.parametrize("cell", GATES)
-def test_a_gate_with_its_output_exchanged_swings_negative(tmp_path, cell):
-    exchanged = {f"{cell}_{net}_{level}": value for net in ("y", "yn") for level, value in (("low", 0.0), ("high", 0.3))}
+def test_a_gate_with_its_output_exchanged_swings_negative(tmp_path):
+    exchanged = {f"{cell}_{net}_{level}": value for cell in GATES for net in ("y", "yn")
+                 for level, value in (("low", 0.0), ("high", 0.3))}
     found = swing(tmp_path, **exchanged)
 
-    assert found[f"{cell}_mv"] == pytest.approx(-300.0, abs=0.05)
+    for cell in GATES:
+        assert found[f"{cell}_mv"] == pytest.approx(-300.0, abs=0.05), cell
 
 
 def test_a_missing_gate_fails_the_deck(tmp_path):
