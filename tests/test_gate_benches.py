@@ -24,7 +24,7 @@ def swing(folder, netlist=None, **changes):
     return runner.figures(log, FIGURES)
 
 
-# the swing deck's gate figures, on behavioural gates; each run sets every gate, so that few runs are needed
+# the swing deck's gate figures, on behavioural gates
 
 @pytest.mark.parametrize("lower", [("y", "yn", "y"), ("yn", "y", "yn")])
 def test_gate_swing_is_the_lesser_net(tmp_path, lower):
