@@ -54,6 +54,15 @@ def narrowest(table, cell="carry2"):
     return None
 
 
+def shared(tables, cells):
+    """The narrowest width that meets every bound of every one of the cells, or None. A template item that several
+    cells are drawn with is judged so, because those cells share one circuit and differ in their mismatch draws."""
+    for width in sorted(set.intersection(*(set(tables[cell]) for cell in cells))):
+        if not any(misses(tables[cell][width], cell) for cell in cells):
+            return width
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="margins of the two-level cells at each pair width, on the schematic")
     parser.add_argument("--folder", default=str(runner.ROOT / "build" / "width_study"))
@@ -73,22 +82,29 @@ def main(argv=None):
                 for name in BOUNDS | OWN_BOUNDS.get(cell, {}):
                     print(f"{cell}_w{width:g}_{name} = {found[cell][name]:.6g}")
                 print(f"{cell}_w{width:g}_misses = {len(missed)}")
-        chosen = {cell: narrowest(table, cell) for cell, table in tables.items()}
+        for cell, table in tables.items():
+            width = narrowest(table, cell)
+            print(f"{cell}_narrowest_um = {width:g}" if width else f"{cell}_narrowest_um = none")
+        items = {}
+        for cell, item in ITEMS.items():
+            items.setdefault(item, []).append(cell)
+        chosen = {item: shared(tables, cells) for item, cells in items.items()}
     except (ngspice.SimulationError, margin.MarginError) as error:
         print(f"width_study: {error}", file=sys.stderr)
         return 1
     failed = False
     bias_point = template_module.load()["bias_point"]
-    for cell, width in chosen.items():
+    for item, width in chosen.items():
+        cells = " and ".join(items[item])
         if width is None:
-            print(f"width_study: no width meets every bound of {cell}", file=sys.stderr)
+            print(f"width_study: no width meets every bound of {cells}", file=sys.stderr)
             failed = True
             continue
-        print(f"{cell}_narrowest_um = {width:g}")
-        drawn = bias_point[ITEMS[cell]]
+        print(f"{item}_narrowest_um = {width:g}")
+        drawn = bias_point[item]
         if width != drawn:
-            print(f"width_study: the template's {ITEMS[cell]} is {drawn:g} um, and the narrowest that meets every bound of "
-                  f"{cell} is {width:g} um", file=sys.stderr)
+            print(f"width_study: the template's {item} is {drawn:g} um, and the narrowest that meets every bound of "
+                  f"{cells} is {width:g} um", file=sys.stderr)
             failed = True
     return 1 if failed else 0
 

@@ -263,8 +263,8 @@ def test_study_holds_the_template_to_the_narrowest_widths(monkeypatch, tmp_path,
     # the template draws 12 um pairs and a 12 um holding pair; the tuples are the widths that fail
     def measure(netlist, folder, samples, jobs):
         width = float(Path(folder).name.removeprefix("w"))
-        # the gates as the template draws them: the AND2 at 8 um, the XOR2 and the MUX2 at 12 um
-        gates = {cell: passing(slow_mv=200.0) if width < 12.0 else passing() for cell in ("xor2", "mux2")}
+        # the XOR2 and the MUX2 share the carry cell's item and pass where it passes; the AND2 passes at 8 um
+        gates = {cell: passing(slow_mv=200.0) if width in carry else passing() for cell in ("xor2", "mux2")}
         return {
             "carry2": passing(slow_mv=200.0) if width in carry else passing(),
             "dlat": passing("dlat", hold_failures=1) if width in latch else passing("dlat"),

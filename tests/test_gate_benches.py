@@ -136,8 +136,8 @@ def passing(**changes):
 
 @pytest.mark.parametrize("cell, failing, code", [
     ("and2", (), 0), ("and2", (8.0,), 1), ("and2", (8.0, 12.0, 16.0), 1),
-    ("xor2", (8.0,), 0), ("xor2", (), 1), ("xor2", (8.0, 12.0), 1),
-    ("mux2", (8.0,), 0), ("mux2", (), 1), ("mux2", (8.0, 12.0, 16.0), 1),
+    ("xor2", (8.0,), 0), ("xor2", (), 0), ("xor2", (8.0, 12.0), 1),
+    ("mux2", (8.0,), 0), ("mux2", (), 0), ("mux2", (8.0, 12.0, 16.0), 1),
 ])
 def test_study_holds_each_gate_to_its_template_item(monkeypatch, tmp_path, capsys, cell, failing, code):
     # the template draws the AND2 at 8 um and the XOR2 and the MUX2 at 12 um; the other gates pass as drawn
@@ -156,6 +156,26 @@ def test_study_holds_each_gate_to_its_template_item(monkeypatch, tmp_path, capsy
     assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
     out = capsys.readouterr().out
     assert f"{cell}_w8_misses = {int(8.0 in failing)}" in out
+
+
+# the XOR2 and the MUX2 are drawn with the carry cell's item, which is judged by all three together
+@pytest.mark.parametrize("passing_at_8, code", [((), 0), (("mux2",), 0), (("xor2", "mux2"), 0),
+                                                (("carry2", "xor2"), 0), (("carry2", "xor2", "mux2"), 1)])
+def test_study_judges_a_shared_item_by_every_cell_drawn_with_it(monkeypatch, tmp_path, capsys, passing_at_8, code):
+    def measure(netlist, folder, samples, jobs):
+        width = float(Path(folder).name.removeprefix("w"))
+        found = {cell: passing() if width >= 12.0 or cell in passing_at_8 else passing(low_supply_mismatch_mv=249.99)
+                 for cell in ("carry2", "xor2", "mux2")}
+        return found | {"and2": passing(), "dlat": passing(hold_failures=0 if width >= 12.0 else 1)}
+
+    monkeypatch.setattr(margin, "measure", measure)
+    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
+
+    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
+    captured = capsys.readouterr()
+    assert f"stacked_pair_w_narrowest_um = {8 if code else 12}" in captured.out
+    if code:
+        assert "carry2 and xor2 and mux2 is 8 um" in captured.err
 
 
 @pytest.mark.parametrize("lost, message", [("low_supply_mismatch_mv", "low_supply_mismatch_mv"), (None, "no figures of xor2")])
