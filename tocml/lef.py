@@ -5,7 +5,7 @@ import klayout.db as kdb
 from tocml.layout import LAYERS, PIN, read_top
 
 METALS = ("Metal1", "Metal2", "Metal3")
-CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP", "tie": "CORE TIEHIGH", "logic": "CORE", "bias": "CORE"}
+CLASSES = {"fill": "CORE SPACER", "tap": "CORE WELLTAP", "tie": "CORE TIEHIGH", "logic": "CORE", "bias": "CORE", "term": "CORE"}
 
 
 class LefError(ValueError):
