@@ -21,12 +21,12 @@ First review
      - With the first replica (one tail and one load at a drop of 0.25 VDD), cells under two pairs carried too little current, and the reviewers' schematic run of a two-level multiplexer driven with 0.25 V gave 0.192 V at ss, 1.08 V and 125 C.
      - Serious
      - The replica is a half circuit of the deepest stack, its drop is 0.30 VDD, pairs are W 8 um, L 0.13 um and tails W 4 um, L 0.5 um. The template record holds these sizes.
-     - The swing_buf and swing_tie rows of ``signoff run`` at -40, 25 and 125 C on both corners, with VBN from ``tocml_bias_1``, whose replica is the deepest stack, and the logic check of ``tocml_buf_1`` and ``tocml_tie_1``. The swing_carry2_v and swing_carry2_w rows, which drive the carry cell's select inputs with 0.25 V as well as its data inputs, and the logic check of ``tocml_carry2_1``. The swing_dlat row (transparent and holding, with CLK driven with 0.25 V) and the logic check of ``tocml_dlat_1``. The swing rows of AND2, XOR2 and MUX2 and a chain bench through the select inputs: not built yet.
+     - The swing_buf and swing_tie rows of ``signoff run`` at -40, 25 and 125 C on both corners, with VBN from ``tocml_bias_1``, whose replica is the deepest stack, and the logic check of ``tocml_buf_1`` and ``tocml_tie_1``. The swing_carry2_v and swing_carry2_w rows, which drive the carry cell's select inputs with 0.25 V as well as its data inputs, and the logic check of ``tocml_carry2_1``. The swing_dlat row (transparent and holding, with CLK driven with 0.25 V) and the logic check of ``tocml_dlat_1``. The swing_and2, swing_xor2 and swing_mux2 rows, which drive the lower input (B or S) with 0.25 V as well, the logic check of the three gates, and the chains of the toggle bench, which pass a signal through five AND2 by B, five XOR2 by B and five MUX2 by S, their lower inputs alone.
    * - R2
      - Delays taken at the crossing of ``X`` and ``X_N`` differed from the single-ended re-simulation of the arcs check by up to 18.7 ps at ss and 125 C in the reviewers' runs, against an allowance of 5 % or 2 ps.
      - Serious
      - The characteriser measures every pin single-ended, at the thresholds and input ramp of the arcs check, with separate rise and fall tables. The buffer's first tables are compared with ``signoff run --only arcs`` before any other cell is characterised.
-     - The arcs check of ``tocml_buf_1``, ``tocml_carry2_1`` and ``tocml_dlat_1`` at tt and ss, with the arcs from both pins of every pair. The arcs of the cells not built yet follow with them.
+     - The arcs check of ``tocml_buf_1``, ``tocml_carry2_1``, ``tocml_dlat_1``, ``tocml_and2_1``, ``tocml_xor2_1`` and ``tocml_mux2_1`` at tt and ss, with the arcs from both pins of every pair. The arcs of the cells not built yet follow with them.
    * - R3
      - Every inner rail serves two rows, so a 0.44 um Metal1 rail strapped every 22 um carried twice its current limit, and the limits of the process specification were used at 125 C although they are rated at 105 C.
      - Serious
@@ -78,11 +78,11 @@ A second reading of the architecture and the specification raised three cases fr
      - Shown by
    * - S1
      - Typical devices at 1.08 V and 125 C with rppd at 235 Ohm per square keep the tail current but leave the off branch conducting, so the hand estimate for a two-level cell gives about 0.259 V of swing, and the amplifier's offset takes it below 0.25 V. No locked row pairs 1.08 V with tt.
-     - Holds for the buffer, the carry cell and the latch (swing_dlat_low_supply, 278.3 mV). Open for AND2, XOR2 and MUX2, which are not built yet.
+     - Holds for the buffer, the carry cell, the latch (swing_dlat_low_supply, 278.3 mV) and the three gates (swing_and2_low_supply, swing_xor2_low_supply and swing_mux2_low_supply).
      - The project's row swing_buf_low_supply in ``signoff/tocml.toml`` (tt, 1.08 V, 125 C, typical resistors), which ``signoff run`` judges on the extracted buffer. ``benches/swing_margin.py`` adds the low rppd corner on the schematic.
    * - S2
      - The swing margin at ss and 125 C leaves out mismatch between the replica and the cells. A tail threshold about three sigma above the replica's costs 14 to 23 mV by the sensitivity given in the architecture, while every row simulates identical devices.
-     - Holds for the buffer, the carry cell and the latch (swing_dlat_low_supply_mismatch, 254.5 mV, and swing_dlat_slow_mismatch, 272.3 mV), with the bias cell sampled too. Open for AND2, XOR2 and MUX2, which are not built yet.
+     - Holds for the buffer, the carry cell, the latch (swing_dlat_low_supply_mismatch, 254.5 mV, and swing_dlat_slow_mismatch, 272.3 mV) and the three gates (the rows swing_GATE_low_supply_mismatch and swing_GATE_slow_mismatch of each), with the bias cell sampled too.
      - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
      - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The architecture then stated neither the value nor a permitted driver.
@@ -177,7 +177,7 @@ A schematic study of a two-level multiplexer and a latch with VBN from the drawn
      - At typical devices, 1.08 V, 125 C and best-case resistors, with 8 um pairs and the first bias cell, the multiplexer gave 0.244 V and the holding latch 0.222 V, and 3 of 30 mismatch samples of the latch lost their state.
      - Serious
      - The replica reaches 0.30 VDD within 3 mV (B3), and two-level cells take the narrowest pair width that passes every swing, high-level and mismatch case, 12 um for the carry cell and for the latch's holding pair (``benches/width_study.py``).
-     - The project rows swing_carry2_low_supply, swing_carry2_low_supply_mismatch and swing_carry2_slow_mismatch of the carry cell, and swing_dlat_low_supply, swing_dlat_low_supply_mismatch, swing_dlat_slow_mismatch and the hold-failure count dlat_hold_failures of the latch, from ``benches/margin.py``. The rows of AND2, XOR2 and MUX2: not built yet.
+     - The project rows swing_carry2_low_supply, swing_carry2_low_supply_mismatch and swing_carry2_slow_mismatch of the carry cell, and swing_dlat_low_supply, swing_dlat_low_supply_mismatch, swing_dlat_slow_mismatch and the hold-failure count dlat_hold_failures of the latch, and the same three swing rows of each gate (swing_and2_low_supply and so on), from ``benches/margin.py``. The AND2 is built as B ? A : B, so both of its lower devices sit under an upper pair, and it passes with 8 um pairs.
    * - R11
      - ``tocml_drv_1`` has logic (Y = A) but was planned as a bench-only cell, so its delays would never be simulated again, and with the library's fixture its open drains never reach a high level.
      - Serious
@@ -197,7 +197,7 @@ A schematic study of a two-level multiplexer and a latch with VBN from the drawn
      - The logic check judges the high level only at its own corners, while it is lowest at typical devices, 1.20 V and 125 C.
      - Minor
      - Every two-level cell has a project row on its high level at 125 C, at both supplies and over 30 mismatch samples, and widths are chosen against it too.
-     - The project rows high_carry2 and high_dlat (tt at 1.20 V and ss at 1.08 V, each at 125 C over 30 samples), from ``benches/margin.py``, and the width study. The rows of AND2, XOR2 and MUX2: not built yet.
+     - The project rows high_carry2, high_dlat, high_and2, high_xor2 and high_mux2 (tt at 1.20 V and ss at 1.08 V, each at 125 C over 30 samples), from ``benches/margin.py``, and the width study.
    * - R15
      - The differential swing was quoted as a peak of 0.72 V, where a single-ended swing of 0.36 V gives 0.72 V peak to peak.
      - Minor

@@ -292,7 +292,7 @@ Every arc of the XOR2 and the arcs from S are ``non_unate``, because each edge o
 Pair widths
 -----------
 
-The pairs of a cell with two levels are as narrow as every margin of the carry cell allows, and the latch's holding pair as narrow as every margin of the latch allows. ``benches/width_study.py`` measures the schematics of both cells with the bias cell's at 8, 12 and 16 um, with every input at a swing of 0.25 V, and ``make test`` runs it. At each width the carry cell takes that width for all of its pairs, and the latch for its holding pair, with its clock and tracking pairs at 12 um. It fails unless the template draws the narrowest width that meets every bound of each cell.
+The pairs of a cell with two levels are as narrow as every margin of the cells drawn with them allows, and the latch's holding pair as narrow as every margin of the latch allows. ``benches/width_study.py`` measures the schematics of the carry cell, the latch and the three gates with the bias cell's at 8, 12 and 16 um, with every input at a swing of 0.25 V, and ``make test`` runs it. At each width the carry cell and the gates take that width for all of their pairs, and the latch for its holding pair, with its clock and tracking pairs at 12 um. Each width is a template item: ``stacked_pair_w`` for the carry cell, the XOR2 and the MUX2, ``holding_pair_w`` for the latch's holding pair and ``and2_pair_w`` for the AND2. The study fails unless the template draws, for each item, the narrowest width that meets every bound of every cell drawn with it.
 
 .. list-table:: Carry cell, every pair
    :header-rows: 1
@@ -379,7 +379,51 @@ The pairs of a cell with two levels are as narrow as every margin of the carry c
      - 0
      - none
 
-The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bias cell sampled with the cells. The latch's swing is the least over six states (transparent with D at 1 and at 0, and holding either value with D at and against it), and a sample loses its state when Q and Q_N have crossed at the end of a holding state against D. The count is over the samples of the three mismatch cases. 8 um misses the mismatch case at the low supply in both cells, and in the latch also the high level at 1.20 V and 125 C. The cells of two levels therefore take 12 um (``stacked_pair_w`` in ``template.toml``), and so does the latch's holding pair (``holding_pair_w``). The buffer and the tie keep 8 um, and so does the replica, whose pairs stand for the narrowest pair of any cell. The tables are the output of ``benches/width_study.py`` run on this machine with the cells and bias cell of this release.
+.. list-table:: Gates, every pair, at 8 um
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Case
+     - AND2
+     - XOR2
+     - MUX2
+     - Bound
+   * - least swing, ss, 1.08 V, 125 C
+     - 294.2 mV
+     - 278.7 mV
+     - 278.7 mV
+     - at least 250 mV
+   * - same, least of 30 mismatch samples
+     - 279.9 mV
+     - 263.8 mV
+     - 268.7 mV
+     - at least 250 mV
+   * - least swing, tt, 1.08 V, 125 C, best-case rppd
+     - 281.9 mV
+     - 260.1 mV
+     - 260.1 mV
+     - at least 250 mV
+   * - same, least of 30 mismatch samples
+     - 269.2 mV
+     - 246.5 mV
+     - 250.8 mV
+     - at least 250 mV
+   * - high level under VDD, ss, 1.08 V, 125 C, worst of 30 samples
+     - 28.0 mV
+     - 28.1 mV
+     - 29.6 mV
+     - at most 50 mV
+   * - high level under VDD, tt, 1.20 V, 125 C, worst of 30 samples
+     - 44.4 mV
+     - 45.2 mV
+     - 46.9 mV
+     - at most 50 mV
+
+At 12 um the gates' least figures are 267.3 mV (XOR2, low supply, mismatch) and 34.4 mV (MUX2, high level at tt, 1.20 V and 125 C), and at 16 um 278.0 mV and 27.9 mV.
+
+The XOR2 and the MUX2 are the carry cell's multiplexer with other nets on its gates, so the three are one circuit at DC and differ only in the mismatch values that each instance draws. At 8 um the least swing at the low supply over 30 samples is 243.9 mV for the carry cell, 246.5 mV for the XOR2 and 250.8 mV for the MUX2. The MUX2 alone would pass at 8 um by 0.8 mV on its own draw, while the same circuit misses by up to 6.1 mV on the others, so the study judges a shared item by every cell drawn with it and keeps the MUX2 at 12 um with the others. The AND2 is a different circuit and passes at 8 um with 19.2 mV to spare on the same case, so it has its own item.
+
+The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bias cell sampled with the cells. The latch's swing is the least over six states (transparent with D at 1 and at 0, and holding either value with D at and against it), and a sample loses its state when Q and Q_N have crossed at the end of a holding state against D. The count is over the samples of the three mismatch cases. 8 um misses the mismatch case at the low supply in the carry cell and the latch, and in the latch also the high level at 1.20 V and 125 C. The carry cell, the XOR2 and the MUX2 therefore take 12 um (``stacked_pair_w`` in ``template.toml``), and so does the latch's holding pair (``holding_pair_w``). The AND2 takes 8 um (``and2_pair_w``). The buffer and the tie keep 8 um, and so does the replica, whose pairs stand for the narrowest pair of any cell. The tables are the output of ``benches/width_study.py --jobs 3`` run on this machine with the cells and bias cell of this release (the gates' table at commit 8f7d46b).
 
 Figures
 -------
