@@ -12,11 +12,12 @@ from tocml import ngspice
 DECKS = {"bias": runner.BENCHES / "bias.sp", "standby": runner.BENCHES / "standby.sp"}
 FIGURES = {
     "bias": ["overshoot_pct", "wake_ns", "swing_mv", "vbn_mv", "tail_ua"],
-    "standby": ["buf_na", "tie_na", "carry2_na", "dlat_na", "and2_na", "xor2_na", "mux2_na", "bias_na", "bias_tails_ua",
-                "vbn_mv", "drift_pct"],
+    "standby": ["buf_na", "tie_na", "carry2_na", "dlat_na", "and2_na", "xor2_na", "mux2_na", "term_na", "cmos2cml_na",
+                "cml2cmos_na", "bias_na", "bias_tails_ua", "vbn_mv", "drift_pct"],
 }
 ROWS = ("bias_overshoot", "bias_wake", "bias_swing",
         "standby_buf", "standby_tie", "standby_carry2", "standby_dlat", "standby_and2", "standby_xor2", "standby_mux2",
+        "standby_term", "standby_cmos2cml", "standby_cml2cmos",
         "standby_bias", "standby_bias_tails", "standby_vbn")
 DRIFT_PCT = 2.0
 

@@ -1,4 +1,4 @@
-tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2_1 and tocml_mux2_1 static swing, least over every input state
+tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2_1, tocml_mux2_1 and tocml_cmos2cml_1 static swing, least over every input state
 * the inputs sit at vdd and vdd - 0.25 V. each cell is one copy stepped through its states, so
 * that a mismatch sample stays one circuit. the swing of a net is its lowest level in the states
 * that drive it high less its highest level in the states that drive it low, and a cell's swing is
@@ -6,7 +6,8 @@ tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2
 * carry cell steps through all sixteen codes and is judged by its multiplexer form, which is what
 * it drives on every code. the AND2, XOR2 and MUX2 take their inputs from bits of the same codes, so
 * each meets every state of its own inputs. high_mv is how far the lowest high level of an output
-* lies under vdd.
+* lies under vdd. tocml_cmos2cml_1 takes its CMOS input from rail to rail, and the levels of the
+* CMOS output of tocml_cml2cmos_1 are printed in volts.
 * the latch runs through six states of {phase} each in a transient, since it holds two states at
 * one input: transparent with D high, holding 1 with D high and then low, transparent with D low,
 * holding 0 with D low and then high. D moves only while CLK is low, a whole state from any clock
@@ -73,6 +74,14 @@ xxor2 a1 a1n b0 b0n xor2_y xor2_yn VBN VDD xor2 VSS tocml_xor2_1
 vmux2 VDD mux2 0
 xmux2 b1 b1n a1 a1n b0 b0n mux2_y mux2_yn VBN VDD mux2 VSS tocml_mux2_1
 
+* the converters follow the state: the CMOS input of tocml_cmos2cml_1 from rail to rail, and the CML
+* inputs of tocml_cml2cmos_1 as the buffer's
+bcmos acmos 0 v = v(VDD) * v(state)
+vcmos2cml VDD cmos2cml 0
+xcmos2cml acmos cmos2cml_y cmos2cml_yn VBN VDD cmos2cml VSS tocml_cmos2cml_1
+vcml2cmos VDD cml2cmos 0
+xcml2cmos a an cml2cmos_y VBN VDD cml2cmos VSS tocml_cml2cmos_1
+
 .control
 dc vstate 0 1 1
 let y_mv = 1000 * (v(y)[1] - v(y)[0])
@@ -93,6 +102,21 @@ let tie_high_mv = 1000 * (v(VDD)[0] - v(tie_y)[0])
 print y_mv yn_mv high_mv tail_ua tie_high_mv
 print tie_tail_ua bias_ua
 print buf_mv tie_mv
+
+let cmos2cml_mv = 1000 * (v(cmos2cml_y)[1] - v(cmos2cml_y)[0])
+if 1000 * (v(cmos2cml_yn)[0] - v(cmos2cml_yn)[1]) < cmos2cml_mv
+  let cmos2cml_mv = 1000 * (v(cmos2cml_yn)[0] - v(cmos2cml_yn)[1])
+end
+let cmos2cml_high_mv = 1000 * (v(VDD)[1] - v(cmos2cml_y)[1])
+if 1000 * (v(VDD)[0] - v(cmos2cml_yn)[0]) > cmos2cml_high_mv
+  let cmos2cml_high_mv = 1000 * (v(VDD)[0] - v(cmos2cml_yn)[0])
+end
+let cmos2cml_tail_ua = 1e6 * mean(i(vcmos2cml))
+let cml2cmos_low_v = v(cml2cmos_y)[0]
+let cml2cmos_high_v = v(cml2cmos_y)[1]
+let cml2cmos_ua = 1e6 * mean(i(vcml2cmos))
+print cmos2cml_mv cmos2cml_high_mv cmos2cml_tail_ua
+print cml2cmos_low_v cml2cmos_high_v cml2cmos_ua
 
 dc vcode 0 15 1
 * each input's logic level, and each output's level in the multiplexer form

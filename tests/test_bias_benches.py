@@ -13,13 +13,14 @@ STANDBY = Template((CASES / "fake_standby.sp").read_text())
 FAKE_BUF = Template("".join((CASES / name).read_text() for name in ("fake_buf.sp", "fake_carry2.sp", "fake_dlat.sp", "fake_gates.sp")))
 CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
 CARRY |= {"q_low": 0.3, "q_high": 0.0, "qn_low": 0.3, "qn_high": 0.0, "q_leak": 0}
-CARRY |= {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2") for net in ("y", "yn")
+CARRY |= {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2", "cmos2cml") for net in ("y", "yn")
           for level, value in (("low", 0.3), ("high", 0.0))}
 WAKE_LEVELS = {"first": 0.6, "second": 0.6, "level": 0.6, "y_ramp": "100n", "yn_ramp": "100n",
                "y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31}
 STANDBY_LEVELS = {"pulldown": 1e-3, "held": 0, "bias_standby": 90, "slow": 0, "tau": "1n",
                   "buf_standby": 50, "tie_standby": 70, "carry_standby": 60, "dlat_standby": 80,
-                  "and2_standby": 55, "xor2_standby": 65, "mux2_standby": 75}
+                  "and2_standby": 55, "xor2_standby": 65, "mux2_standby": 75,
+                  "term_standby": 45, "cmos2cml_standby": 85, "cml2cmos_standby": 95}
 # Y_N leaves its band when its ramp is this far along: 1 - 0.1 * 0.30 / 0.31
 YN_OUT = 1 - 0.03 / 0.31
 
@@ -129,10 +130,11 @@ def test_tie_swing_is_its_high_less_its_low(tmp_path):
 
 # the stand-ins' parameter and the deck's figure of each cell
 STANDBY_CELLS = {"buf": "buf_na", "tie": "tie_na", "carry": "carry2_na", "dlat": "dlat_na", "and2": "and2_na",
-                 "xor2": "xor2_na", "mux2": "mux2_na"}
+                 "xor2": "xor2_na", "mux2": "mux2_na", "term": "term_na", "cmos2cml": "cmos2cml_na", "cml2cmos": "cml2cmos_na"}
 
 
-@pytest.mark.parametrize("currents", [(50, 70, 60, 80, 55, 65, 75), (70, 60, 80, 50, 75, 55, 65), (80, 50, 70, 60, 65, 75, 55)])
+@pytest.mark.parametrize("currents", [(50, 70, 60, 80, 55, 65, 75, 45, 85, 95), (70, 60, 80, 50, 75, 55, 65, 95, 45, 85),
+                                      (80, 50, 70, 60, 65, 75, 55, 85, 95, 45)])
 def test_standby_reads_each_cell_on_its_own_supply(tmp_path, currents):
     chosen = dict(zip(STANDBY_CELLS, currents))
     found = standby_bench(tmp_path, **{f"{cell}_standby": current for cell, current in chosen.items()})
@@ -145,17 +147,19 @@ def test_standby_reads_each_cell_on_its_own_supply(tmp_path, currents):
 
 def test_standby_just_past_the_limits(tmp_path):
     found = standby_bench(tmp_path / "currents", buf_standby=201, tie_standby=199, bias_standby=200.5, carry_standby=200.4,
-                          dlat_standby=200.3, and2_standby=200.2, xor2_standby=200.35, mux2_standby=200.45)
+                          dlat_standby=200.3, and2_standby=200.2, xor2_standby=200.35, mux2_standby=200.45,
+                          term_standby=200.25, cmos2cml_standby=200.15, cml2cmos_standby=200.05)
     held = standby_bench(tmp_path / "held", held=0.0505)
 
     assert 200 < found["buf_na"] < 201.5
     assert 198.5 < found["tie_na"] < 200
-    for figure in ("carry2_na", "dlat_na", "and2_na", "xor2_na", "mux2_na", "bias_na"):
+    for figure in ("carry2_na", "dlat_na", "and2_na", "xor2_na", "mux2_na", "term_na", "cmos2cml_na", "cml2cmos_na", "bias_na"):
         assert 200 < found[figure] < 201, figure
     assert 50 < held["vbn_mv"] < 51
 
 
-@pytest.mark.parametrize("cell", ["tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1"])
+@pytest.mark.parametrize("cell", ["tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1", "tocml_drv_1", "tocml_term_1",
+                                  "tocml_cmos2cml_1", "tocml_cml2cmos_1"])
 def test_standby_without_a_gate_fails(tmp_path, cell):
     netlist = STANDBY.substitute(STANDBY_LEVELS).replace(f".subckt {cell}", ".subckt tocml_other_1")
     with pytest.raises(ngspice.SimulationError):

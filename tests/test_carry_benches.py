@@ -12,7 +12,7 @@ FAKE = Template("".join((CASES / name).read_text() for name in ("fake_buf.sp", "
 BUFFER = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"}
 CARRY = {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
 CARRY |= {"q_low": 0.3, "q_high": 0.0, "qn_low": 0.3, "qn_high": 0.0, "q_leak": 0}
-GATES = {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2") for net in ("y", "yn")
+GATES = {f"{cell}_{net}_{level}": value for cell in ("and2", "xor2", "mux2", "cmos2cml") for net in ("y", "yn")
          for level, value in (("low", 0.3), ("high", 0.0))}
 
 

@@ -13,7 +13,8 @@ GATES = ("and2", "xor2", "mux2")
 LEVELS = {"y_high": 0.01, "y_low": 0.31, "yn_high": 0.01, "yn_low": 0.31, "y_tau": "20p", "yn_tau": "20p"}
 LEVELS |= {f"{net}_{level}": value for net in ("w", "wn", "v", "vn") for level, value in (("low", 0.3), ("high", 0.0), ("tau", "20p"))}
 LEVELS |= {"q_low": 0.3, "q_high": 0.0, "qn_low": 0.3, "qn_high": 0.0, "q_leak": 0}
-LEVELS |= {f"{cell}_{net}_{level}": value for cell in GATES for net in ("y", "yn") for level, value in (("low", 0.3), ("high", 0.0))}
+LEVELS |= {f"{cell}_{net}_{level}": value for cell in (*GATES, "cmos2cml") for net in ("y", "yn")
+           for level, value in (("low", 0.3), ("high", 0.0))}
 FIGURES = [f"{cell}_{name}" for cell in GATES for name in ("mv", "high_mv", "tail_ua")]
 
 

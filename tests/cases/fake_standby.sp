@@ -47,3 +47,19 @@ bsupply VDD VSS i = $mux2_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
 ry VDD Y 3k
 ryn VDD Y_N 3k
 .ends
+.subckt tocml_drv_1 A A_N Y Y_N VBN PDN VDD VSS
+by Y VSS i = 0.5e-9 * $term_standby + 1e-4 * max(v(VBN), 0)
+byn Y_N VSS i = 0.5e-9 * $term_standby + 1e-4 * max(v(VBN), 0)
+.ends
+.subckt tocml_term_1 A A_N VBN PDN VDD VSS
+ra VDD A 3k
+ran VDD A_N 3k
+.ends
+.subckt tocml_cmos2cml_1 A Y Y_N VBN PDN VDD VSS
+bsupply VDD VSS i = $cmos2cml_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+ry VDD Y 3k
+ryn VDD Y_N 3k
+.ends
+.subckt tocml_cml2cmos_1 A A_N Y VBN PDN VDD VSS
+bsupply VDD VSS i = $cml2cmos_standby * 1e-9 + 2e-4 * max(v(VBN), 0)
+.ends
