@@ -36,16 +36,24 @@ BAR_TOP = 3.62
 TAIL_BUS = (0.67, 0.87)
 # rppd bodies, lower (Y) and upper (Y_N)
 LOAD_Y = (4.05, 4.95)
+# pin tracks
+Y_TRACK, Y_N_TRACK, A_TRACK = 1, 2, 5
 
 
 def draw(cell, template):
-    from ihp import cells as kit
-
     component = layout.new(cell.name)
     layout.frame(component, cell, template)
+    stage(component, cell, template)
+    loads(component, template, template.track_x(Y_TRACK), template.track_x(Y_N_TRACK))
+    return component
+
+
+def stage(component, cell, template):
+    """The pair and tail with their wiring and pins, without loads; the line driver is this alone."""
+    from ihp import cells as kit
+
     track = template.track_x
     bar_mid = (BAR_BOTTOM + BAR_TOP) / 2
-    activ_top = ACTIV_BOTTOM + 2.0
 
     # pair devices: MA under A on the left, MB under A_N; MA's second column sits on Y_N's track
     pair = kit.nmos(width=8.0, length=0.13, nf=4)
@@ -56,8 +64,7 @@ def draw(cell, template):
     tail_fingers = sorted(layout.shapes(tail, (5, 0)))
     pair_width = layout.shapes(pair, (1, 0))[0][2]
 
-    y_track, y_n_track, a_track = 1, 2, 5
-    ma_x = track(y_n_track) - pair_columns[1]
+    ma_x = track(Y_N_TRACK) - pair_columns[1]
     mb_x = ma_x + pair_width + 0.22
     tail_x = mb_x + pair_width + 0.26
     for device, x in ((pair, ma_x), (pair, mb_x), (tail, tail_x)):
@@ -85,13 +92,13 @@ def draw(cell, template):
     y_bus, y_n_bus = 1.6, 2.6
     for x in ma[1::2]:
         layout.via1(component, x, y_n_bus)
-    layout.rect(component, "Metal2", track(y_n_track) - 0.1, y_n_bus - 0.1, ma[3] + 0.1, y_n_bus + 0.1)
+    layout.rect(component, "Metal2", track(Y_N_TRACK) - 0.1, y_n_bus - 0.1, ma[3] + 0.1, y_n_bus + 0.1)
     for x in mb[1::2]:
         layout.via1(component, x, y_bus)
-    layout.rect(component, "Metal2", track(y_track) - 0.1, y_bus - 0.1, mb[3] + 0.1, y_bus + 0.1)
+    layout.rect(component, "Metal2", track(Y_TRACK) - 0.1, y_bus - 0.1, mb[3] + 0.1, y_bus + 0.1)
 
     # gate bars, each widened to its pin's track
-    a_x, a_n_x = track(a_track), track(a_track + 1)
+    a_x, a_n_x = track(A_TRACK), track(A_TRACK + 1)
     bars = (
         (ma_x + pair_fingers[0][0], a_x + 0.15),
         (a_n_x - 0.15, mb_x + pair_fingers[-1][2]),
@@ -110,16 +117,14 @@ def draw(cell, template):
     layout.rect(component, "Metal2", vbn_x - 0.1, vbn_y - 0.1, vbn_x + 0.1, bar_mid + 0.1)
     layout.via2(component, vbn_x, vbn_y)
 
-    loads(component, template, track(y_track), track(y_n_track))
-
     # pins
     pin_top = LOAD_Y[1] + LOAD_W + 0.2
-    layout.pin(component, "Y", "Metal2", track(y_track) - 0.1, y_bus - 0.1, track(y_track) + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
-    layout.pin(component, "Y_N", "Metal2", track(y_n_track) - 0.1, y_n_bus - 0.1, track(y_n_track) + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
+    layout.pin(component, "Y", "Metal2", track(Y_TRACK) - 0.1, y_bus - 0.1, track(Y_TRACK) + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
+    layout.pin(component, "Y_N", "Metal2", track(Y_N_TRACK) - 0.1, y_n_bus - 0.1, track(Y_N_TRACK) + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
     if cell.kind != "tie":
         layout.pin(component, "A", "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, pin_top)
         layout.pin(component, "A_N", "Metal2", a_n_x - 0.1, bar_mid - 0.1, a_n_x + 0.1, pin_top)
-        return component
+        return
 
     # tie: MA's gate to VDD, MB's gate to its own source
     rail = template.height - template["rails"]["width"] / 2
@@ -129,7 +134,6 @@ def draw(cell, template):
     layout.rect(component, "Metal1", a_x - 0.15, strap - 0.15, a_x + 0.15, rail + 0.1)
     layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, mb[-1], link_y + 0.1)
     layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, a_n_x + 0.1, bar_mid + 0.1)
-    return component
 
 
 def loads(component, template, lower_x, upper_x):
