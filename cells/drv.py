@@ -4,6 +4,8 @@ Its open drains drive a pair of lines whose far end holds exactly one tocml_term
 the loads that the driver lacks.
 """
 
+from cells import buf
+from tocml import layout
 from tocml.cell import Cell, Pin
 from tocml.devices import Device
 
@@ -11,7 +13,7 @@ from tocml.devices import Device
 def describe():
     return Cell(
         name="tocml_drv_1",
-        sites=17,
+        sites=buf.describe().sites,
         devices=[
             Device("MT", "sg13_lv_nmos", ("tail", "VBN", "VSS", "VSS"), w=4.0, l=0.5, ng=2, role="tail"),
             Device("MA", "sg13_lv_nmos", ("Y_N", "A", "tail", "VSS"), w=8.0, l=0.13, ng=4, role="pair"),
@@ -28,7 +30,10 @@ def describe():
 
 
 def draw(cell, template):
-    raise NotImplementedError(f"{cell.name} has no layout yet")
+    component = layout.new(cell.name)
+    layout.frame(component, cell, template)
+    buf.stage(component, cell, template)
+    return component
 
 
 def cells():
