@@ -1,5 +1,6 @@
 import pytest
 
+from blocks.rowtest import generate
 from tocml import library, lines
 
 CELLS = {cell.name: cell for cell in library.cells()}
@@ -77,3 +78,30 @@ def test_a_termination_on_a_driver_and_a_block_input_names_the_input():
     netlist = legal() + [termination("term2", "line", "in")]
     with pytest.raises(lines.LineError, match="block input in;"):
         lines.check(netlist, INPUTS, CELLS)
+
+
+# the rowtest generator calls the rule
+
+def test_generator_refuses_a_driver_without_termination():
+    netlist = generate.build()
+    netlist.instance("tocml_drv_1", {"A": "in0", "A_N": "in0_N", "Y": "line", "Y_N": "line_N"})
+    netlist.wires.append("line")
+    with pytest.raises(lines.LineError, match="drv0: the pair line and line_N"):
+        generate.verilog(netlist)
+
+
+def test_generator_refuses_a_termination_on_a_block_input():
+    netlist = generate.build()
+    netlist.instance("tocml_term_1", {"A": "clk", "A_N": "clk_N"})
+    with pytest.raises(lines.LineError, match="term0: tocml_term_1 on the block input clk"):
+        generate.verilog(netlist)
+
+
+def test_generator_prints_the_refusal_on_one_line(tmp_path, monkeypatch, capsys):
+    netlist = generate.build()
+    netlist.instance("tocml_term_1", {"A": "clk", "A_N": "clk_N"})
+    monkeypatch.setattr(generate, "build", lambda: netlist)
+
+    assert generate.main(["--out", str(tmp_path / "rowtest.v")]) == 1
+    assert capsys.readouterr().err.startswith("generate: term0: tocml_term_1 on the block input clk")
+    assert not (tmp_path / "rowtest.v").exists()

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from tocml import library
+from tocml import lines as line_rule
 from tocml import template as template_module
 from tocml.devices import DescriptionError
 
@@ -173,6 +174,7 @@ def verilog(netlist):
             raise ValueError(f"{name}: pins {sorted(connections)} do not match {master}'s {sorted(wanted)}")
         joined = ", ".join(f".{port}({connections[port]})" for port in cell.ports if port in connections)
         lines.append(f"  {master} {name} ({joined});")
+    line_rule.check(netlist.instances, pairs(netlist.inputs), known)
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -210,7 +212,7 @@ def main(argv=None):
     try:
         text = verilog(netlist)
         values = settings(template_module.load()) if arguments.settings else ""
-    except (DescriptionError, template_module.TemplateError) as error:
+    except (DescriptionError, template_module.TemplateError, line_rule.LineError) as error:
         print(f"generate: {error}", file=sys.stderr)
         return 1
     arguments.out.write_text(text)
