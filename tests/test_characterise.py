@@ -421,7 +421,7 @@ def test_legal_naming_pins_the_cell_lacks_fails():
 
 def test_tie_is_characterised():
     names = [cell.name for cell in ch.logic_cells(template_module.load())]
-    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1", "tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1"]
+    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1", "tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1", "tocml_drv_1"]
 
 
 def test_tie_static_deck_holds_no_input_source():
