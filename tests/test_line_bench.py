@@ -44,6 +44,13 @@ def test_swing_takes_the_lesser_net(tmp_path, y_on, yn_on):
     assert max(found["y_mv"], found["yn_mv"]) == pytest.approx(330.0, abs=0.01)
 
 
+@pytest.mark.parametrize("y_off, yn_off", [("2u", "4u"), ("4u", "2u")])
+def test_high_level_takes_the_lower_net(tmp_path, y_off, yn_off):
+    found = runner.figures(run(tmp_path, fake(y_off=y_off, yn_off=yn_off), with_delay=0), ["high_mv"])
+
+    assert found["high_mv"] == pytest.approx(12.0, abs=0.01)
+
+
 def test_swing_is_the_tail_current_of_the_stand_in_times_its_load(tmp_path):
     found = runner.figures(run(tmp_path, fake(y_on="120u", yn_on="120u", y_off="2u", yn_off="2u"), with_delay=0),
                            ["swing_mv", "tail_ua"])
@@ -52,22 +59,31 @@ def test_swing_is_the_tail_current_of_the_stand_in_times_its_load(tmp_path):
     assert found["swing_mv"] == pytest.approx(354.0, abs=0.01)
 
 
+@pytest.fixture(scope="module")
+def delay(tmp_path_factory):
+    """delay_ps of the stand-in with the given changes, each case run once for the module."""
+    found = {}
+
+    def measure(**changes):
+        key = tuple(sorted(changes.items()))
+        if key not in found:
+            folder = tmp_path_factory.mktemp("delay")
+            found[key] = runner.figures(run(folder, fake(**changes)), ["delay_ps"])["delay_ps"]
+        return found[key]
+
+    return measure
+
+
 @pytest.mark.parametrize("slow", [{"y_cap": "60f"}, {"yn_cap": "60f"}, {"rise_ohm": 120}, {"fall_ohm": 120}],
                          ids=["y", "y_n", "rising", "falling"])
-def test_delay_takes_the_slower_net_and_edge(tmp_path, slow):
-    both_fast = runner.figures(run(tmp_path / "fast", fake()), ["delay_ps"])["delay_ps"]
-    one_slow = runner.figures(run(tmp_path / "slow", fake(**slow)), ["delay_ps"])["delay_ps"]
-
-    assert one_slow > both_fast + 50.0
+def test_delay_takes_the_slower_net_and_edge(delay, slow):
+    assert delay(**slow) > delay() + 50.0
 
 
 @pytest.mark.parametrize("first, second", [({"y_cap": "60f"}, {"yn_cap": "60f"}), ({"rise_ohm": 120}, {"fall_ohm": 120})],
                          ids=["nets", "edges"])
-def test_delay_is_the_same_whichever_is_slow(tmp_path, first, second):
-    delays = [runner.figures(run(tmp_path / str(index), fake(**slow)), ["delay_ps"])["delay_ps"]
-              for index, slow in enumerate((first, second))]
-
-    assert delays[0] == pytest.approx(delays[1], rel=0.01)
+def test_delay_is_the_same_whichever_is_slow(delay, first, second):
+    assert delay(**first) == pytest.approx(delay(**second), rel=0.01)
 
 
 # runs that must fail
