@@ -5,12 +5,12 @@ tocml_drv_1 into 500 um of Metal3 line pair, tocml_term_1 and a tocml_buf_1 at t
 * timed at the midpoint of its own settled levels (A at vdd - 0.125 V). each crossing must fall
 * within its own half of the run, so a net that is stuck or moves the wrong way voids the run.
 * each line is twenty pi sections with all of its capacitance to ground. the values per micrometre
-* are the larger of two sources for Metal3 at its least width of 0.2 um. the platform's setRC.tcl
-* gives 1.543 Ohm/um and 0.183 fF/um from its correlation runs, and the kit's tech LEF 0.515 Ohm/um
-* (RPERSQ 0.103) and 0.092 fF/um (CPERSQDIST 1.2e-5 pF/um2 and EDGECAPACITANCE 4.48e-5 pF/um on each
-* edge). both of the larger values are setRC.tcl's, because more of each slows the line and the
-* resistance also lowers the driver's drains. they are fixed, and do not follow the corner or the
-* temperature.
+* are the larger of two sources for Metal3 at its least width of 0.2 um. setRC.tcl of the flow's
+* ihp-sg13g2 platform gives 1.543 Ohm/um and 0.183 fF/um from its correlation runs, and the kit's
+* sg13g2_tech.lef gives 0.515 Ohm/um (RPERSQ 0.103) and 0.092 fF/um (CPERSQDIST 1.2e-5 pF/um2 and
+* EDGECAPACITANCE 4.48e-5 pF/um on each edge). both of the larger values are setRC.tcl's, taken
+* because more of each slows the line, and more resistance also lowers the driver's drains. they
+* are fixed, and do not follow the corner or the temperature.
 
 .param vdd=1.2
 .param drive=0.25
