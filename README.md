@@ -54,7 +54,7 @@ The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT`.
 4. `blocks/rails.py` checks the supply grid of the routed DEF and fails the build on a violation or on a DEF that it cannot read.
 5. `blocks/timing.tcl` reads the routed database and both Liberty files into OpenSTA in OpenROAD and times paths that enter a cell through an `_N` pin (see Timing through `_N` nets). Its log is `timing.log`, and its paths are in `timing.rpt`.
 
-The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, the first layer of a 3-bit adder (a `tocml_and2_1` for each bit's generate term a b and another with exchanged nets for its not-kill term a + b, and a `tocml_xor2_1` for a xor b), two `tocml_carry2_1` that combine the three groups, two `tocml_mux2_1` that select each upper bit's sum by the carry into it, a divide-by-two of two `tocml_dlat_1` on a buffered clock input, and a `tocml_tie_1` with two buffers. Every chain input and every leaf output is a pair of block pins, and PDN is a block pin. The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
+The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, the first layer of a 3-bit adder (a `tocml_and2_1` for each bit's generate term a b and another with exchanged nets for its not-kill term a + b, and a `tocml_xor2_1` for a xor b), two `tocml_carry2_1` that combine the three groups, two `tocml_mux2_1` that select each upper bit's sum by the carry into it, a divide-by-two of two `tocml_dlat_1` on a buffered clock input, a `tocml_tie_1` with two buffers, and a path from the CMOS input `cin` through `tocml_cmos2cml_1` and a `tocml_drv_1`, whose routed pair ends in a `tocml_term_1` and a buffer, to `tocml_cml2cmos_1` and the CMOS output `cout`. Every other chain input and leaf output is a pair of block pins, and PDN is a block pin. The generator refuses a netlist that breaks the connection rule of the line driver (see Line driver and termination in `doc/library.rst`). The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
 
 The flow sizes the core for 55 % utilisation and makes rows of `tocml_site` that alternate in orientation, with tracks of 0.48 um in X and 0.42 um in Y on Metal1 to Metal5. A `tocml_tap_1` is placed at each row end, and the gaps are filled with the `tocml_fill_*` cells after placement. The flow stops when a row cell is missing from the placed block.
 
