@@ -113,6 +113,16 @@ Cells
      - 48
      - 174.18
      - one tail, pairs of 12 um
+   * - ``tocml_drv_1``
+     - Y = A, open drains
+     - 17
+     - 61.69
+     - one tail, pairs of 8 um, no loads; drives a line into exactly one ``tocml_term_1``
+   * - ``tocml_term_1``
+     - termination
+     - 16
+     - 58.06
+     - 3.0 kOhm from A and A_N to VDD, driven only by a ``tocml_drv_1``
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
      - 222
@@ -288,6 +298,46 @@ The lower inputs are the slow arcs, as in the carry cell, because they move the 
      - 141.4 and 148.9 ps
 
 Every arc of the XOR2 and the arcs from S are ``non_unate``, because each edge of such an input moves Y either way, depending on the other inputs. Each table of such an arc holds the slower of the two input edges that give that edge of the output, over every legal side state, and the arcs check of ``signoff`` simulates them like the others.
+
+Line driver and termination
+---------------------------
+
+A long line is driven by ``tocml_drv_1`` and ended at its far end by ``tocml_term_1``. The driver is the buffer without its loads, one unit tail and a pair of 8 um with open drains on Y and Y_N. The termination holds the two loads, rppd of 3.0 kOhm (the library's load, W 0.5 um, L 5.63 um) from A and from A_N to VDD. The swing at the far end is therefore I R, as at any output, and the line's capacitance charges through the termination. Every other output already has its own loads, so a termination there would halve its swing, which is why only the driver may feed one.
+
+The connection rule is part of every block netlist generator (``tocml/lines.py``, called by ``blocks/rowtest/generate.py``). It refuses a netlist, with its own message for each case, where
+
+* a ``tocml_term_1`` sits on the outputs of a cell other than ``tocml_drv_1``,
+* a ``tocml_term_1`` sits on a block input, because PDN cannot stop the current of an off-chip source through its loads (120 uA against the standby limit of 200 nA),
+* a ``tocml_term_1`` is not on exactly the output pair of one driver, or
+* a driver's pair ends in no termination, or in two or more.
+
+The nets of a pair may be exchanged on the way, since that is an inversion. Off-chip CML signals are not taken in this way; an off-chip input comes in at CMOS levels through ``tocml_cmos2cml_1``. Any number of CML inputs may hang on a line beside its termination.
+
+The driver has logic, so ``signoff`` checks its logic, Liberty and arcs like any cell. Its fixture in ``signoff/tocml.toml`` puts a ``tocml_term_1`` on its outputs beside the bias cell, and its Liberty is characterised with that termination and no line, so its tables give the delay to a termination at the driver. The termination has no logic and no Liberty, and its stated bench is the line bench.
+
+The line bench (``benches/line.sp``) drives a pair of 500 um lines from a ``tocml_drv_1``, with its inputs at 0.25 V, into a ``tocml_term_1`` and a ``tocml_buf_1`` whose outputs carry 10 fF. Each line is twenty pi sections of Metal3 at its least width of 0.2 um, 1.543 Ohm/um and 0.183 fF/um (771.5 Ohm and 91.5 fF a line). These are the correlated figures of the ihp-sg13g2 platform of the flow (``setRC.tcl``), which are higher than those of the kit's technology LEF (0.515 Ohm/um and 0.092 fF/um without coupling), so the bench is the slower of the two. The values do not follow the corner or the temperature. The project row ``swing_line`` requires at least 250 mV at the buffer's input at -40, 25 and 125 C on both corners, and the bench prints the line's delay from the driver's input to the buffer's input, the slower of both nets and both edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Temperature
+     - Swing at the far end
+     - Line delay
+     - Driver's tail current
+   * - tt
+     - -40, 25, 125 C
+     - 358.4, 350.8, 330.2 mV
+     - 274.7, 273.0, 269.2 ps
+     - 122.7, 122.0, 120.3 uA
+   * - ss
+     - -40, 25, 125 C
+     - 326.9, 323.3, 311.6 mV
+     - 298.7, 298.5, 297.9 ps
+     - 100.8, 100.2, 98.9 uA
+
+These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 44.9 and 42.6 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
 
 Pair widths
 -----------
@@ -723,9 +773,9 @@ A block reads these views.
    * - ``build/gds/*.gds``
      - the layout, written by ``make views``, never committed
 
-Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. OpenROAD cannot buffer a pair, so the netlist generator of a block places its own ``tocml_buf_1`` cells where fan-out must be split, and the flow runs no repair_design, resizing or buffering. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
+Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. OpenROAD cannot buffer a pair, so the netlist generator of a block places its own ``tocml_buf_1`` cells where fan-out must be split, and the flow runs no repair_design, resizing or buffering. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A long line is driven by a ``tocml_drv_1`` and ends in exactly one ``tocml_term_1``, and the netlist generator refuses any other use of either (see Line driver and termination). Signals enter a block at CMOS levels through ``tocml_cmos2cml_1`` and leave through ``tocml_cml2cmos_1``. A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
 
-One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch and the three gates have one tail, and the carry cell two. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
+One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch, the three gates, the line driver and the two converters have one tail each, the carry cell two, and the termination none. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
 
 Every cell has its own tap strips under both rails, so rows need no tap cells for the wells. ``tocml_tap_1`` goes at each row end, where the flow also picks up VBN and PDN, and the ``tocml_fill_*`` cells fill the gaps and carry the rails, wells, VBN and PDN across them. Rows alternate in orientation on ``tocml_site``.
 
