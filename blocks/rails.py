@@ -232,15 +232,27 @@ def wire_limit(wire):
     return DERATING * (density * wire.width if wire.width > above else narrow)
 
 
+def supply_currents(cell, tail_current, bias_current=BIAS_CURRENT):
+    """{net: current} that a cell draws from each rail. A line driver's tail current leaves by its own VSS but
+    enters by VDD at the termination at the line's far end, so a cell with no device on VDD draws nothing
+    there, and a termination draws one tail's current from VDD and nothing from VSS."""
+    if cell.kind == "bias":
+        return {"VDD": bias_current, "VSS": bias_current}
+    if cell.kind == "term":
+        return {"VDD": tail_current, "VSS": 0.0}
+    on_vdd = any("VDD" in device.nets for device in cell.devices if device.kind not in ("ptap1", "ntap1"))
+    return {"VDD": cell.tails * tail_current if on_vdd else 0.0, "VSS": cell.tails * tail_current}
+
+
 def cell_loads(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
-    """(instance, current, point on VDD, point on VSS) of every cell that draws current."""
+    """(instance, {net: current}, point on VDD, point on VSS) of every cell that draws current."""
     loads = []
     for name, master, x, y, orient in block.cells:
         if master not in library_cells:
             raise RailError(f"{name} is a {master}, which the library does not describe")
         cell, width, height = library_cells[master]
-        current = bias_current if cell.kind == "bias" else cell.tails * tail_current
-        if current == 0:
+        current = supply_currents(cell, tail_current, bias_current)
+        if not any(current.values()):
             continue
         if orient in ("N", "FN"):
             bottom, top = "VSS", "VDD"
@@ -287,7 +299,7 @@ def solve(block, net, loads):
         if not found:
             raise RailError(f"{name} has no Metal1 {net} rail under its edge at {points[net]}")
         key = ("wire", found[0], wires[found[0]].along(points[net]))
-        injected[name] = (node(key), current)
+        injected[name] = (node(key), current[net])
 
     fixed = set()
     x0, y0, x1, y1 = block.die
@@ -398,7 +410,7 @@ def check(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
     if not any(cell.kind != "bias" for _, cell, _, _ in loads):
         raise RailError(f"{block.name} has no tail apart from the bias cell")
     lines, faults, figures = [], [], {}
-    total = sum(current for _, _, current, _ in loads)
+    total = sum(current["VSS"] for _, _, current, _ in loads)
     lines.append(f"{block.name}: {len(loads)} cells draw {total * 1e3:.3f} mA at {TEMPERATURE:.0f} C")
     drop = {}
     for net in SUPPLIES:
@@ -437,7 +449,7 @@ def check(block, library_cells, tail_current, bias_current=BIAS_CURRENT):
 
     # VSS of the bias cell against every tail
     bias = [name for name, cell, _, _ in loads if cell.kind == "bias"]
-    tails = [name for name, cell, _, _ in loads if cell.kind != "bias"]
+    tails = [name for name, cell, _, _ in loads if cell.kind != "bias" and cell.tails]
     difference, pair = -1.0, None
     for reference in bias:
         for name in tails:

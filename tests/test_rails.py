@@ -183,3 +183,14 @@ def test_garbled_def_fails(tmp_path, capsys, replacements, says):
     assert rails.main([str(path)]) == 2
     out = capsys.readouterr().out
     assert "cannot check" in out and says in out
+
+
+# where each cell's current enters and leaves
+
+@pytest.mark.parametrize("name, vdd, vss", [
+    ("tocml_buf_1", 120e-6, 120e-6), ("tocml_carry2_1", 240e-6, 240e-6), ("tocml_cml2cmos_1", 120e-6, 120e-6),
+    ("tocml_drv_1", 0.0, 120e-6), ("tocml_term_1", 120e-6, 0.0), ("tocml_bias_1", 0.25e-3, 0.25e-3),
+])
+def test_a_line_draws_its_tail_from_vdd_at_the_termination(library, name, vdd, vss):
+    cell = library[name][0]
+    assert rails.supply_currents(cell, 120e-6) == pytest.approx({"VDD": vdd, "VSS": vss})
