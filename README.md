@@ -69,7 +69,7 @@ The supply grid follows the rail budget of the architecture.
 
 Where a cell has its own Metal2 or Via1 next to a rail, a via stack cannot be placed beside it, so the flow moves all straps together to the first offset that clears every such cell. VBN and PDN run along each row on the cells' own Metal3 tracks, joined by abutment. Only the tap cells' VBN and PDN pins are on the nets while the router works, and it joins the rows through them. The other cells' pins are put back on the nets before the DEF is written. With every cell's full-width pin on these nets, pin access took several minutes.
 
-The rail check solves the resistor network of each supply: rail and strap segments, via cuts and the die-edge ends of the pins. Each cell's current enters its rail at the cell's centre, 120 uA for each tail of its description and 0.25 mA for the bias cell. A line driver's current leaves by its own VSS but enters by VDD at its termination, so the driver draws only from VSS and the termination only from VDD (`BIAS_CURRENT = 0.25e-3` in `blocks/rails.py`, the 0.240 mA of an operating point of its extracted netlist at tt and 25 C, rounded up). Resistances are the largest sheet and via resistances of the process specification (sections 2.13 and 2.14), raised to 125 C by the sheet's temperature coefficient. The check reports the worst segment of each layer, the worst cut of each via level and the largest VSS difference between the bias cell and a tail, against the limits below.
+The rail check solves the resistor network of each supply: rail and strap segments, via cuts and the die-edge ends of the pins. Each cell's current enters its rail at the cell's centre, 120 uA for each tail of its description and 0.25 mA for the bias cell (`BIAS_CURRENT = 0.25e-3` in `blocks/rails.py`, the 0.240 mA of an operating point of its extracted netlist at tt and 25 C, rounded up). A line driver's current leaves by its own VSS but enters by VDD at its termination, so the driver draws only from VSS and the termination only from VDD. Resistances are the largest sheet and via resistances of the process specification (sections 2.13 and 2.14), raised to 125 C by the sheet's temperature coefficient. The check reports the worst segment of each layer, the worst cut of each via level and the largest VSS difference between the bias cell and a tail, against the limits below.
 
 | Item | Limit |
 |---|---|
