@@ -1,5 +1,7 @@
+import dataclasses
 import hashlib
 import json
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -8,16 +10,17 @@ import pytest
 
 from benches import compare
 from test_benches import load_ohm
-from tocml import ROOT, datasheet
+from tocml import ROOT, datasheet, liberty, library
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 CELLS = ["tocml_buf_1", "tocml_bias_1"]
-VIEWS = ["views/lib/tocml_tt.lib", "views/lib/tocml_ss.lib", "views/lef/tocml_bias_1.lef"]
+LINE = ["tocml_drv_1", "tocml_term_1", "tocml_cmos2cml_1", "tocml_cml2cmos_1"]
+VIEWS = ["views/lib/tocml_tt.lib", "views/lib/tocml_ss.lib", "views/lef/tocml_bias_1.lef", "views/lef/tocml_term_1.lef"]
 
 
 @pytest.fixture
 def case(tmp_path):
-    """A copy of the run of the buffer and the bias cell, whose report lists the views that it read."""
+    """A copy of the case run, whose report lists the views that it read."""
     shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
     sign(tmp_path)
     return tmp_path
@@ -156,24 +159,199 @@ def test_a_gate_row_without_a_figure_fails(case, path, old):
         gather(case, CELLS + ["tocml_xor2_1"])
 
 
-def test_rows_name_rows_of_the_limits():
-    limits = tomllib.loads((ROOT / "signoff" / "tocml.limits.toml").read_text())
-    names = {row["name"] for row in limits["spec"]}
+def test_rows_name_rows_of_the_specification():
+    names = set()
+    for name in ("tocml.limits.toml", "tocml.toml"):
+        names |= {row["name"] for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])}
 
     for row in datasheet.ROWS:
         assert set(row.swing) | {row.standby} <= names, row.cell
+    for row in datasheet.CONVERTERS:
+        assert {row.standby} | ({row.swing} if row.swing else set()) <= names, row.cell
+    assert {datasheet.LINE_SWING, datasheet.LINE_STANDBY} <= names
 
 
 def test_a_cell_without_a_row_fails(case):
-    with pytest.raises(datasheet.DatasheetError, match="tocml_drv_1"):
+    with pytest.raises(datasheet.DatasheetError, match="tocml_dff_1"):
         datasheet.gather(case / "run", case / "views" / "lib", case / "views" / "lef", root=case,
-                         cells=CELLS + ["tocml_drv_1"])
+                         cells=CELLS + ["tocml_dff_1"])
 
 
 def test_rows_name_the_pairs_of_the_compare_bench():
     pairs = {pair.cell: (pair.name, pair.kit, pair.count) for pair in compare.PAIRS}
 
     assert {row.cell: (row.pair, row.kit, row.kit_count) for row in datasheet.ROWS if row.pair} == pairs
+
+
+# the line and the converters
+
+def test_line_and_converters_hold_their_figures(case):
+    found = gather(case, CELLS + LINE)
+    driver, termination = found["driver"], found["termination"]
+    cmos2cml, cml2cmos = found["converted"]["tocml_cmos2cml_1"], found["converted"]["tocml_cml2cmos_1"]
+
+    assert driver["swing"] == {"tt": 701.6, "ss": 623.2}
+    assert driver["delay"] == {"tt": 272.998, "ss": 297.924}
+    assert driver["tail"] == pytest.approx({"tt": 121.958, "ss": 98.886}, abs=1e-3)
+    assert driver["area"] == 61.6896
+    assert termination["ohm"] == 3000.0 and termination["pair"] == ["A", "A_N"]
+    assert termination["area"] == pytest.approx(7.68 * 7.56)
+    assert termination["standby"] == {"tt": 61.0, "ss": 15.2}
+    assert cmos2cml["swing"] == pytest.approx({"tt": 704.2, "ss": 626.8})
+    assert cmos2cml["current"] == {"tt": 120.8, "ss": 98.1}
+    assert cml2cmos["low"] == {"tt": 7.063967e-08, "ss": 9.023762e-07}
+    assert cml2cmos["high"] == {"tt": 1.2, "ss": 1.08}
+    assert cml2cmos["standby"] == {"tt": 74.0, "ss": 19.8}
+
+
+def test_converter_delays_are_the_greatest_middle_entries_of_each_corner(case):
+    converted = gather(case, CELLS + LINE)["converted"]
+
+    # the worst is Y_N rising at tt and Y rising at ss, and the corner entries of every table are larger
+    assert converted["tocml_cmos2cml_1"]["delay"] == pytest.approx({"tt": 86.8, "ss": 103.1})
+    # the worst is the fall at tt and the rise at ss
+    assert converted["tocml_cml2cmos_1"]["delay"] == pytest.approx({"tt": 134.7, "ss": 158.1})
+    assert converted["tocml_cml2cmos_1"]["middle"] == {(60.0, 10.0)}
+
+
+def test_page_holds_the_table_of_the_line_and_the_converters(case):
+    text = datasheet.page(gather(case, CELLS + LINE))
+    heading, *rows = next(rows for rows in datasheet.tables(text) if rows[0][3] == "Current, uA")
+    found = {row[0]: dict(zip(heading, row)) for row in rows}
+
+    assert list(found) == [f"``{cell}``" for cell in LINE]
+    assert text.index("Line and converters") < text.index("Beside sg13g2_stdcell")
+    assert found["``tocml_drv_1``"]["Differential swing, mV"] == "701.6 / 623.2"
+    assert found["``tocml_drv_1``"]["Delay, ps"] == "273.0 / 297.9"
+    assert found["``tocml_term_1``"]["Function"] == "3.000 kOhm from A and from A_N to VDD"
+    assert found["``tocml_term_1``"]["Area, um2"] == "58.06"
+    assert found["``tocml_term_1``"]["Standby, nA"] == "61.00 / 15.20"
+    assert found["``tocml_cmos2cml_1``"]["Delay, ps"] == "86.80 / 103.1"
+    assert found["``tocml_cml2cmos_1``"]["Output low, V"] == "7.064e-08 / 9.024e-07"
+    assert found["``tocml_cml2cmos_1``"]["Output high, V"] == "1.200 / 1.080"
+    assert found["``tocml_cml2cmos_1``"]["Differential swing, mV"] == "none"
+    assert "60 ps and 10 fF" in text
+    assert datasheet.differences(text, datasheet.page(gather(case, CELLS + LINE))) == []
+
+
+def test_a_page_without_the_line_or_converters_has_no_table_of_them(case):
+    assert "Line and converters" not in datasheet.page(gather(case))
+
+
+@pytest.mark.parametrize("path, old, new", [
+    ("run/spec/line/tt_temp_25/run.log", "delay_ps = 2.7299800000e+02\n", ""),
+    ("run/spec/line/ss_temp_125/run.log", "tail_ua = 9.8886087067e+01\n", ""),
+    ("run/spec/line/ss_temp_125/run.log", "delay_ps = 2.9792400000e+02", "delay_ps = 2.9792400000e+02\ndelay_ps = 300"),
+    ("run/spec/line/tt_temp_25/run.log", "delay_ps = 2.7299800000e+02", "delay_ps = 2.7299800000e+02 ps"),
+    ("run/spec/values.csv", "swing_line,ss temp=125,311.6,mV,layout\n", ""),
+    ("run/spec/values.csv", "standby_term,tt temp=125,61.0,nA,layout\n", ""),
+    ("run/spec/values.csv", "standby_term,ss temp=125,15.2,nA", "standby_term,ss temp=125,0.0,nA"),
+    ("run/spec/values.csv", "swing_cmos2cml,tt temp=25,352.1,mV,layout\n", ""),
+    ("run/spec/values.csv", "standby_cml2cmos,ss temp=125,19.8,nA,layout\n", ""),
+    ("run/spec/swing/tt_temp_25/run.log", "cmos2cml_tail_ua = 1.2080000000e+02\n", ""),
+    ("run/spec/swing/ss_temp_125/run.log", "cml2cmos_low_v = 9.0237620000e-07\n", ""),
+    ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = -7.0639670000e-08"),
+    ("run/spec/swing/ss_temp_125/run.log", "cml2cmos_high_v = 1.0800000000e+00", "cml2cmos_high_v = nan"),
+    ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_ua = 1.1651860000e+02", "cml2cmos_ua = 1.1651860000e+02\ncml2cmos_ua = 1"),
+    ("views/lef/tocml_term_1.lef", "SIZE 7.68 BY 7.56", "SIZE 7.68 BY 7.5"),
+])
+def test_a_missing_or_garbled_figure_of_the_line_or_converters_fails(case, path, old, new):
+    edit(case / path, old, new)
+
+    with pytest.raises(datasheet.DatasheetError):
+        gather(case, CELLS + LINE)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("cell (tocml_cml2cmos_1)", "cell (tocml_cml2cmos_2)")], "area of tocml_cml2cmos_1"),
+    ([("cell_rise (delay_3x3)", "rise_transition (delay_3x3)"), ("cell_fall (delay_3x3)", "fall_transition (delay_3x3)")],
+     "no cell_rise or cell_fall"),
+    ([('index_2 ("2, 10, 40");', 'index_2 ("2, 10, 20, 40");')], "values do not fill"),
+    ([('time_unit : "1ns";', "")], "time_unit"),
+    ([("capacitive_load_unit (1, ff);", "")], "capacitive_load_unit"),
+])
+def test_a_missing_or_garbled_delay_table_fails(case, changes, message):
+    for corner in ("tt", "ss"):
+        for old, new in changes:
+            edit(case / "views" / "lib" / f"tocml_{corner}.lib", old, new)
+    sign(case)
+
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        gather(case, CELLS + LINE)
+
+
+ARCS = """library (tocml_tt) {{
+  time_unit : "{unit}";
+  capacitive_load_unit (1, ff);
+  lu_table_template (delay_3x3) {{
+    index_1 ("0.02, 0.06, 0.2");
+    index_2 ("2, 10, 40");
+  }}
+  cell (tocml_cml2cmos_1) {{
+    pin (Y) {{
+      timing () {{
+        related_pin : "A";
+        cell_rise (delay_3x3) {{ values ("0.01, 0.01, 0.9", "0.01, {0}, 0.9", "0.9, 0.9, 0.9"); }}
+        cell_fall (delay_3x3) {{ values ("0.01, 0.01, 0.9", "0.01, {1}, 0.9", "0.9, 0.9, 0.9"); }}
+      }}
+      timing () {{
+        related_pin : "A_N";
+        cell_rise (delay_3x3) {{ values ("0.01, 0.01, 0.9", "0.01, {2}, 0.9", "0.9, 0.9, 0.9"); }}
+        cell_fall (delay_3x3) {{ values ("0.01, 0.01, 0.9", "0.01, {3}, 0.9", "0.9, 0.9, 0.9"); }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def worst(middles, unit="1ns"):
+    tree = liberty.parse_text(ARCS.format(*middles, unit=unit), "arcs")
+    return datasheet.worst_delay(tree, "tocml_cml2cmos_1", "arcs")
+
+
+@pytest.mark.parametrize("middles", [
+    ("0.2", "0.1", "0.1", "0.1"),
+    ("0.1", "0.2", "0.1", "0.1"),
+    ("0.1", "0.1", "0.2", "0.1"),
+    ("0.1", "0.1", "0.1", "0.2"),
+])
+def test_the_worst_delay_is_the_greatest_middle_entry_wherever_it_lies(middles):
+    assert worst(middles) == pytest.approx((200.0, 60.0, 10.0))
+
+
+def test_the_worst_delay_follows_the_time_unit():
+    assert worst(("0.2", "0.1", "0.1", "0.1"), unit="100ps")[0] == pytest.approx(20.0)
+    with pytest.raises(datasheet.DatasheetError, match="time_unit"):
+        worst(("0.2", "0.1", "0.1", "0.1"), unit="1s")
+
+
+def test_a_table_without_a_middle_entry_fails():
+    text = ARCS.format("0.2", "0.1", "0.1", "0.1", unit="1ns").replace('index_2 ("2, 10, 40")', 'index_2 ("2, 10")')
+    text = re.sub(r'"([^"]*), 0\.9"', r'"\1"', text)
+    tree = liberty.parse_text(text, "arcs")
+
+    with pytest.raises(datasheet.DatasheetError, match="no middle entry"):
+        datasheet.worst_delay(tree, "tocml_cml2cmos_1", "arcs")
+
+
+def test_a_zero_worst_delay_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not a positive number"):
+        worst(("0", "-0.1", "0", "0"))
+
+
+def test_termination_is_the_load_of_its_description():
+    cell = library.get("tocml_term_1")
+
+    assert datasheet.termination_ohm(cell) == (3000.0, ["A", "A_N"])
+    with pytest.raises(datasheet.DatasheetError, match="no load"):
+        datasheet.termination_ohm(dataclasses.replace(cell, devices=cell.devices[1:]))
+    moved = [dataclasses.replace(device, nets=("VDD", "Y", "VSS")) if device.name == "RAN" else device
+             for device in cell.devices]
+    with pytest.raises(datasheet.DatasheetError, match="no load"):
+        datasheet.termination_ohm(dataclasses.replace(cell, devices=moved))
+    with pytest.raises(datasheet.DatasheetError, match="not a positive number"):
+        datasheet.termination_ohm(dataclasses.replace(cell, load=0.0))
 
 
 # the check against the committed page

@@ -64,6 +64,31 @@ ROWS = (
 BIAS = "tocml_bias_1"
 BIAS_ROWS = ("bias_overshoot", "bias_wake", "bias_swing")
 
+DRIVER = "tocml_drv_1"
+TERMINATION = "tocml_term_1"
+LINE_SWING = "swing_line"
+LINE_STANDBY = "standby_term"
+
+
+@dataclass(frozen=True)
+class Converter:
+    """A converter's row: its printed supply current, its spec rows and, for a CMOS output, its printed
+    low and high levels in V."""
+    cell: str
+    function: str
+    current: str
+    standby: str
+    swing: str = ""
+    levels: tuple = ()
+
+
+CONVERTERS = (
+    Converter("tocml_cmos2cml_1", "Y = A, A at CMOS levels", "cmos2cml_tail_ua", "standby_cmos2cml",
+              swing="swing_cmos2cml"),
+    Converter("tocml_cml2cmos_1", "Y = A, Y at CMOS levels", "cml2cmos_ua", "standby_cml2cmos",
+              levels=("cml2cmos_low_v", "cml2cmos_high_v")),
+)
+
 
 # the run
 
@@ -185,15 +210,22 @@ def signed_off(report, path, root=ROOT):
     return data.decode()
 
 
-def liberty_areas(report, folder=LIB, root=ROOT):
-    """{cell: area in um2}, which every corner's Liberty must give alike."""
+def libraries(report, folder=LIB, root=ROOT):
+    """{corner: (path, parsed Liberty)} of the committed files that the run read."""
     found = {}
     for corner in CORNERS:
         path = Path(folder) / f"tocml_{corner}.lib"
         try:
-            tree = liberty.parse_text(signed_off(report, path, root), str(path))
+            found[corner] = path, liberty.parse_text(signed_off(report, path, root), str(path))
         except liberty.LibertyError as error:
             raise DatasheetError(str(error)) from error
+    return found
+
+
+def liberty_areas(trees):
+    """{cell: area in um2}, which every corner's Liberty must give alike."""
+    found = {}
+    for path, tree in trees.values():
         for group in tree.all("cell"):
             if "area" not in group.attributes:
                 continue
@@ -204,6 +236,49 @@ def liberty_areas(report, folder=LIB, root=ROOT):
             if found.setdefault(group.name, area) != area:
                 raise DatasheetError(f"{path} gives {group.name} an area of {area}, another Liberty {found[group.name]}")
     return found
+
+
+def picoseconds(tree, path):
+    unit = re.fullmatch(r"\s*(1|10|100)\s*(ps|ns)\s*", tree.attributes.get("time_unit", ""))
+    if not unit:
+        raise DatasheetError(f"{path} has no time_unit of 1, 10 or 100 ps or ns")
+    return int(unit.group(1)) * (1000 if unit.group(2) == "ns" else 1)
+
+
+def femtofarads(tree, path):
+    stated = tree.attributes.get("capacitive_load_unit")
+    scale = {"ff": 1, "pf": 1000}
+    try:
+        (size, unit), = stated
+        return float(size) * scale[unit.lower()]
+    except (TypeError, ValueError, KeyError) as error:
+        raise DatasheetError(f"{path} has no capacitive_load_unit in ff or pf") from error
+
+
+def worst_delay(tree, cell, path):
+    """(delay in ps, slew in ps, load in fF) of the greatest middle entry of any cell_rise or cell_fall table
+    of the cell."""
+    group = tree.first("cell", cell)
+    if group is None:
+        raise DatasheetError(f"{path} has no cell {cell}")
+    scale, farads = picoseconds(tree, path), femtofarads(tree, path)
+    found = []
+    for pin in group.all("pin"):
+        for timing in pin.all("timing"):
+            for table in timing.all("cell_rise") + timing.all("cell_fall"):
+                where = f"{path}: {cell} {pin.name} from {timing.attributes.get('related_pin', '?')}, {table.kind}"
+                try:
+                    slews, loads, rows = liberty.table(tree, table, where)
+                except liberty.LibertyError as error:
+                    raise DatasheetError(str(error)) from error
+                if len(slews) % 2 == 0 or len(loads) % 2 == 0:
+                    raise DatasheetError(f"{where}: a {len(slews)} by {len(loads)} table has no middle entry")
+                middle = rows[len(slews) // 2][len(loads) // 2]
+                found.append((scale * middle, scale * slews[len(slews) // 2], farads * loads[len(loads) // 2]))
+    if not found:
+        raise DatasheetError(f"{path} has no cell_rise or cell_fall table of {cell}")
+    delay, slew, load = max(found)
+    return figure(delay, f"the delay of {cell} in {path}"), slew, load
 
 
 def lef_area(report, path, cell, root=ROOT):
@@ -281,6 +356,56 @@ def bias_figures(report, run, values, lef_folder, conditions, root=ROOT):
     return found
 
 
+def driver_figures(run, values, areas, conditions):
+    """The driver into 500 um of line and a termination, from the line bench."""
+    found = {"area": figure(areas.get(DRIVER), f"the area of {DRIVER} in the Liberty"), "tail": {}, "swing": {},
+             "delay": {}}
+    for corner, (vdd, temp) in conditions.items():
+        where, folder = point(corner, temp)
+        given = printed(run / "spec" / "line" / folder / "run.log", ["tail_ua", "delay_ps"])
+        found["tail"][corner] = given["tail_ua"]
+        found["delay"][corner] = given["delay_ps"]
+        found["swing"][corner] = 2 * spec_value(values, LINE_SWING, where, "mV")
+    return found
+
+
+def termination_ohm(cell):
+    """The description's load, which must hang from VDD on both nets of its input pair."""
+    loads = [device for device in cell.devices if device.role == "load"]
+    sides = sorted(net for device in loads for net in device.nets[:2] if net != "VDD")
+    pair = sorted(name for pin in cell.inputs for name in (pin.name, pin.complement) if name)
+    if len(loads) != 2 or sides != pair or not all("VDD" in device.nets[:2] for device in loads):
+        raise DatasheetError(f"{cell.name} has no load from VDD to each of {' and '.join(pair) or 'its pins'}")
+    return figure(cell.load, f"the load of {cell.name}"), pair
+
+
+def termination_figures(report, values, lef_folder, conditions, root=ROOT):
+    ohm, pair = termination_ohm(library.get(TERMINATION))
+    found = {"area": lef_area(report, Path(lef_folder) / f"{TERMINATION}.lef", TERMINATION, root), "ohm": ohm,
+             "pair": pair, "standby": {}}
+    for corner in conditions:
+        found["standby"][corner] = spec_value(values, LINE_STANDBY, f"{corner} temp={HOT}", "nA")
+    return found
+
+
+def converter_figures(row, run, values, areas, trees, conditions):
+    found = {"area": figure(areas.get(row.cell), f"the area of {row.cell} in the Liberty"), "current": {},
+             "swing": {}, "low": {}, "high": {}, "delay": {}, "middle": set(), "standby": {}}
+    for corner, (vdd, temp) in conditions.items():
+        where, folder = point(corner, temp)
+        given = printed(run / "spec" / "swing" / folder / "run.log", [row.current, *row.levels])
+        found["current"][corner] = given[row.current]
+        if row.swing:
+            found["swing"][corner] = 2 * spec_value(values, row.swing, where, "mV")
+        if row.levels:
+            found["low"][corner], found["high"][corner] = (given[name] for name in row.levels)
+        path, tree = trees[corner]
+        found["delay"][corner], *middle = worst_delay(tree, row.cell, path)
+        found["middle"].add(tuple(middle))
+        found["standby"][corner] = spec_value(values, row.standby, f"{corner} temp={HOT}", "nA")
+    return found
+
+
 def revision(root=ROOT):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
@@ -300,12 +425,14 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
     values = load_values(run / "spec" / "values.csv")
     conditions = corners(limits)
     names = [cell.name for cell in library.cells() if cell.kind not in ("tap", "fill")] if cells is None else cells
-    known = [row.cell for row in ROWS] + [BIAS]
+    known = [row.cell for row in ROWS] + [BIAS, DRIVER, TERMINATION] + [row.cell for row in CONVERTERS]
     strange = [name for name in names if name not in known]
     if strange:
         raise DatasheetError(f"the datasheet has no row for {', '.join(strange)}")
     rows = [row for row in ROWS if row.cell in names]
-    areas = liberty_areas(report, lib, root)
+    converters = [row for row in CONVERTERS if row.cell in names]
+    trees = libraries(report, lib, root)
+    areas = liberty_areas(trees)
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     return {
         "run": f"signoff {report['version']}, SIGNOFF {report['verdict']}, report.json of {stamp:%Y-%m-%d %H:%M} UTC, "
@@ -315,6 +442,10 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
         "cells": {row.cell: cell_figures(row, run, values, areas, conditions) for row in rows},
         "kit": {row.cell: kit_figures(row, run, conditions) for row in rows if row.pair},
         "bias": bias_figures(report, run, values, lef, conditions, root) if BIAS in names else None,
+        "driver": driver_figures(run, values, areas, conditions) if DRIVER in names else None,
+        "termination": termination_figures(report, values, lef, conditions, root) if TERMINATION in names else None,
+        "converters": converters,
+        "converted": {row.cell: converter_figures(row, run, values, areas, trees, conditions) for row in converters},
     }
 
 
@@ -322,6 +453,9 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
 
 def shown(value):
     """Four significant figures, so that rounding costs at most 0.05 % of the 1 % that the check allows."""
+    # a CMOS output's low level is a leakage drop far under a millivolt, which reads better with an exponent
+    if abs(value) < 1e-3:
+        return f"{value:.3e}"
     places = max(0, 3 - math.floor(math.log10(abs(value))))
     return f"{value:.{places}f}"
 
@@ -349,7 +483,8 @@ def page(found):
         f"Run: {found['run']}.",
         "",
         "The figures are those of that run (its report, ``spec/values.csv`` and the logs of its benches), on the "
-        "extracted cells, and the areas are those of the committed Liberty (the LEF for the bias cell) that it read. "
+        "extracted cells, and the areas are those of the committed Liberty (the LEF for the bias cell and the "
+        "termination) that it read. "
         f"Each is given as tt / ss, at {conditions}, except standby, which is given at {HOT} C at both corners, "
         "where it is highest. CML inputs are driven between VDD - 0.25 V and VDD.",
         "",
@@ -375,6 +510,9 @@ def page(found):
         "slowest input in a chain, with A1 = 1 and A0 = B0 = 0, and the latch from D to Q with CLK = 1. The tie has no input, and so no delay "
         "or toggle rate.",
         "",
+    ]
+    lines += line_and_converters(found)
+    lines += [
         "Beside sg13g2_stdcell",
         "---------------------",
         "",
@@ -412,6 +550,52 @@ def page(found):
             "",
         ]
     return "\n".join(lines)
+
+
+def line_and_converters(found):
+    driver, termination, converters = found["driver"], found["termination"], found["converters"]
+    if driver is None and termination is None and not converters:
+        return []
+    rows = []
+    if driver is not None:
+        rows.append([f"``{DRIVER}``", "Y = A, open drains", shown(driver["area"]), both(driver["tail"]),
+                     both(driver["swing"]), "none", "none", both(driver["delay"]), "none"])
+    if termination is not None:
+        first, second = termination["pair"]
+        value = f"{shown(termination['ohm'] / 1000)} kOhm from {first} and from {second} to VDD"
+        rows.append([f"``{TERMINATION}``", value, shown(termination["area"]), "none", "none", "none", "none", "none",
+                     both(termination["standby"])])
+    for row in converters:
+        cell = found["converted"][row.cell]
+        swing = both(cell["swing"]) if row.swing else "none"
+        levels = [both(cell["low"]), both(cell["high"])] if row.levels else ["none", "none"]
+        rows.append([f"``{row.cell}``", row.function, shown(cell["area"]), both(cell["current"]), swing, *levels,
+                     both(cell["delay"]), both(cell["standby"])])
+    lines = ["Line and converters", "-------------------", ""]
+    lines += table(["Cell", "Function", "Area, um2", "Current, uA", "Differential swing, mV", "Output low, V",
+                    "Output high, V", "Delay, ps", "Standby, nA"], rows, (16, 18, 8, 10, 11, 10, 10, 9, 10))
+    text = []
+    if driver is not None:
+        text.append(
+            "The driver's figures come from the line bench, in which it drives a pair of 500 um Metal3 lines "
+            f"into a ``{TERMINATION}`` and a ``tocml_buf_1`` with 10 fF on each output. Its current is its tail "
+            "current, its swing is the differential swing at the far end, and its delay runs from the driver's "
+            "input to the buffer's input, the slower of both nets and both edges. The driver's Liberty gives its "
+            "delay into a termination at its own outputs, without the line.")
+    if termination is not None:
+        text.append(
+            "The termination's standby current is that of its supply, which also carries the leakage of the "
+            "driver's tail.")
+    if converters:
+        points = sorted({point for row in converters for point in found["converted"][row.cell]["middle"]})
+        text.append(
+            "The converters' figures come from the swing and standby decks and from the Liberty. A CMOS input "
+            "is driven from rail to rail. The current of the CMOS-to-CML converter is its tail current and that "
+            "of the CML-to-CMOS converter its whole supply current, and the levels of its CMOS output are those "
+            "of an operating point with no load on Y. A converter's delay is its slowest cell_rise or cell_fall "
+            "in the Liberty at the middle input slew and load of the tables ("
+            + " or ".join(f"{slew:g} ps and {load:g} fF" for slew, load in points) + ").")
+    return lines + [" ".join(text), ""]
 
 
 # the check against the committed page
