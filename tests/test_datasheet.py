@@ -234,6 +234,14 @@ def test_page_holds_the_table_of_the_line_and_the_converters(case):
     assert datasheet.differences(text, datasheet.page(gather(case, CELLS + LINE))) == []
 
 
+def test_the_command_writes_the_page_of_the_case_run(case, tmp_path):
+    out = tmp_path / "page.rst"
+
+    assert datasheet.main(["--run", str(case / "run"), "--root", str(case), "--cells", *CELLS, *LINE,
+                           "--out", str(out)]) == 0
+    assert "``tocml_cml2cmos_1``" in out.read_text()
+
+
 def test_a_page_without_the_line_or_converters_has_no_table_of_them(case):
     assert "Line and converters" not in datasheet.page(gather(case))
 

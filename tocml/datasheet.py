@@ -649,9 +649,12 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN), help="the run's folder, which holds report.json")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--against", metavar="PAGE", help="fail where a figure differs from PAGE by more than 1 %%")
+    parser.add_argument("--root", default=str(ROOT), help="the tree whose views/lib and views/lef the run read")
+    parser.add_argument("--cells", nargs="+", metavar="CELL", help="these cells instead of the library's")
     args = parser.parse_args(argv)
     try:
-        text = page(gather(args.run))
+        root = Path(args.root)
+        text = page(gather(args.run, root / "views" / "lib", root / "views" / "lef", root=root, cells=args.cells))
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
