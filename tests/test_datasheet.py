@@ -201,6 +201,7 @@ def test_line_and_converters_hold_their_figures(case):
     assert cmos2cml["current"] == {"tt": 120.8, "ss": 98.1}
     assert cml2cmos["low"] == {"tt": 7.063967e-08, "ss": 9.023762e-07}
     assert cml2cmos["high"] == {"tt": 1.2, "ss": 1.08}
+    assert cml2cmos["rails"] == pytest.approx({"tt": 1.2 - 7.063967e-08, "ss": 1.08 - 9.023762e-07})
     assert cml2cmos["standby"] == {"tt": 74.0, "ss": 19.8}
 
 
@@ -227,8 +228,7 @@ def test_page_holds_the_table_of_the_line_and_the_converters(case):
     assert found["``tocml_term_1``"]["Area, um2"] == "58.06"
     assert found["``tocml_term_1``"]["Standby, nA"] == "61.00 / 15.20"
     assert found["``tocml_cmos2cml_1``"]["Delay, ps"] == "86.80 / 103.1"
-    assert found["``tocml_cml2cmos_1``"]["Output low, V"] == "7.064e-08 / 9.024e-07"
-    assert found["``tocml_cml2cmos_1``"]["Output high, V"] == "1.200 / 1.080"
+    assert found["``tocml_cml2cmos_1``"]["CMOS output swing, V"] == "1.200 / 1.080"
     assert found["``tocml_cml2cmos_1``"]["Differential swing, mV"] == "none"
     assert "60 ps and 10 fF" in text
     assert datasheet.differences(text, datasheet.page(gather(case, CELLS + LINE))) == []
@@ -258,7 +258,8 @@ def test_a_page_without_the_line_or_converters_has_no_table_of_them(case):
     ("run/spec/values.csv", "standby_cml2cmos,ss temp=125,19.8,nA,layout\n", ""),
     ("run/spec/swing/tt_temp_25/run.log", "cmos2cml_tail_ua = 1.2080000000e+02\n", ""),
     ("run/spec/swing/ss_temp_125/run.log", "cml2cmos_low_v = 9.0237620000e-07\n", ""),
-    ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = -7.0639670000e-08"),
+    ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = 1.3"),
+    ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = inf"),
     ("run/spec/swing/ss_temp_125/run.log", "cml2cmos_high_v = 1.0800000000e+00", "cml2cmos_high_v = nan"),
     ("run/spec/swing/tt_temp_25/run.log", "cml2cmos_ua = 1.1651860000e+02", "cml2cmos_ua = 1.1651860000e+02\ncml2cmos_ua = 1"),
     ("views/lef/tocml_term_1.lef", "SIZE 7.68 BY 7.56", "SIZE 7.68 BY 7.5"),
@@ -414,3 +415,9 @@ def test_committed_differential_swing_is_twice_tail_current_times_load(tmp_path,
 
     # the off branch still carries a little, so the swing sits a few percent under 2 I R
     assert 0.85 * hand_mv < swing_mv <= 1.01 * hand_mv
+
+
+def test_a_cmos_low_level_under_the_rail_is_read(case):
+    edit(case / "run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = -2.0e-09")
+
+    assert gather(case, CELLS + LINE)["converted"]["tocml_cml2cmos_1"]["rails"]["tt"] == pytest.approx(1.2 + 2e-9)

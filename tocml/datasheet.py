@@ -163,8 +163,9 @@ def spec_value(values, row, where, unit):
     return figure(value, f"{row} at {where}")
 
 
-def printed(path, names):
-    """Figures that a bench printed once each as 'name = number' in a log of the run."""
+def printed(path, names, signed=()):
+    """Figures that a bench printed once each as 'name = number' in a log of the run; those named in signed
+    may be any finite number, such as a level that sits on a rail."""
     path = Path(path)
     try:
         log = path.read_text()
@@ -177,7 +178,13 @@ def printed(path, names):
             raise DatasheetError(f"{path} prints {name} {len(lines)} times, not once")
         if not PRINTED.fullmatch(lines[0]):
             raise DatasheetError(f"{path}: {name} is not a number: {lines[0]!r}")
-        found[name] = figure(float(lines[0]), f"{name} in {path}")
+        value = float(lines[0])
+        if name in signed:
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {name} is {value!r}, not a finite number")
+            found[name] = value
+        else:
+            found[name] = figure(value, f"{name} in {path}")
     return found
 
 
@@ -390,15 +397,17 @@ def termination_figures(report, values, lef_folder, conditions, root=ROOT):
 
 def converter_figures(row, run, values, areas, trees, conditions):
     found = {"area": figure(areas.get(row.cell), f"the area of {row.cell} in the Liberty"), "current": {},
-             "swing": {}, "low": {}, "high": {}, "delay": {}, "middle": set(), "standby": {}}
+             "swing": {}, "low": {}, "high": {}, "rails": {}, "delay": {}, "middle": set(), "standby": {}}
     for corner, (vdd, temp) in conditions.items():
         where, folder = point(corner, temp)
-        given = printed(run / "spec" / "swing" / folder / "run.log", [row.current, *row.levels])
+        given = printed(run / "spec" / "swing" / folder / "run.log", [row.current, *row.levels], signed=row.levels)
         found["current"][corner] = given[row.current]
         if row.swing:
             found["swing"][corner] = 2 * spec_value(values, row.swing, where, "mV")
         if row.levels:
             found["low"][corner], found["high"][corner] = (given[name] for name in row.levels)
+            found["rails"][corner] = figure(found["high"][corner] - found["low"][corner],
+                                            f"the output swing of {row.cell} at {corner}")
         path, tree = trees[corner]
         found["delay"][corner], *middle = worst_delay(tree, row.cell, path)
         found["middle"].add(tuple(middle))
@@ -559,21 +568,21 @@ def line_and_converters(found):
     rows = []
     if driver is not None:
         rows.append([f"``{DRIVER}``", "Y = A, open drains", shown(driver["area"]), both(driver["tail"]),
-                     both(driver["swing"]), "none", "none", both(driver["delay"]), "none"])
+                     both(driver["swing"]), "none", both(driver["delay"]), "none"])
     if termination is not None:
         first, second = termination["pair"]
         value = f"{shown(termination['ohm'] / 1000)} kOhm from {first} and from {second} to VDD"
-        rows.append([f"``{TERMINATION}``", value, shown(termination["area"]), "none", "none", "none", "none", "none",
+        rows.append([f"``{TERMINATION}``", value, shown(termination["area"]), "none", "none", "none", "none",
                      both(termination["standby"])])
     for row in converters:
         cell = found["converted"][row.cell]
         swing = both(cell["swing"]) if row.swing else "none"
-        levels = [both(cell["low"]), both(cell["high"])] if row.levels else ["none", "none"]
-        rows.append([f"``{row.cell}``", row.function, shown(cell["area"]), both(cell["current"]), swing, *levels,
+        rails = both(cell["rails"]) if row.levels else "none"
+        rows.append([f"``{row.cell}``", row.function, shown(cell["area"]), both(cell["current"]), swing, rails,
                      both(cell["delay"]), both(cell["standby"])])
     lines = ["Line and converters", "-------------------", ""]
-    lines += table(["Cell", "Function", "Area, um2", "Current, uA", "Differential swing, mV", "Output low, V",
-                    "Output high, V", "Delay, ps", "Standby, nA"], rows, (16, 18, 8, 10, 11, 10, 10, 9, 10))
+    lines += table(["Cell", "Function", "Area, um2", "Current, uA", "Differential swing, mV", "CMOS output swing, V",
+                    "Delay, ps", "Standby, nA"], rows, (16, 18, 8, 10, 12, 12, 9, 10))
     text = []
     if driver is not None:
         text.append(
@@ -591,8 +600,9 @@ def line_and_converters(found):
         text.append(
             "The converters' figures come from the swing and standby decks and from the Liberty. A CMOS input "
             "is driven from rail to rail. The current of the CMOS-to-CML converter is its tail current and that "
-            "of the CML-to-CMOS converter its whole supply current, and the levels of its CMOS output are those "
-            "of an operating point with no load on Y. A converter's delay is its slowest cell_rise or cell_fall "
+            "of the CML-to-CMOS converter its whole supply current. Its CMOS output swing is the high level of Y "
+            "less its low level, at operating points with no load on Y, and the logic check of ``signoff`` holds "
+            "both levels within 10 % of the rails at both corners. A converter's delay is its slowest cell_rise or cell_fall "
             "in the Liberty at the middle input slew and load of the tables ("
             + " or ".join(f"{slew:g} ps and {load:g} fF" for slew, load in points) + ").")
     return lines + [" ".join(text), ""]
