@@ -163,12 +163,6 @@ def draw(cell, template):
     def stripe(x, y0, y1):
         layout.rect(component, "Metal1", x - 0.08, y0, x + 0.08, y1)
 
-    def stack(x, y):
-        layout.via1(component, x, y)
-        layout.via2(component, x, y)
-        # Metal2 between the two cuts is widened to its least area
-        layout.rect(component, "Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
-
     def drop(x, y0, y):
         layout.via1(component, x, y0)
         layout.rect(component, "Metal2", x - 0.1, y - 0.1, x + 0.1, y0 + 0.1)
@@ -207,7 +201,7 @@ def draw(cell, template):
                         stripe(x, y - 0.15, bottom + 0.1)
                     if y + 0.15 > top:
                         stripe(x, top - 0.1, y + 0.15)
-                    stack(x, y)
+                    layout.via_stack(component, x, y)
                 tap(net, x, index_y)
     layout.rect(component, "Metal1", min(rmid) - 0.08, RMID_BUS[0], max(rmid) + 0.08, RMID_BUS[1])
 
@@ -316,13 +310,16 @@ def draw(cell, template):
         y = RUNS[index]
         layout.rect(component, "Metal3", min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
 
-    # PMOS well, joined to the template's band, and one implant over every PMOS
     pmos = [name for name, _ in PLACES if is_pmos(name)]
-    left = min(columns[name][0] for name in pmos) - 0.15
-    right = max(columns[name][-1] for name in pmos) + 0.15
+    pmos_well(component, template, min(columns[name][0] for name in pmos) - 0.15, max(columns[name][-1] for name in pmos) + 0.15)
+    return component
+
+
+def pmos_well(component, template, left, right):
+    """NWell over the PMOS row from left to right (the edges of its Activ), joined to the template's
+    band, and one implant over every PMOS."""
     layout.rect(component, "NWell", left - 0.31, PMOS_BOTTOM - 0.31, right + 0.31, template["wells"]["nwell_bottom"] + 0.1)
     layout.rect(component, "pSD", left - 0.18, PMOS_BOTTOM - 0.3, right + 0.18, PMOS_BOTTOM + 2.3)
-    return component
 
 
 # Metal3 run of each routed net; VBN takes its own track

@@ -1,5 +1,7 @@
 """tocml_buf_1: one source-coupled pair on one unit tail, rppd loads."""
 
+from dataclasses import dataclass
+
 from tocml import layout
 from tocml.cell import Cell, Pin
 from tocml.devices import Device
@@ -34,8 +36,9 @@ ACTIV_BOTTOM = 1.10
 BAR_BOTTOM = 3.28
 BAR_TOP = 3.62
 TAIL_BUS = (0.67, 0.87)
-# rppd bodies, lower (Y) and upper (Y_N)
+# rppd bodies, lower (Y) and upper (Y_N), and the top of the input pins over them
 LOAD_Y = (4.05, 4.95)
+PIN_TOP = LOAD_Y[1] + LOAD_W + 0.2
 # pin tracks
 Y_TRACK, Y_N_TRACK, A_TRACK = 1, 2, 5
 
@@ -50,6 +53,41 @@ def draw(cell, template):
 
 def stage(component, cell, template):
     """The pair and tail with their wiring and pins, without loads; the line driver is this alone."""
+    drawn = draw_pair(component, template)
+    output_pins(component, drawn)
+    if cell.kind != "tie":
+        input_pins(component, drawn)
+        return
+
+    # tie: MA's gate to VDD, MB's gate to its own source
+    a_x, a_n_x, bar_mid, link_y = drawn.a_x, drawn.a_n_x, drawn.bar_mid, drawn.link_y
+    rail = template.height - template["rails"]["width"] / 2
+    strap = rail - 0.16
+    layout.rect(component, "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, strap + 0.1)
+    layout.via1(component, a_x, strap)
+    layout.rect(component, "Metal1", a_x - 0.15, strap - 0.15, a_x + 0.15, rail + 0.1)
+    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, drawn.mb[-1], link_y + 0.1)
+    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, a_n_x + 0.1, bar_mid + 0.1)
+
+
+@dataclass
+class Pair:
+    # gate contacts of MA and MB, and the tracks at which the drain buses of MB and MA end
+    a_x: float
+    a_n_x: float
+    y_x: float
+    y_n_x: float
+    y_bus: float
+    y_n_bus: float
+    link_y: float
+    bar_mid: float
+    mb: list
+    # right edge of the tail's Activ
+    right: float
+
+
+def draw_pair(component, template):
+    """The pair and tail with their wiring, each gate with a contact and a Via1 on its pin's track."""
     from ihp import cells as kit
 
     track = template.track_x
@@ -116,24 +154,20 @@ def stage(component, cell, template):
     vbn_y = template.track_y(template["bias"]["vbn_track"])
     layout.rect(component, "Metal2", vbn_x - 0.1, vbn_y - 0.1, vbn_x + 0.1, bar_mid + 0.1)
     layout.via2(component, vbn_x, vbn_y)
+    right = tail_x + layout.shapes(tail, (1, 0))[0][2]
+    return Pair(a_x, a_n_x, track(Y_TRACK), track(Y_N_TRACK), y_bus, y_n_bus, link_y, bar_mid, mb, right)
 
-    # pins
-    pin_top = LOAD_Y[1] + LOAD_W + 0.2
-    layout.pin(component, "Y", "Metal2", track(Y_TRACK) - 0.1, y_bus - 0.1, track(Y_TRACK) + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
-    layout.pin(component, "Y_N", "Metal2", track(Y_N_TRACK) - 0.1, y_n_bus - 0.1, track(Y_N_TRACK) + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
-    if cell.kind != "tie":
-        layout.pin(component, "A", "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, pin_top)
-        layout.pin(component, "A_N", "Metal2", a_n_x - 0.1, bar_mid - 0.1, a_n_x + 0.1, pin_top)
-        return
 
-    # tie: MA's gate to VDD, MB's gate to its own source
-    rail = template.height - template["rails"]["width"] / 2
-    strap = rail - 0.16
-    layout.rect(component, "Metal2", a_x - 0.1, bar_mid - 0.1, a_x + 0.1, strap + 0.1)
-    layout.via1(component, a_x, strap)
-    layout.rect(component, "Metal1", a_x - 0.15, strap - 0.15, a_x + 0.15, rail + 0.1)
-    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, mb[-1], link_y + 0.1)
-    layout.rect(component, "Metal2", a_n_x - 0.1, link_y - 0.1, a_n_x + 0.1, bar_mid + 0.1)
+def output_pins(component, drawn):
+    """Y and Y_N on their tracks, from the drain buses up to the loads' heads."""
+    layout.pin(component, "Y", "Metal2", drawn.y_x - 0.1, drawn.y_bus - 0.1, drawn.y_x + 0.1, LOAD_Y[0] + LOAD_W / 2 + 0.1)
+    layout.pin(component, "Y_N", "Metal2", drawn.y_n_x - 0.1, drawn.y_n_bus - 0.1, drawn.y_n_x + 0.1, LOAD_Y[1] + LOAD_W / 2 + 0.1)
+
+
+def input_pins(component, drawn):
+    """A and A_N from the gate contacts of the pair up over the loads."""
+    for net, x in (("A", drawn.a_x), ("A_N", drawn.a_n_x)):
+        layout.pin(component, net, "Metal2", x - 0.1, drawn.bar_mid - 0.1, x + 0.1, PIN_TOP)
 
 
 def loads(component, template, lower_x, upper_x):

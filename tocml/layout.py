@@ -60,6 +60,13 @@ def via2(component, x, y):
     rect(component, "Metal3", x - half - VIA_ENCLOSURE, y - half - 0.005, x + half + VIA_ENCLOSURE, y + half + 0.005)
 
 
+def via_stack(component, x, y):
+    """Via1 and Via2 on one spot, the Metal2 between them widened to its least area."""
+    via1(component, x, y)
+    via2(component, x, y)
+    rect(component, "Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
 def contacts(component, x0, y0, x1, y1):
     """Fill a box with Cont on the 0.34 um pitch, centred; returns the count."""
     pitch = CONT + CONT_SPACE
