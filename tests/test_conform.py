@@ -9,12 +9,12 @@ def template():
     return template_module.load()
 
 
-def draw(tmp_path, template, name, offsets=(0.0, 0.0), tracks=(3, 4), rail=None, skip=()):
+def draw(tmp_path, template, name, offsets=(0.0, 0.0), tracks=(3, 4), rail=None, skip=(), complement="A_N"):
     # the generic PDK is enough for plain rectangles, and far quicker to load than ihp's
     from gdsfactory.gpdk import PDK
 
     PDK.activate()
-    cell = Cell(name=name, sites=8, devices=[], pins=[Pin("A", "input", "A_N")])
+    cell = Cell(name=name, sites=8, devices=[], pins=[Pin("A", "input", complement)])
     component = layout.new(name)
     if rail is None:
         layout.frame(component, cell, template)
@@ -27,7 +27,7 @@ def draw(tmp_path, template, name, offsets=(0.0, 0.0), tracks=(3, 4), rail=None,
             y = template.track_y(index)
             layout.pin(component, net, "Metal3", 0, y - 0.15, width, y + 0.15)
     for net, track, offset in zip(("A", "A_N"), tracks, offsets):
-        if net in skip:
+        if net in skip or net not in cell.ports:
             continue
         x = template.track_x(track) + offset
         layout.pin(component, net, "Metal2", x - 0.1, 3.0, x + 0.1, 4.2)
@@ -76,4 +76,23 @@ def test_missing_layout_cell_fails(tmp_path, template):
     cell, path = draw(tmp_path, template, "tocml_named_1")
     cell.name = "tocml_other_1"
     with pytest.raises(conform.TemplateBreach, match="has no cell"):
+        conform.check(cell, template, path)
+
+
+# a converter's CMOS pin stands alone on its track
+
+def test_single_pin_on_a_track_passes(tmp_path, template):
+    cell, path = draw(tmp_path, template, "tocml_single_1", complement="")
+    assert conform.check(cell, template, path)
+
+
+def test_single_pin_five_nanometres_off_track_fails(tmp_path, template):
+    cell, path = draw(tmp_path, template, "tocml_single_off_1", offsets=(0.005, 0.0), complement="")
+    with pytest.raises(conform.TemplateBreach, match="A at x = .* is off the"):
+        conform.check(cell, template, path)
+
+
+def test_missing_single_pin_fails(tmp_path, template):
+    cell, path = draw(tmp_path, template, "tocml_single_missing_1", skip=("A",), complement="")
+    with pytest.raises(conform.TemplateBreach, match="port A has no pin"):
         conform.check(cell, template, path)

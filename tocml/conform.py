@@ -62,7 +62,7 @@ def check(cell, template, gds_path):
     pitch = template["tracks"]["pitch_x"]
     for pin in cell.pins:
         centres = []
-        for name in (pin.name, pin.complement):
+        for name in filter(None, (pin.name, pin.complement)):
             shapes = [shape for shape in pins[name] if shape[0] == layer]
             if len(shapes) != 1:
                 raise TemplateBreach(f"{cell.name}: pin {name} needs exactly one {layer} shape, has {len(shapes)}")
@@ -74,7 +74,7 @@ def check(cell, template, gds_path):
             if right - left + 1e-9 < template["pins"]["width"]:
                 raise TemplateBreach(f"{cell.name}: pin {name} is narrower than {template['pins']['width']} um")
             centres.append(centre)
-        if not _close(centres[1] - centres[0], pitch):
+        if pin.complement and not _close(centres[1] - centres[0], pitch):
             raise TemplateBreach(
                 f"{cell.name}: {pin.complement} must lie on the track right of {pin.name}, "
                 f"they are at x = {centres[0]:.3f} and {centres[1]:.3f}"
