@@ -9,7 +9,7 @@ from tocml.cell import validate
 from tocml.devices import DescriptionError
 from tocml.template import TemplateError
 
-MODULES = ("buf", "tie", "carry2", "dlat", "and2", "xor2", "mux2", "drv", "term", "bias", "tap", "fill")
+MODULES = ("buf", "tie", "carry2", "dlat", "and2", "xor2", "mux2", "drv", "term", "cmos2cml", "cml2cmos", "bias", "tap", "fill")
 
 
 def cells(template=None, modules=MODULES):
