@@ -272,6 +272,41 @@ def test_complement_that_never_crosses_fails():
         ch.measure_edge(SETUP, found, SETUP.corners["tt"], data, 0, 2e-15, "A", True, (0, 1e-9), old, new, "A")
 
 
+# a CMOS input, which has no complement
+
+def cmos_edge():
+    """The CMOS-to-CML converter's copy 0 through one rising edge of A from rail to rail: A crosses
+    its midpoint at 150 ps, and Y and Y_N cross theirs at 220 ps."""
+    times = np.linspace(0, 1e-9, 1001)
+    data = {"time": times, "v(a_0)": ramp(times, 100e-12, 0.0, 1.2),
+            "v(y_0)": ramp(times, 170e-12, 0.85, 1.2), "v(y_n_0)": ramp(times, 170e-12, 1.2, 0.85)}
+    for name in ("i(vvdd_0)", "i(vvss_0)", "i(vpdn_0)", "i(va_0)"):
+        data[name] = np.zeros_like(times)
+    return data
+
+
+def test_single_input_is_timed_from_its_own_crossing():
+    cell = importlib.import_module("cells.cmos2cml").describe()
+    setup = SETUP.for_cell(cell.name)
+    found = ch.plan(cell, cell.ports, setup.legal)
+    old, new = ch.outputs_of(found, (0,)), ch.outputs_of(found, (1,))
+    timing, capacitance = ch.measure_edge(setup, found, setup.corners["tt"], cmos_edge(), 0, 2e-15, "A", True, (0, 1e-9), old, new, "A")
+    assert set(timing) == {("A", "Y", "rise"), ("A", "Y_N", "fall")}
+    assert timing["A", "Y", "rise"][0] == pytest.approx(70e-12)
+    assert set(capacitance) == {"A"}
+
+
+def test_single_input_short_of_its_rail_fails():
+    cell = importlib.import_module("cells.cmos2cml").describe()
+    setup = SETUP.for_cell(cell.name)
+    found = ch.plan(cell, cell.ports, setup.legal)
+    data = cmos_edge()
+    data["v(a_0)"] = ramp(data["time"], 100e-12, 0.0, 0.5)
+    old, new = ch.outputs_of(found, (0,)), ch.outputs_of(found, (1,))
+    with pytest.raises(ch.MeasurementError, match="A of copy 0"):
+        ch.measure_edge(setup, found, setup.corners["tt"], data, 0, 2e-15, "A", True, (0, 1e-9), old, new, "A")
+
+
 # simulator output
 
 @pytest.mark.parametrize(
@@ -421,7 +456,8 @@ def test_legal_naming_pins_the_cell_lacks_fails():
 
 def test_tie_is_characterised():
     names = [cell.name for cell in ch.logic_cells(template_module.load())]
-    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1", "tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1", "tocml_drv_1"]
+    assert names == ["tocml_buf_1", "tocml_tie_1", "tocml_carry2_1", "tocml_dlat_1", "tocml_and2_1", "tocml_xor2_1", "tocml_mux2_1",
+                     "tocml_drv_1", "tocml_cmos2cml_1", "tocml_cml2cmos_1"]
 
 
 def test_tie_static_deck_holds_no_input_source():

@@ -48,6 +48,14 @@ def test_tie_model_is_two_constants():
     assert "specify" not in text
 
 
+def test_cmos_input_has_arcs_of_its_own_alone():
+    group = liberty.read(CASES / "liberty_cmos2cml.lib")
+    text = verilog.module(library.get("tocml_cmos2cml_1"), group, "tests/cases/liberty_cmos2cml.lib")
+    assert "module tocml_cmos2cml_1 (A, Y, Y_N, VBN, PDN);\n  input A;\n" in text
+    assert "  assign Y = A;\n  assign Y_N = ~A;\n" in text
+    assert "    (A => Y) = (0.1181, 0.1774);\n    (A => Y_N) = (0.1802, 0.1900);\n  endspecify\n" in text
+
+
 def test_fill_and_tap_have_only_their_bias_ports():
     for cell in library.cells(template_module.load()):
         if cell.kind in ("fill", "tap"):

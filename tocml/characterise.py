@@ -632,7 +632,7 @@ def check_levels(setup, pin, found, wanted, vdd, what):
 
 def pair(plan, pin):
     """A pin and its complement, where it has one."""
-    return [pin] + [plan.complements[pin]] * (pin in plan.complements)
+    return [pin, plan.complements[pin]] if pin in plan.complements else [pin]
 
 
 def measure_edge(setup, plan, corner, data, copy, load, related, rising, window, old, new, label):
