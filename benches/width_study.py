@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from benches import margin, runner
-from cells import and2, bias, buf, carry2, dlat, mux2, tie, xor2
+from cells import and2, bias, buf, carry2, cml2cmos, cmos2cml, dlat, mux2, tie, xor2
 from tocml import characterise, ngspice
 from tocml import template as template_module
 
@@ -29,9 +29,10 @@ ITEMS = {"carry2": "stacked_pair_w", "dlat": "holding_pair_w", "and2": "and2_pai
 
 def netlist(width=None):
     """The carry cell and the gates with pairs of this width, and the latch with a holding pair of this width. The
-    cells share only ideal sources and VBN, so one run serves every study."""
+    cells share only ideal sources and VBN, so one run serves every study. The converters stand in the swing deck
+    too, as drawn."""
     cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(width), dlat.describe(holding=width),
-             and2.describe(width), xor2.describe(width), mux2.describe(width)]
+             and2.describe(width), xor2.describe(width), mux2.describe(width), cmos2cml.describe(), cml2cmos.describe()]
     return "\n".join(characterise.schematic_netlist(cell) for cell in cells)
 
 

@@ -84,16 +84,16 @@ def test_a_termination_on_a_driver_and_a_block_input_names_the_input():
 
 def test_generator_refuses_a_driver_without_termination():
     netlist = generate.build()
-    netlist.instance("tocml_drv_1", {"A": "in0", "A_N": "in0_N", "Y": "line", "Y_N": "line_N"})
-    netlist.wires.append("line")
-    with pytest.raises(lines.LineError, match="drv0: the pair line and line_N"):
+    netlist.instance("tocml_drv_1", {"A": "in0", "A_N": "in0_N", "Y": "spare", "Y_N": "spare_N"})
+    netlist.wires.append("spare")
+    with pytest.raises(lines.LineError, match="drv1: the pair spare and spare_N"):
         generate.verilog(netlist)
 
 
 def test_generator_refuses_a_termination_on_a_block_input():
     netlist = generate.build()
     netlist.instance("tocml_term_1", {"A": "clk", "A_N": "clk_N"})
-    with pytest.raises(lines.LineError, match="term0: tocml_term_1 on the block input clk"):
+    with pytest.raises(lines.LineError, match="term1: tocml_term_1 on the block input clk"):
         generate.verilog(netlist)
 
 
@@ -103,5 +103,5 @@ def test_generator_prints_the_refusal_on_one_line(tmp_path, monkeypatch, capsys)
     monkeypatch.setattr(generate, "build", lambda: netlist)
 
     assert generate.main(["--out", str(tmp_path / "rowtest.v")]) == 1
-    assert capsys.readouterr().err.startswith("generate: term0: tocml_term_1 on the block input clk")
+    assert capsys.readouterr().err.startswith("generate: term1: tocml_term_1 on the block input clk")
     assert not (tmp_path / "rowtest.v").exists()
