@@ -14,6 +14,7 @@ set cases {
     {clk_b dlat1/CLK_N {-from dlat1/CLK_N}}
     {a1 and22/A_N {-through and22/A_N}}
     {p1 mux20/A1_N {-through mux20/A1_N}}
+    {line_N buf55/A_N {-from cin -through buf55/A_N -to cout}}
 }
 
 proc fail {message} {

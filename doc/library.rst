@@ -123,6 +123,16 @@ Cells
      - 16
      - 58.06
      - 3.0 kOhm from A and A_N to VDD, driven only by a ``tocml_drv_1``
+   * - ``tocml_cmos2cml_1``
+     - Y = A, A at CMOS levels
+     - 24
+     - 87.09
+     - one tail, a NAND with PDN and an inverter before a pair of 8 um
+   * - ``tocml_cml2cmos_1``
+     - Y = A, Y at CMOS levels
+     - 24
+     - 87.09
+     - one tail, a pair of 8 um into a PMOS mirror, two inverters
    * - ``tocml_bias_1``
      - VBN, power-down on PDN
      - 222
@@ -338,6 +348,38 @@ The line bench (``benches/line.sp``) drives a pair of 500 um lines from a ``tocm
      - 100.8, 100.2, 98.9 uA
 
 These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 44.9 and 42.6 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
+
+Converters
+----------
+
+Signals enter a block at CMOS levels through ``tocml_cmos2cml_1`` and leave through ``tocml_cml2cmos_1``. Both read PDN at CMOS levels, as the bias cell does, and their CMOS stages sit in an NWell pocket of their own above the pair's row, drawn as the bias cell's PMOS are (``tocml/cmos.py``).
+
+``tocml_cmos2cml_1`` drives one pair of 8 um on a unit tail, with the library's loads, from complementary CMOS levels. A NAND of A and PDN gives ``an`` and an inverter after it gives ``ab``, and the pair's gates are ``ab`` (on the side of Y_N) and ``an``, so Y = A. While PDN is low the NAND holds ``an`` at VDD and ``ab`` at VSS whatever A does, so neither CMOS stage draws crowbar current even with A floating, and the tail is off with VBN. Its input A is a single CMOS pin (3.8 fF at tt), and its outputs are an ordinary CML pair at the library's levels.
+
+``tocml_cml2cmos_1`` takes a CML pair into an 8 um pair on a unit tail that works into a PMOS mirror (W 2 um each). The mirror's output ``amp`` swings between the tail node, 0.20 to 0.43 V over the corners and temperatures, and about 0.1 V under VDD, so the first inverter has a wide PMOS (2 um) and a narrow NMOS (0.5 um) to switch well above the low level, and the second inverter drives Y from rail to rail. While PDN is low, two PMOS of 0.3 um pull ``amp`` and the mirror's gates to VDD, so Y is 1, no gate floats, and no inverter draws crowbar current. Its inputs load a driver unequally, 11.9 fF on A and 26.1 fF on A_N at tt, because A_N's device drains ``amp``, which swings about 0.7 V.
+
+The Liberty gives the converters' CMOS pins CMOS levels, through ``levels`` of each ``[[cell]]`` in ``signoff/tocml.toml``: A of the CMOS-to-CML converter is driven from 0 to VDD, and the logic check of ``signoff`` judges Y of the CML-to-CMOS converter as 0 at 0.1 VDD or lower and 1 at 0.9 VDD or higher. A pin without a complement is timed alone, at 50 % of its own levels like every other pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Arc, middle entry (60 ps, 10 fF)
+     - tt, rise and fall
+     - ss, rise and fall
+   * - CMOS-to-CML, A to Y
+     - 118.0 and 177.4 ps
+     - 141.9 and 250.6 ps
+   * - CMOS-to-CML, A to Y_N
+     - 180.2 and 190.0 ps
+     - 244.7 and 289.1 ps
+   * - CML-to-CMOS, A or A_N to Y
+     - 241.7 and 188.5 ps
+     - 411.9 and 243.4 ps
+
+Both converters are slow against the gates. The CMOS-to-CML converter's Y_N rises only once ``ab`` has fallen, two CMOS stages after A, and the 0.5 um NMOS of the inverter pulls down the 8 um gate of the pair (a slew of 165 ps at tt). The CML-to-CMOS converter's output rises only as the mirror charges ``amp`` with the tail current. Neither has a delay row, and their sizes are those of the first design; a wider inverter in the CMOS-to-CML converter is the likely cure for its slow edge, but it has not been measured.
+
+The standby of ``tocml_cml2cmos_1`` was compared with the leakage of its devices that are off with a voltage across them (``tests/test_converters.py``, tt and 125 C, on the schematic): 59.03 nA for the cell against 58.96 nA for the tail (53.06 nA), the first inverter's PMOS (5.22 nA) and the second inverter's NMOS (0.68 nA), each simulated alone. That comparison is made at an operating point, where the pull-ups are not needed, since ``amp`` settles high through the mirror's leakage even without them. The standby deck, which enters standby by a transient from the active state, is the check that needs them.
 
 Pair widths
 -----------

@@ -92,6 +92,7 @@ Every arc of the Liberty has a twin from the complement of its input pin, so Ope
 | launched by a latch opened through CLK_N | `dlat1/CLK_N` | `clk_b` |
 | through an AND2 used as an OR | `and22/A_N` | `a1` |
 | through the upper pair of a multiplexer | `mux20/A1_N` | `p1` |
+| from the CMOS input through the converters and the line | `buf55/A_N` | `line_N` |
 
 The script fails when a case has no constrained max or min path, when a path misses its pin, or when `check_setup -verbose` reports anything but the expected warning that the clock pins of the latches each have two clocks. The stage also fails on any warning in `timing.log`. Slack is printed but not judged, because the constraints are arbitrary.
 
