@@ -86,8 +86,8 @@ A second reading of the architecture and the specification raised three cases fr
      - The project's row swing_buf_mismatch (30 mismatch samples of the kit's models at 125 C), which ``signoff run`` can sample at the typical corner only. ``benches/swing_margin.py`` samples the schematic at ss and 125 C.
    * - S3
      - ``tocml_term_1`` placed at the end of a buffer's pair is in parallel with the buffer's own 3 kOhm loads, so a 3 kOhm termination leaves about 0.18 V of swing and 50 Ohm about 6 mV. The architecture then stated neither the value nor a permitted driver.
-     - Not built yet.
-     - A bench that requires 0.25 V on the terminated pair, once the termination's value and permitted driver are stated in its description.
+     - Holds. ``tocml_term_1`` is 3.0 kOhm a side, the library's load, and is driven only by ``tocml_drv_1``, a buffer with no loads of its own, so the far end sees I R.
+     - The project row swing_line (``benches/line.sp``, 500 um of Metal3 line pair from the driver into the termination and a buffer, at -40, 25 and 125 C on both corners), and the connection rule of ``tocml/lines.py`` with its tests.
 
 Measured figures
 ----------------
@@ -182,12 +182,12 @@ A schematic study of a two-level multiplexer and a latch with VBN from the drawn
      - ``tocml_drv_1`` has logic (Y = A) but was planned as a bench-only cell, so its delays would never be simulated again, and with the library's fixture its open drains never reach a high level.
      - Serious
      - The driver's fixture holds a ``tocml_term_1`` beside the bias cell, and the driver takes the logic and arcs checks.
-     - Not built yet (line driver).
+     - The driver's fixture in ``signoff/tocml.toml`` (the bias cell and a ``tocml_term_1`` on Y and Y_N), and the logic, liberty and arcs checks of ``tocml_drv_1`` at tt and ss. The termination's stated bench is the line bench.
    * - R12
      - An off-chip source on ``tocml_term_1`` keeps 120 uA in its loads with PDN low, 600 times the standby limit, and a pad of about 1 pF on 3 kOhm holds 0.25 V only below about 100 MHz.
      - Serious
      - Only ``tocml_drv_1`` drives ``tocml_term_1``, and off-chip inputs come in through ``tocml_cmos2cml_1``.
-     - The connection rule of the netlist generators and its tests: not built yet (line driver and converters).
+     - The connection rule in ``tocml/lines.py``, which ``blocks/rowtest/generate.py`` calls, and ``tests/test_lines.py``: a legal netlist, and a termination on a buffer's output, on a block input, and a driver with no termination and with two, each refused with its own message. The standby row standby_term, whose supply also carries the driver's tail leakage.
    * - R13
      - No fixed divider tap meets the replica's 3 mV, because the first cell's loss ran from 9.7 mV to 21.5 mV over the corners, and a tap at 0.32 VDD left errors from -2.4 to +14.3 mV.
      - Minor
