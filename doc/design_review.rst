@@ -26,7 +26,7 @@ First review
      - Delays taken at the crossing of ``X`` and ``X_N`` differed from the single-ended re-simulation of the arcs check by up to 18.7 ps at ss and 125 C in the reviewers' runs, against an allowance of 5 % or 2 ps.
      - Serious
      - The characteriser measures every pin single-ended, at the thresholds and input ramp of the arcs check, with separate rise and fall tables. The buffer's first tables are compared with ``signoff run --only arcs`` before any other cell is characterised.
-     - The arcs check of ``tocml_buf_1``, ``tocml_carry2_1``, ``tocml_dlat_1``, ``tocml_and2_1``, ``tocml_xor2_1`` and ``tocml_mux2_1`` at tt and ss, with the arcs from both pins of every pair. The arcs of the cells not built yet follow with them.
+     - The arcs check of ``tocml_buf_1``, ``tocml_carry2_1``, ``tocml_dlat_1``, ``tocml_and2_1``, ``tocml_xor2_1``, ``tocml_mux2_1``, ``tocml_drv_1``, ``tocml_cmos2cml_1`` and ``tocml_cml2cmos_1`` at tt and ss, with the arcs from both pins of every pair. The arcs of the cells not built yet follow with them.
    * - R3
      - Every inner rail serves two rows, so a 0.44 um Metal1 rail strapped every 22 um carried twice its current limit, and the limits of the process specification were used at 125 C although they are rated at 105 C.
      - Serious
