@@ -516,8 +516,9 @@ def page(found):
         "inputs, so the delay covers Y rising and falling at each of its edges. "
         "The toggle rate is the highest rate of a square wave at which the fourth cell of a chain of five, each "
         "driving the next and 10 fF on each output, still swings 250 mV. The carry cell is chained through B1, its "
-        "slowest input in a chain, with A1 = 1 and A0 = B0 = 0, and the latch from D to Q with CLK = 1. The tie has no input, and so no delay "
-        "or toggle rate.",
+        "slowest input in a chain, with A1 = 1 and A0 = B0 = 0, and the latch from D to Q with CLK = 1. The AND2 and "
+        "the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S, with A1 = 1 and "
+        "A0 = 0. The tie has no input, and so no delay or toggle rate.",
         "",
     ]
     lines += line_and_converters(found)
