@@ -582,6 +582,74 @@ The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``
      - 34.8 mV
      - at most 50 mV
      - tt, 1.20 V, 125 C
+   * - swing of ``tocml_and2_1``
+     - 294.2 mV
+     - at least 250 mV
+     - ss, 125 C
+   * - same, tt, 1.08 V, 125 C, best-case rppd
+     - 281.9 mV
+     - at least 250 mV
+     - project row
+   * - same, least of 30 mismatch samples
+     - 265.8 mV
+     - at least 250 mV
+     - project row
+   * - same, ss, 1.08 V, 125 C, least of 30 mismatch samples
+     - 277.4 mV
+     - at least 250 mV
+     - project row
+   * - high level of ``tocml_and2_1`` under VDD, worst of 30 samples
+     - 45.5 mV
+     - at most 50 mV
+     - tt, 1.20 V, 125 C
+   * - swing of ``tocml_xor2_1``
+     - 296.3 mV
+     - at least 250 mV
+     - ss, 125 C
+   * - same, tt, 1.08 V, 125 C, best-case rppd
+     - 281.3 mV
+     - at least 250 mV
+     - project row
+   * - same, least of 30 mismatch samples
+     - 268.2 mV
+     - at least 250 mV
+     - project row
+   * - same, ss, 1.08 V, 125 C, least of 30 mismatch samples
+     - 282.5 mV
+     - at least 250 mV
+     - project row
+   * - high level of ``tocml_xor2_1`` under VDD, worst of 30 samples
+     - 32.2 mV
+     - at most 50 mV
+     - tt, 1.20 V, 125 C
+   * - swing of ``tocml_mux2_1``
+     - 296.3 mV
+     - at least 250 mV
+     - ss, 125 C
+   * - same, tt, 1.08 V, 125 C, best-case rppd
+     - 281.3 mV
+     - at least 250 mV
+     - project row
+   * - same, least of 30 mismatch samples
+     - 270.7 mV
+     - at least 250 mV
+     - project row
+   * - same, ss, 1.08 V, 125 C, least of 30 mismatch samples
+     - 284.5 mV
+     - at least 250 mV
+     - project row
+   * - high level of ``tocml_mux2_1`` under VDD, worst of 30 samples
+     - 33.8 mV
+     - at most 50 mV
+     - tt, 1.20 V, 125 C
+   * - swing of ``tocml_cmos2cml_1``
+     - 329.6 mV
+     - at least 250 mV
+     - ss, -40 C
+   * - swing at the far end of a 500 um line from ``tocml_drv_1`` into ``tocml_term_1``
+     - 311.6 mV
+     - at least 250 mV
+     - ss, 125 C, project row
    * - truth table of ``tocml_carry2_1``
      - 0 errors, 3 codes differ from Eq. 2
      - no error, 3 codes
@@ -604,6 +672,30 @@ The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``
      - tt, 125 C
    * - standby of ``tocml_dlat_1``
      - 52.5 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_and2_1``
+     - 52.0 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_xor2_1``
+     - 52.5 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_mux2_1``
+     - 52.5 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_term_1``, with its driver's tail
+     - 53.1 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_cmos2cml_1``
+     - 57.2 nA
+     - at most 200 nA
+     - tt, 125 C
+   * - standby of ``tocml_cml2cmos_1``
+     - 59.0 nA
      - at most 200 nA
      - tt, 125 C
    * - standby of ``tocml_bias_1``
@@ -778,9 +870,9 @@ The bench ``compare`` (``benches/compare.py``) simulates each cell of the librar
      - sg13g2_mux2_1
      - A0 and A1 with S selecting them, and S with A0 and A1 unequal both ways, against the same arcs to X
 
-Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o`` and ``dlat_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its three decks took 105 s at tt and 87 s at ss, on one core each, in a run of ``.ci/run``.
+Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o``, ``dlat_over_kit``, ``and2_over_kit``, ``xor2_over_kit`` and ``mux2_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its six decks took 168 s at tt and 165 s at ss, on one core each, in the run of ``.ci/run`` at 8f7d46b. A binate input (A and B of the XOR2, S of the MUX2) is moved once at each level of the other inputs, in the CML and the kit copies alike, so the slowest arc covers Y rising and falling at each of its edges.
 
-At tt the buffer is faster than sg13g2_buf_1 (42.1 against 77.7 ps), but the carry cell is no faster than an a21o (126.2 against 122.2 ps) and the latch only a little faster than sg13g2_dlhq_1 (192.7 against 208.7 ps). The kit cells lose more at ss, where the ratios are 0.40, 0.77 and 0.67, so neither stretch row of 0.4 is met. The tocml cells are 8.5, 13.9 and 5.6 times the area of their kit cells. A kit cell at activity 1 draws the static power of its tocml cell only at 11.2, 10.0 and 3.1 GHz at tt, above the rates at which the tocml cells still give 0.25 V (2.0 GHz for the buffer chain, 2.45 GHz for the divide-by-two), so the kit cells draw less power at every rate that both can run. The carry cell's delays are 1.9 ps under those of the delay row at tt and 4.8 ps under at ss, because the delay deck times both edges at the midpoint of the levels around the first, and at ss the levels after the two edges lie up to 16.5 mV from those of the operating point.
+At tt the buffer is faster than sg13g2_buf_1 (42.1 against 77.7 ps), but the carry cell is no faster than an a21o (126.2 against 122.2 ps) and the latch only a little faster than sg13g2_dlhq_1 (192.7 against 208.7 ps). The kit cells lose more at ss, where the ratios are 0.40, 0.77 and 0.67, so neither stretch row of 0.4 is met. The tocml cells are 8.5, 13.9 and 5.6 times the area of their kit cells. The AND2 is as fast as sg13g2_and2_1 at tt (96.6 against 98.4 ps) and the XOR2 as sg13g2_xor2_1 (127.0 against 128.6 ps), and the MUX2 is faster than sg13g2_mux2_1 (127.1 against 175.7 ps). At ss their ratios are 0.72, 0.75 and 0.53, so neither compare_xor2 nor compare_mux2 (at most 0.4) is met. Each gate's slowest arc is from its lower input, B falling or S falling, and the gates are 14.0, 12.0 and 9.6 times the area of their kit cells. Their kit cells draw their static power only at 10.7, 11.4 and 8.2 GHz at tt, far above the gates' toggle rates (0.67, 1.06 and 1.06 GHz). A kit cell at activity 1 draws the static power of its tocml cell only at 11.2, 10.0 and 3.1 GHz at tt, above the rates at which the tocml cells still give 0.25 V (2.0 GHz for the buffer chain, 2.45 GHz for the divide-by-two), so the kit cells draw less power at every rate that both can run. The carry cell's delays are 1.9 ps under those of the delay row at tt and 4.8 ps under at ss, because the delay deck times both edges at the midpoint of the levels around the first, and at ss the levels after the two edges lie up to 16.5 mV from those of the operating point.
 
 Against the kit's own Liberty, interpolated to 30 ps and 10 fF at each corner, the kit cells' delays in this bench are 2 to 7 % faster for sg13g2_buf_1 and sg13g2_a21o_1, within 2 % for D to Q of sg13g2_dlhq_1, and 6 to 9 % slower for its GATE to Q. ``tests/test_compare.py`` runs the bench's deck on the kit buffer's schematic at the Liberty's table point of 18.6 ps and 23.4 fF and holds its delays within 15 % under and 10 % over the table, and its energy within 15 % of half of C V2 plus the table's internal energy.
 
