@@ -61,16 +61,18 @@ block: views
 	  if grep -i "warning" build/$(BLOCK)/timing.log; then echo "timing: OpenROAD warned, see build/$(BLOCK)/timing.log"; exit 1; fi; \
 	  grep "^timing:" build/$(BLOCK)/timing.log'
 
-# the compare bench writes one corner's figures at a time, and the report needs both from this run.
+# the compare bench writes one corner's figures at a time, and the report needs both from this run. the
+# tests marked extracted read this run's extracted netlists and bench figures, so they run here.
 # the datasheet is written again from this run and must agree with doc/datasheet.rst within 1 %
 signoff: views extract lib verilog block
 	rm -rf build/compare
 	$(STAGE) signoff signoff run $(CONFIG)
 	$(PY) benches/compare.py --report
+	$(PY) -m pytest -q -m extracted tests
 	$(PY) -m tocml.datasheet --out build/datasheet.rst --against doc/datasheet.rst
 
 unit: env
-	$(STAGE) unit $(PY) -m pytest -q tests
+	$(STAGE) unit $(PY) -m pytest -q -m "not extracted" tests
 
 # the bias loop's step response and amplifier offset, which no row of the specification holds
 loop: env views

@@ -874,7 +874,7 @@ Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CM
 
 At tt the buffer is faster than sg13g2_buf_1 (42.1 against 77.7 ps), but the carry cell is no faster than an a21o (126.2 against 122.2 ps) and the latch only a little faster than sg13g2_dlhq_1 (192.7 against 208.7 ps). The kit cells lose more at ss, where the ratios are 0.40, 0.77 and 0.67, so neither stretch row of 0.4 is met. The tocml cells are 8.5, 13.9 and 5.6 times the area of their kit cells. The AND2 is as fast as sg13g2_and2_1 at tt (96.6 against 98.4 ps) and the XOR2 as sg13g2_xor2_1 (127.0 against 128.6 ps), and the MUX2 is faster than sg13g2_mux2_1 (127.1 against 175.7 ps). At ss their ratios are 0.72, 0.75 and 0.53, so neither compare_xor2 nor compare_mux2 (at most 0.4) is met. Each gate's slowest arc is from its lower input, B falling or S falling, and the gates are 14.0, 12.0 and 9.6 times the area of their kit cells. Their kit cells draw their static power only at 10.7, 11.4 and 8.2 GHz at tt, far above the gates' toggle rates (0.67, 1.06 and 1.06 GHz). A kit cell at activity 1 draws the static power of its tocml cell only at 11.2, 10.0 and 3.1 GHz at tt, above the rates at which the tocml cells still give 0.25 V (2.0 GHz for the buffer chain, 2.45 GHz for the divide-by-two), so the kit cells draw less power at every rate that both can run. The carry cell's delays are 1.9 ps under those of the delay row at tt and 4.8 ps under at ss, because the delay deck times both edges at the midpoint of the levels around the first, and at ss the levels after the two edges lie up to 16.5 mV from those of the operating point.
 
-Against the kit's own Liberty, interpolated to 30 ps and 10 fF at each corner, the kit cells' delays in this bench are 2 to 7 % faster for sg13g2_buf_1 and sg13g2_a21o_1, within 2 % for D to Q of sg13g2_dlhq_1, and 6 to 9 % slower for its GATE to Q. ``tests/test_compare.py`` runs the bench's deck on the kit buffer's schematic at the Liberty's table point of 18.6 ps and 23.4 fF and holds its delays within 15 % under and 10 % over the table, and its energy within 15 % of half of C V2 plus the table's internal energy.
+Against the kit's own Liberty, interpolated to 30 ps and 10 fF at each corner, the kit cells' delays in this bench are 2 to 7 % faster for sg13g2_buf_1 and sg13g2_a21o_1, within 2 % for D to Q of sg13g2_dlhq_1, and 6 to 9 % slower for its GATE to Q. ``tests/test_extracted.py``, which ``make signoff`` runs after the run, compares the XOR2's slowest arcs in that run's compare bench with 0.69 R C of its extracted netlist, R and C of Y and Y_N with the bench's 10 fF taken from an AC run at 100 MHz. Through A the delay is 0.82 times 0.69 R C at both corners. Through B it is 1.70 times at tt and 1.75 at ss, because the tail's new branch must first pull its common node down by the step between the two branches' nodes (about 0.19 V on 32 fF at 121 uA), and with that time added the figure is 1.02 times the hand figure at both corners. The test holds A within 0.6 to 1.2 of 0.69 R C and B within 0.75 to 1.35 of the sum, which catches a factor of 2 either way. ``tests/test_compare.py`` runs the bench's deck on the kit buffer's schematic at the Liberty's table point of 18.6 ps and 23.4 fF and holds its delays within 15 % under and 10 % over the table, and its energy within 15 % of half of C V2 plus the table's internal energy.
 
 Datasheet
 ---------

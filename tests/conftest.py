@@ -1,0 +1,2 @@
+def pytest_configure(config):
+    config.addinivalue_line("markers", "extracted: needs the extracted netlists and bench figures of a signoff run; make signoff runs these")

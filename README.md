@@ -28,7 +28,7 @@ The environment is made again when `pyproject.toml` changes.
 
 The cells of the library are the descriptions that `MODULES` in `tocml/library.py` lists. The Makefile asks `python -m tocml.library` for the names, and each bench script takes the cells that its deck places. `signoff/tocml.toml` keeps its own list in `[library] cells`, which `tests/test_cell_lists.py` compares with the library, together with the cells that the rowtest generator, the decks and the other entries of that file name.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `loop`, `study`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. The `extract` stage also extracts the kit cells that `signoff/kit.toml` lists, the nearest sg13g2_stdcell cells of the library's, for the compare bench. After `signoff run`, the `signoff` target writes `reports/compare.md` from the figures that this bench wrote at both corners, and fails if either corner's are missing. It then writes the datasheet again into `build/datasheet.rst` from that run and fails where a figure differs from the committed `doc/datasheet.rst` by more than 1 %. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
+Each stage is also a target of its own (`env`, `unit`, `views`, `loop`, `study`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. The `extract` stage also extracts the kit cells that `signoff/kit.toml` lists, the nearest sg13g2_stdcell cells of the library's, for the compare bench. After `signoff run`, the `signoff` target writes `reports/compare.md` from the figures that this bench wrote at both corners, and fails if either corner's are missing. It then runs the tests marked `extracted` (`tests/test_extracted.py`), which read the netlists that this run extracted and the figures that its compare bench wrote, so they cannot run in the unit stage. It then writes the datasheet again into `build/datasheet.rst` from that run and fails where a figure differs from the committed `doc/datasheet.rst` by more than 1 %. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
 
 ## Tools
 
