@@ -53,21 +53,10 @@ NAMES = {"T": "MT", "S": "MC", "SN": "MCN", "AN": "MDN", "A": "MD", "BN": "MHN",
 RUNS = {"D": 2.74, "Q_N": 3.16, "Q": 3.58, "D_N": 4.00}
 # data pins, in tracks from the clock pin
 DATA_PIN = 3
-# The tail stands 0.19 um from the left edge, not the carry cell's 0.3 um. This moves the
-# select strip's middle column onto the site edge before and saves a site, and two latches
-# back to back still keep 0.38 um between their Activ (Act.b is 0.21 um).
-LEFT_MARGIN = 0.19
 
 
 def floorplan(devices, template):
-    """Left edges of Activ of the tail and the three strips, and the cell's sites."""
-    site = template.site_width
-    named = {device.name: device for device in devices}
-    plan = mux.floorplan(named[NAMES["T"]], named[NAMES["S"]], named[NAMES["B"]], site, LEFT_MARGIN)
-    end = plan.pop("end")
-    plan = {key: layout.snap(value) for key, value in plan.items()}
-    plan["sites"] = mux.sites(end + mux.MARGIN, site)
-    return plan
+    return mux.single(devices, NAMES, template)
 
 
 def draw(cell, template):

@@ -11,9 +11,6 @@ from tocml import template as template_module
 from tocml.cell import Cell, Pin
 from tocml.devices import Device
 
-# the tail stands 0.19 um from the left edge, as in the latch, which is this floor plan too
-LEFT_MARGIN = 0.19
-
 
 def describe_gate(name, select, gates, inputs, function, draw, width=None, role="stacked"):
     """One multiplexer with select pair `select` and the gate nets of its upper devices in `gates`
@@ -56,14 +53,7 @@ NAMES = {role: f"M{role}" for role in mux.ROLES}
 
 
 def floorplan(devices, template):
-    """Left edges of Activ of the tail and the three strips, and the cell's sites."""
-    site = template.site_width
-    named = {device.name: device for device in devices}
-    plan = mux.floorplan(named[NAMES["T"]], named[NAMES["S"]], named[NAMES["B"]], site, LEFT_MARGIN)
-    end = plan.pop("end")
-    plan = {key: layout.snap(value) for key, value in plan.items()}
-    plan["sites"] = mux.sites(end + mux.MARGIN, site)
-    return plan
+    return mux.single(devices, NAMES, template)
 
 
 def draw_gate(cell, template, runs, pins):

@@ -72,6 +72,24 @@ def floorplan(tail, pair, other, site, margin=MARGIN):
     return plan
 
 
+# A cell of one multiplexer stands its tail 0.19 um from the left edge, not the carry cell's 0.3 um. This
+# moves the select strip's middle column onto the site edge before and saves a site, and two such cells
+# back to back still keep 0.38 um between their Activ (Act.b is 0.21 um).
+SINGLE_MARGIN = 0.19
+
+
+def single(devices, names, template):
+    """Left edges of Activ of the tail and the three strips of a cell of one multiplexer, and its sites;
+    names gives the device of each role."""
+    site = template.site_width
+    named = {device.name: device for device in devices}
+    plan = floorplan(named[names["T"]], named[names["S"]], named[names["B"]], site, SINGLE_MARGIN)
+    end = plan.pop("end")
+    plan = {key: layout.snap(value) for key, value in plan.items()}
+    plan["sites"] = sites(end + MARGIN, site)
+    return plan
+
+
 def transistor(component, device, x):
     """One device with its left edge of Activ at x; returns its column centres and its fingers' edges.
 
