@@ -870,7 +870,7 @@ The bench ``compare`` (``benches/compare.py``) simulates each cell of the librar
      - sg13g2_mux2_1
      - A0 and A1 with S selecting them, and S with A0 and A1 unequal both ways, against the same arcs to X
 
-Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o``, ``dlat_over_kit``, ``and2_over_kit``, ``xor2_over_kit`` and ``mux2_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its six decks took 168 s at tt and 165 s at ss, on one core each, in the run of ``.ci/run`` at 8f7d46b. A binate input (A and B of the XOR2, S of the MUX2) is moved once at each level of the other inputs, in the CML and the kit copies alike, so the slowest arc covers Y rising and falling at each of its edges.
+Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o``, ``dlat_over_kit``, ``and2_over_kit``, ``xor2_over_kit`` and ``mux2_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its six decks took about 188 s at tt and 185 s at ss, on one core each, in the run of ``.ci/run`` at fd9d058. A binate input (A and B of the XOR2, S of the MUX2) is moved once at each level of the other inputs, in the CML and the kit copies alike, so the slowest arc covers Y rising and falling at each of its edges.
 
 At tt the buffer is faster than sg13g2_buf_1 (42.1 against 77.7 ps), but the carry cell is no faster than an a21o (126.2 against 122.2 ps) and the latch only a little faster than sg13g2_dlhq_1 (192.7 against 208.7 ps). The kit cells lose more at ss, where the ratios are 0.40, 0.77 and 0.67, so neither stretch row of 0.4 is met. The tocml cells are 8.5, 13.9 and 5.6 times the area of their kit cells. The AND2 is as fast as sg13g2_and2_1 at tt (96.6 against 98.4 ps) and the XOR2 as sg13g2_xor2_1 (127.0 against 128.6 ps), and the MUX2 is faster than sg13g2_mux2_1 (127.1 against 175.7 ps). At ss their ratios are 0.72, 0.75 and 0.53, so neither compare_xor2 nor compare_mux2 (at most 0.4) is met. Each gate's slowest arc is from its lower input, B falling or S falling, and the gates are 14.0, 12.0 and 9.6 times the area of their kit cells. Their kit cells draw their static power only at 10.7, 11.4 and 8.2 GHz at tt, far above the gates' toggle rates (0.67, 1.06 and 1.06 GHz). A kit cell at activity 1 draws the static power of its tocml cell only at 11.2, 10.0 and 3.1 GHz at tt, above the rates at which the tocml cells still give 0.25 V (2.0 GHz for the buffer chain, 2.45 GHz for the divide-by-two), so the kit cells draw less power at every rate that both can run. The carry cell's delays are 1.9 ps under those of the delay row at tt and 4.8 ps under at ss, because the delay deck times both edges at the midpoint of the levels around the first, and at ss the levels after the two edges lie up to 16.5 mV from those of the operating point.
 
@@ -885,7 +885,7 @@ The line driver, the termination and the two converters have a table of their ow
 
 The script refuses a run that left a check out or did not end with SIGNOFF PASS or OPEN, a Liberty or LEF other than the file that the run read, a cell of the library without a row in ``tocml/datasheet.py``, a delay table with no middle entry, and any figure that is missing, printed more than once, not a number or not positive. After ``signoff run``, ``make signoff`` writes the page again into ``build/datasheet.rst`` and compares its tables with those of the committed page. It fails where a figure differs from the committed one by more than 1 % or where any other text of a table differs. A change that moves a figure therefore needs the page written again after a whole run and committed with the change. Figures are given to four significant digits, so rounding takes at most 0.05 % of the 1 %.
 
-The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 1 ps in the buffer chain, which moved the swing at the highest passing rate by less than 0.04 mV. With both chains the toggle bench runs 34 transients and took 364 s at ss and 316 s at tt, each on one core (``signoff sim signoff/tocml.toml toggle``).
+The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 1 ps in the buffer chain, which moved the swing at the highest passing rate by less than 0.04 mV. The AND2 and the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S with A1 = 1 and A0 = 0, so that these chains pass the signal through the lower pairs alone. Each is bisected between 0.3 and 1.5 GHz in five steps and printed as ``and2_ghz``, ``xor2_ghz`` and ``mux2_ghz``. With every chain the toggle bench runs 55 transients and took about 461 s at ss and 411 s at tt, each on one core, in the run of ``.ci/run`` at fd9d058.
 
 Using the cells in a block
 --------------------------

@@ -108,7 +108,7 @@ While the rows of `signoff/pending` stand, a full run ends with `SIGNOFF OPEN`. 
 
     taskset -c 0,1 bash .ci/run
 
-The last measured run, `.ci/run` on a clean clone of commit 33527f5 under `taskset -c 0,1` with an empty `HOME`, whose times are in `reports/ci_time.md`, took 27.6 minutes of wall time, which is 55.2 of the 120 core-minutes, and ended with `SIGNOFF OPEN`.
+The last measured run, `.ci/run` on a clean clone of commit fd9d058 under `taskset -c 0,1` with an empty `HOME`, whose times are in `reports/ci_time.md`, took 43.3 minutes of wall time, which is 86.6 of the 120 core-minutes, and ended with `SIGNOFF OPEN`.
 
 ## Documents
 
