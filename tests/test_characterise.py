@@ -672,3 +672,85 @@ def test_non_unate_arc_takes_the_slower_edge_of_its_input(low, high):
     arc = next(arc for arc in arcs if (arc.pin, arc.related) == ("Y", "A"))
     assert arc.cell_rise[0][0] == pytest.approx(30e-12 + 1e-12)
     assert arc.cell_fall[0][0] == pytest.approx(30e-12 + 1e-12)
+
+
+# fixtures held by sources
+
+def test_held_fixture_drops_the_bias_cell_and_its_supply():
+    held = ch.held(SETUP, ["A", "A_N", "Y", "Y_N", "VBN", "PDN", "VDD", "VSS"], {"tocml_bias_1"})
+    assert held.fixture == ""
+    assert (held.levels, held.bias, held.legal) == (SETUP.levels, SETUP.bias, SETUP.legal)
+
+
+def test_held_fixture_keeps_what_the_bias_cell_does_not_feed():
+    setup = ch.Setup({}, fixture="ebias bias_vdd VSS VDD VSS 1\nxbias VBN PDN bias_vdd VSS tocml_bias_1\n"
+                                 "xterm Y Y_N VBN PDN VDD VSS tocml_term_1\nrfeed inner VBN 10k\nvinner inner 0 0.5")
+    held = ch.held(setup, ["Y", "Y_N", "VBN", "PDN", "VDD", "VSS"], {"tocml_bias_1"})
+    assert held.fixture.splitlines() == ["xterm Y Y_N VBN PDN VDD VSS tocml_term_1", "rfeed inner VBN 10k", "vinner inner 0 0.5"]
+
+
+def test_held_fixture_without_a_bias_cell_is_unchanged():
+    assert ch.held(IDEAL, ["VBN", "VSS"], {"tocml_bias_1"}).fixture == IDEAL.fixture
+
+
+# parallel fingers
+
+def merged_devices(text):
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and "sg13_lv_nmos" in words:
+            devices[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
+    return devices
+
+
+def test_parallel_fingers_become_one_device_with_m():
+    devices = merged_devices(ch.merge_fingers((CASES / "fingers.spice").read_text()))
+    nodes, sizes = devices["X0"]
+    assert sorted([nodes[0], nodes[2]]) == ["Y", "tail"] and sizes["m"] == "2" and sizes["as"] == sizes["ad"] == "0.38p"
+    assert devices["X5"][1]["m"] == "3"
+
+
+def test_finger_turned_round_joins_with_its_drain_and_source_sizes_exchanged():
+    devices = merged_devices(ch.merge_fingers((CASES / "fingers.spice").read_text()))
+    nodes, sizes = devices["X2"]
+    assert sizes["m"] == "2"
+    big = "ad" if nodes[0] == "Y" else "as"
+    assert sizes[big] == "0.68p" and sizes["pd" if big == "ad" else "ps"] == "4.68u"
+
+
+def test_fingers_of_other_sizes_or_unknown_parameters_stay_apart():
+    devices = merged_devices(ch.merge_fingers((CASES / "fingers.spice").read_text()))
+    assert devices["X4"][1]["w"] == "1u" and devices["X4"][1]["m"] == "1"
+    # sa is no size that the merge knows to be symmetric, so the turned tail finger is not joined
+    assert devices["X7"][1]["m"] == "1" and devices["X8"][1]["m"] == "1"
+    assert set(devices) == {"X0", "X2", "X4", "X5", "X7", "X8"}
+
+
+def test_lines_other_than_kit_transistors_are_kept():
+    text = ch.merge_fingers((CASES / "fingers.spice").read_text())
+    assert "XR1 VDD Y VSS rppd w=0.5u l=5u" in text and "XR2 VDD Y VSS rppd w=0.5u l=5u" in text
+    assert "C0 Y VSS 1.5f" in text and text.splitlines()[1].startswith(".subckt fingers")
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(ch.CharacterisationError, match="cannot read the device line"):
+        ch.merge_fingers("X0 Y A tail VSS sg13_lv_nmos w=2u 0.13u\n")
+
+
+def test_merged_netlist_names_its_source(tmp_path):
+    path = ch.merged(CASES / "fingers.spice", tmp_path)
+    assert path.read_text().startswith("* tests/cases/fingers.spice with its parallel fingers joined")
+    with pytest.raises(ch.CharacterisationError, match="does not exist"):
+        ch.merged(tmp_path / "absent.spice", tmp_path / "out")
+
+
+# settling
+
+def test_settling_grows_with_the_heaviest_load_past_its_floor():
+    floor_load = ch.SETTLE / (ch.SETTLE_TAU * ch.LOAD_OHMS)
+    assert ch.settling([floor_load * 0.99]) == ch.SETTLE
+    assert ch.settling([floor_load * 1.01, 2e-15]) == pytest.approx(ch.SETTLE * 1.01)
+    assert ch.settling([2e-15, floor_load * 1.01]) == pytest.approx(ch.SETTLE * 1.01)
+    line = ch.timeline(60e-12, [160e-15])
+    assert line.starts[1] - line.starts[0] == pytest.approx(line.ramp + ch.SETTLE_TAU * ch.LOAD_OHMS * 160e-15)

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from benches import compare, runner
-from tocml import characterise, liberty, ngspice
+from tocml import characterise, liberty, library, ngspice
 
 # the XOR2's delay against 0.69 R C
 
@@ -70,3 +70,61 @@ def test_xor2_delay_against_0p69_rc(tmp_path, corner):
     step = nodes["v(x_node.high)"] - nodes["v(x_node.other)"]
     lower = hand + nodes["high_c"] * step / bench["current"]
     assert 0.75 < bench["B"] / lower < 1.35
+
+
+# the buffer's tables from the run's Liberty against the decks that made the tables before
+
+OLD_STEP = 4e-12
+OLD_LOADS = (2e-15, 10e-15, 40e-15)
+OLD_SLEWS = (20e-12, 60e-12, 200e-12)
+
+
+def old_rows(folder, monkeypatch):
+    """The buffer at tt as it was characterised before: a bias cell in every copy, the netlist as
+    extracted, with every finger a device, one deck a slew with loads of 2, 10 and 40 fF, and steps of
+    at most 4 ps. Returns {(slew, load, related, pin, edge): (delay, slew)}."""
+    monkeypatch.setattr(characterise, "STEP", OLD_STEP)
+    setup = characterise.load_setup()
+    own = setup.for_cell("tocml_buf_1")
+    corner = setup.corners["tt"]
+    netlist = runner.ROOT / "build" / "extracted" / "tocml_buf_1.spice"
+    found = characterise.plan(library.get("tocml_buf_1"), characterise.ports_of(netlist, "tocml_buf_1"), own.legal)
+    others = (runner.ROOT / "build" / "extracted" / "tocml_bias_1.spice",)
+    rows = {}
+    for slew in OLD_SLEWS:
+        stimulus, = characterise.stimuli(found)
+        task = characterise.RowTask(own, found, corner, netlist, stimulus, slew, OLD_LOADS, others)
+        timing, _ = task(folder)
+        for (related, pin, edge), values in timing.items():
+            for load, (delay, out, _) in zip(OLD_LOADS, values):
+                rows[slew, load, related, pin, edge] = (delay, out)
+    return rows
+
+
+def new_rows(path):
+    """The same points from a Liberty file, by its own indices."""
+    group = liberty.read(path)
+    cell = group.first("cell", "tocml_buf_1")
+    rows = {}
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            related = timing.attributes["related_pin"]
+            for edge, delay_kind, slew_kind in (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")):
+                slews, loads, delays = liberty.table(group, timing.first(delay_kind), f"{pin.name} {delay_kind}")
+                _, _, outs = liberty.table(group, timing.first(slew_kind), f"{pin.name} {slew_kind}")
+                for slew in OLD_SLEWS:
+                    for load in OLD_LOADS:
+                        row = slews.index(round(slew * 1e9, 6))
+                        column = loads.index(round(load * 1e15, 6))
+                        rows[slew, load, related, pin.name, edge] = (delays[row][column] * 1e-9, outs[row][column] * 1e-9)
+    return rows
+
+
+@pytest.mark.extracted
+def test_buffer_table_against_the_old_decks(tmp_path, monkeypatch):
+    new = new_rows(runner.ROOT / "build" / "views" / "lib" / "tocml_tt.lib")
+    old = old_rows(tmp_path, monkeypatch)
+    assert set(new) == set(old) and len(old) == 3 * 3 * 2 * 2 * 2
+    worst = max(abs(new[key][part] - old[key][part]) / max(0.01 * old[key][part], 0.5e-12) for key in old for part in (0, 1))
+    # the bias cell held by a source, the joined fingers and steps of 20 ps stay within 1 % or 0.5 ps
+    assert worst <= 1.0, worst

@@ -12,6 +12,8 @@ from tocml.cell import Cell, Pin
 CASES = Path(__file__).parent / "cases"
 SETUP = ch.load_setup()
 OWN = SETUP.for_cell("tocml_dlat_1")
+# the latch's decks hold VBN by a source, with the bias cell left out of the fixture
+HELD = ch.held(OWN, ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN", "PDN", "VDD", "VSS"], {"tocml_bias_1"})
 TT = SETUP.corners["tt"]
 PS = 1e-12
 
@@ -115,7 +117,7 @@ def test_complement_mirrors_its_pin_within_its_own_levels():
 def test_bias_sources_take_the_place_of_the_fixture():
     found = planned()
     assert ch.open_ports(OWN, found) == ["VBN"]
-    lines = ch.copy_lines(OWN, found, TT, 1, {}, 2e-15, {"VBN": 0.596})
+    lines = ch.copy_lines(ch.held(OWN, found.ports, {"tocml_bias_1"}), found, TT, 1, {}, 2e-15, {"VBN": 0.596})
     assert "vvbn_1 vbn_1 0 0.596" in lines and "vpdn_1 pdn_1 0 1.2" in lines
     assert not any(line.startswith(("xbias", "ebias")) for line in lines)
     assert any(line.startswith("xbias_1 ") for line in ch.copy_lines(OWN, found, TT, 1, {}, 2e-15))
@@ -123,7 +125,8 @@ def test_bias_sources_take_the_place_of_the_fixture():
 
 def test_clock_deck_brings_each_copy_to_the_other_value_before_the_enable_rises():
     found = planned()
-    deck, line, copies = ch.clock_deck(OWN, found, TT, Path("/dlat.spice"), 60e-12, (2e-15, 10e-15), {"VBN": 0.6}, "clock")
+    held = ch.held(OWN, found.ports, {"tocml_bias_1"})
+    deck, line, copies = ch.clock_deck(held, found, TT, Path("/dlat.spice"), 60e-12, (2e-15, 10e-15), {"VBN": 0.6}, "clock")
     assert copies == [(1, 2e-15), (1, 10e-15), (0, 2e-15), (0, 10e-15)]
     assert "xbias" not in deck and "vvbn_3 vbn_3 0 0.6" in deck
     sources = dict(re.findall(r"^v(\w+) \S+ 0 pwl\(([^)]*)\)$", deck, re.M))
@@ -141,7 +144,7 @@ def test_clock_deck_brings_each_copy_to_the_other_value_before_the_enable_rises(
 def test_static_deck_of_a_latch_holds_each_value_through_its_inputs():
     found = planned()
     states = ch.static_states(found)
-    deck, currents, end = ch.static_deck(OWN, found, TT, Path("/dlat.spice"), [v for v, _ in states], (), [h for _, h in states], {"VBN": 0.6})
+    deck, currents, end = ch.static_deck(HELD, found, TT, Path("/dlat.spice"), [v for v, _ in states], (), [h for _, h in states], {"VBN": 0.6})
     assert end is not None and "\ntran " in deck and "\nop\n" not in deck
     sources = dict(re.findall(r"^v(\w+) \S+ 0 pwl\(([^)]*)\)$", deck, re.M))
     # D at 0 holding 1: the enable falls with D at 1, then D falls
@@ -326,11 +329,11 @@ def stand_in(deck, folder, timeout=600):
         data_points, clock_points = list(zip(data[::2], data[1::2])), list(zip(clock[::2], clock[1::2]))
         old, new = data[1] > 1.075, data[-1] > 1.075
         falls = crossing(clock_points, 1.075, False)
-        if len(falls) == 1:
-            trial = next(trial for trial in trials_named(labels) if trial.kind == "capture" and trial.stored == new)
+        trial = trials_named(labels)[copy]
+        assert (trial.kind, trial.stored) == ("capture" if len(falls) == 1 else "pulse", new)
+        if trial.kind == "capture":
             stored = falls[0] - crossing(data_points, 1.075, new)[0] >= setup_of(trial)
         else:
-            trial = next(trial for trial in trials_named(labels) if trial.kind == "pulse" and trial.stored == new)
             stored = falls[-1] - crossing(clock_points, 1.075, True)[-1] >= pulse_of(trial)
         value = new if stored else old
         levels[f"v(q_{copy})"], levels[f"v(q_n_{copy})"] = (1.2, 0.85) if value else (0.85, 1.2)
@@ -353,8 +356,8 @@ def test_trials_find_the_known_setup_and_pulse_of_every_slew(monkeypatch, tmp_pa
     found = planned()
     results = {}
     for chain in ch.trial_groups(ch.SLEWS):
-        results.update(ch.TrialTask(OWN, found, TT, Path("/dlat.spice"), chain, 2e-15, {"VBN": 0.6})(tmp_path))
-    assert len(results) == 2 * 9 + 2 * 3
+        results.update(ch.TrialTask(HELD, found, TT, Path("/dlat.spice"), chain, 2e-15, {"VBN": 0.6})(tmp_path))
+    assert len(results) == 2 * len(ch.SLEWS) ** 2 + 2 * len(ch.SLEWS)
     for trial, (kept, stored) in results.items():
         known = setup_of(trial) if trial.kind == "capture" else pulse_of(trial)
         assert kept < known <= stored and stored - kept <= ch.RESOLUTION * (1 + 1e-9), trial.label
@@ -380,7 +383,7 @@ def test_trial_whose_simulator_output_is_missing_or_garbled_fails(monkeypatch, t
         return ""
 
     monkeypatch.setattr(ch.ngspice, "run", broken)
-    task = ch.TrialTask(OWN, planned(), TT, Path("/dlat.spice"), ch.trial_groups(ch.SLEWS)[0], 2e-15, {"VBN": 0.6})
+    task = ch.TrialTask(HELD, planned(), TT, Path("/dlat.spice"), ch.trial_groups(ch.SLEWS)[0], 2e-15, {"VBN": 0.6})
     with pytest.raises(ch.MeasurementError):
         task(tmp_path)
 
@@ -394,7 +397,7 @@ def test_trial_that_stores_with_less_time_fails(monkeypatch, tmp_path):
         return ""
 
     monkeypatch.setattr(ch.ngspice, "run", backwards)
-    task = ch.TrialTask(OWN, planned(), TT, Path("/dlat.spice"), ch.trial_groups(ch.SLEWS)[0][:1], 2e-15, {"VBN": 0.6})
+    task = ch.TrialTask(HELD, planned(), TT, Path("/dlat.spice"), ch.trial_groups(ch.SLEWS)[0][:1], 2e-15, {"VBN": 0.6})
     with pytest.raises(ch.MeasurementError, match="less time"):
         task(tmp_path)
 
@@ -450,8 +453,9 @@ def test_clock_arcs_are_edge_tables_by_slew_and_load():
         ("Q_N", "CLK", "non_unate", "rising_edge"), ("Q_N", "CLK_N", "non_unate", "falling_edge"),
     ]
     assert arcs[0].cell_rise[2][0] == pytest.approx(100e-12 + 20e-12 + 2e-12)
-    assert arcs[0].cell_fall[0][2] == pytest.approx(100e-12 + 2e-12 + 40e-12 + 20e-12)
-    assert arcs[1].cell_fall[0][2] == pytest.approx(100e-12 + 2e-12 + 40e-12 + 20e-12 - 3e-12)
+    heaviest = len(ch.LOADS) - 1
+    assert arcs[0].cell_fall[0][heaviest] == pytest.approx(100e-12 + 2e-12 + ch.LOADS[-1] * 1e3 + 20e-12)
+    assert arcs[1].cell_fall[0][heaviest] == pytest.approx(100e-12 + 2e-12 + ch.LOADS[-1] * 1e3 + 20e-12 - 3e-12)
 
 
 @pytest.mark.parametrize(("drop", "message"), [(("Q_N", "fall"), "no fall of Q_N from CLK as"), (("Q", "rise"), "no rise of Q from CLK_N as")])
@@ -488,3 +492,25 @@ def test_latch_group_names_both_pins_of_each_pair():
     pins = [Pin("D", "input"), Pin("CLK", "input", "CLK_N"), Pin("Q", "output", "Q_N")]
     single = Cell("tocml_odd_1", 1, [], pins, {"Q": "IQ"}, latch={"enable": "CLK", "data_in": "D"})
     assert ch.latch_group(ch.plan(single, single.ports, "1")) == {"enable": "CLK & !CLK_N", "data_in": "D"}
+
+
+def test_pulse_that_stores_at_any_width_ends_at_the_resolution(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch.ngspice, "run", stand_in)
+    slowest = ch.SLEWS[-1]
+    known = pulse_of
+    monkeypatch.setitem(globals(), "pulse_of", lambda trial: -5 * PS if trial.clock_slew == slowest else known(trial))
+    chain = ch.trial_groups(ch.SLEWS)[-1]
+    results = ch.TrialTask(HELD, planned(), TT, Path("/dlat.spice"), chain, 2e-15, {"VBN": 0.6})(tmp_path)
+    for trial, (kept, stored) in results.items():
+        if trial.clock_slew == slowest:
+            assert kept == 0.0 and 0.0 < stored <= ch.RESOLUTION, trial.label
+        else:
+            assert kept < known(trial) <= stored, trial.label
+
+
+def test_pulse_that_never_stores_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch.ngspice, "run", stand_in)
+    monkeypatch.setitem(globals(), "pulse_of", lambda trial: 10e-9)
+    chain = ch.trial_groups(ch.SLEWS)[-1]
+    with pytest.raises(ch.NoBoundary):
+        ch.TrialTask(HELD, planned(), TT, Path("/dlat.spice"), chain, 2e-15, {"VBN": 0.6})(tmp_path)

@@ -10,6 +10,7 @@ import sys
 import threading
 import time
 import tomllib
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,20 +26,25 @@ CONFIG = ROOT / "signoff" / "tocml.toml"
 NETLIST = "build/extracted/{cell}.spice"
 WORK = ROOT / "build" / "characterise"
 
-SLEWS = (20e-12, 60e-12, 200e-12)
-LOADS = (2e-15, 10e-15, 40e-15)
+# the loads reach 160 fF, a fan-out of three carry-cell data inputs, and the slews reach the
+# output slew of a cell at about that load
+SLEWS = (20e-12, 60e-12, 200e-12, 800e-12)
+LOADS = (2e-15, 10e-15, 20e-15, 40e-15, 80e-15, 160e-15)
 
-# the arcs check starts every edge from an operating point, so each edge here waits SETTLE,
-# over ten time constants of the heaviest load, after the one before
+# the arcs check starts every edge from an operating point, so each edge here waits at least
+# SETTLE, and SETTLE_TAU time constants of the library's load resistor on the heaviest load, after
+# the one before
 LEAD = 50e-12
 SETTLE = 2.5e-9
+SETTLE_TAU = 8
+LOAD_OHMS = 3000.0
 GUARD = 20e-12
 # a latch is brought to the value that it holds by its inputs, each edge QUIET after the one before;
 # its delays from the enable moved by 1.2 ps at most against 1.5 ns
 QUIET = 0.5e-9
-# the largest time step; ngspice takes finer steps on its own through every edge, and a carry cell's
-# delays and slews at 4 ps moved by at most 0.12 ps from those at 1 ps, at a third of the run time
-STEP = 4e-12
+# the largest time step; ngspice takes finer steps on its own through every edge. Against 4 ps, a
+# carry cell's select arcs at 20 ps moved by at most 0.73 ps (0.54 %), at under a third of the run time
+STEP = 20e-12
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 
 
@@ -157,6 +163,56 @@ def ports_of(path, name):
     if not match:
         raise CharacterisationError(f"{path} has no .subckt {name}")
     return [word for word in match.group(1).split() if "=" not in word]
+
+
+# A device drawn as single-finger transistors is extracted as one kit device a finger, and a deck
+# spends most of its time in their models. Fingers on the same four nets with the same sizes are
+# therefore simulated as one device with m, which the kit's subcircuit hands to the model as its
+# multiplier, so the circuit is the same. A finger whose drain and source are the other way round
+# joins them with its drain and source sizes exchanged, since the model is symmetric.
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SYMMETRIC = {"w", "l", "ng", "ad", "as", "pd", "ps", "pre_layout"}
+
+
+def merge_fingers(text):
+    """The netlist with parallel fingers of one size joined into one device each."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    kept, groups = [], {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or not MOS.match(words[5]) or any("=" in word for word in words[1:6]):
+            kept.append(line)
+            continue
+        try:
+            sizes = dict(word.split("=", 1) for word in words[6:])
+        except ValueError:
+            raise CharacterisationError(f"cannot read the device line {line!r}") from None
+        count = float(sizes.pop("m", "1"))
+        drain, gate, source, body = words[1:5]
+        if set(sizes) <= SYMMETRIC:
+            turned = {SWAPPED.get(key, key): value for key, value in sizes.items()}
+            if (source, sorted(turned.items())) < (drain, sorted(sizes.items())):
+                drain, source, sizes = source, drain, turned
+        key = (words[5].lower(), drain, gate, source, body, tuple(sorted(sizes.items())))
+        if key not in groups:
+            groups[key] = [words[0], 0.0, len(kept)]
+            kept.append(None)
+        groups[key][1] += count
+    for (model, drain, gate, source, body, sizes), (name, count, at) in groups.items():
+        kept[at] = " ".join([name, drain, gate, source, body, model, *(f"{key}={value}" for key, value in sizes), f"m={count:g}"])
+    return "\n".join(kept) + "\n"
+
+
+def merged(path, folder):
+    """A copy of a netlist in folder with its parallel fingers joined."""
+    path = Path(path)
+    if not path.exists():
+        raise CharacterisationError(f"the netlist {path} does not exist")
+    target = Path(folder) / path.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {shown(path)} with its parallel fingers joined by tocml.characterise\n" + merge_fingers(path.read_text()))
+    return target
 
 
 # what a cell does
@@ -295,14 +351,10 @@ def node(port, copy):
 NODES = {"v": 2, "i": 2, "r": 2, "c": 2, "l": 2, "d": 2, "e": 4, "g": 4, "f": 2, "h": 2, "m": 4, "q": 3}
 
 
-def fixture_lines(setup, ports, copy):
-    """The configured fixture for one copy: its element names and nodes get the copy's suffix.
-
-    Port nets take the copy's port names, and the fixture's own nets a suffix of their own,
-    so that copies in one deck share nothing but ground."""
-    names = {port.lower() for port in ports}
-    lines = []
-    for line in setup.fixture.splitlines():
+def elements(fixture):
+    """(words, node count) of each element of a fixture."""
+    found = []
+    for line in fixture.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -315,6 +367,35 @@ def fixture_lines(setup, ports, copy):
             count = NODES[letter]
         else:
             raise CharacterisationError(f"the fixture line {line!r} has an element the characteriser does not know")
+        found.append((words, count))
+    return found
+
+
+def held(setup, ports, bias_cells):
+    """The setup whose fixture lacks its instances of bias_cells, for decks in which sources hold the
+    ports that those cells drive. An element left with a net of its own that no other element
+    reaches goes too, such as the source that fed a bias cell's supply."""
+    kept = [(words, count) for words, count in elements(setup.fixture) if not (words[0][0].lower() == "x" and words[count + 1] in bias_cells)]
+    names = {port.lower() for port in ports} | {"0"}
+    while True:
+        nets = [{word.lower() for word in words[1 : count + 1]} - names for words, count in kept]
+        reached = Counter(net for own in nets for net in own)
+        lonely = {index for index, own in enumerate(nets) if any(reached[net] == 1 for net in own)}
+        if not lonely:
+            break
+        kept = [element for index, element in enumerate(kept) if index not in lonely]
+    fixture = "\n".join(" ".join(words) for words, _ in kept)
+    return Setup(setup.corners, setup.levels, setup.bias, fixture, setup.legal, setup.cells)
+
+
+def fixture_lines(setup, ports, copy):
+    """The configured fixture for one copy: its element names and nodes get the copy's suffix.
+
+    Port nets take the copy's port names, and the fixture's own nets a suffix of their own,
+    so that copies in one deck share nothing but ground."""
+    names = {port.lower() for port in ports}
+    lines = []
+    for words, count in elements(setup.fixture):
         renamed = [f"{words[0]}_{copy}"]
         for index, word in enumerate(words[1:], start=1):
             if index > count or word == "0":
@@ -361,11 +442,16 @@ class Timeline:
         return start, stop
 
 
-def timeline(slew):
+def settling(loads):
+    return max(SETTLE, SETTLE_TAU * LOAD_OHMS * max(loads, default=0.0))
+
+
+def timeline(slew, loads=(0.0,)):
     ramp = liberty.ramp_length(slew)
+    settle = settling(loads)
     first = LEAD
-    second = first + ramp + SETTLE
-    return Timeline(slew, ramp, (first, second), second + ramp + SETTLE)
+    second = first + ramp + settle
+    return Timeline(slew, ramp, (first, second), whole(second + ramp + settle))
 
 
 def fixed_sources(setup, plan, vdd):
@@ -386,9 +472,9 @@ def fixed_sources(setup, plan, vdd):
 
 
 def copy_lines(setup, plan, corner, copy, waves, load, bias=None):
-    """One copy of the cell with its own sources, so that each copy's charges can be told apart.
-    waves maps each signal input to its PWL points. Given bias, {port: volts} of the ports that the
-    fixture drives, sources hold those ports in its place."""
+    """One copy of the cell with its own sources and fixture, so that each copy's charges can be told
+    apart. waves maps each signal input to its PWL points. Given bias, {port: volts} of the ports that
+    the fixture's bias cell drives, sources hold those ports, and setup is the one that held() gives."""
     vdd = corner.vdd
     lines = [f"xdut_{copy} {' '.join(node(port, copy) for port in plan.ports)} {plan.cell.name}"]
     for port, value in {**fixed_sources(setup, plan, vdd), **(bias or {})}.items():
@@ -399,7 +485,7 @@ def copy_lines(setup, plan, corner, copy, waves, load, bias=None):
         for pin in (output, plan.complements.get(output)):
             if pin:
                 lines.append(f"c{node(pin, copy)} {node(pin, copy)} 0 {load:.6g}")
-    return lines if bias is not None else lines + fixture_lines(setup, plan.ports, copy)
+    return lines + fixture_lines(setup, plan.ports, copy)
 
 
 def open_ports(setup, plan):
@@ -443,10 +529,10 @@ def header(corner, netlist, others=()):
 
 
 def row_deck(setup, plan, corner, netlist, stimulus, slew, loads, stem, others=(), bias=None):
-    line = timeline(slew)
+    line = timeline(slew, loads)
     waves = input_waves(setup, plan, stimulus, line, corner.vdd)
     lines = [f"* {plan.cell.name} at {corner.name}, {stimulus.label}, slew {slew * 1e12:g} ps"]
-    lines += header(corner, netlist, others if bias is None else ())
+    lines += header(corner, netlist, others)
     for copy, load in enumerate(loads):
         lines += copy_lines(setup, plan, corner, copy, waves, load, bias)
     lines += [
@@ -485,7 +571,7 @@ def static_deck(setup, plan, corner, netlist, vectors, others=(), held=None, bia
     find a held value, so a latch is brought to it by its inputs in a short run, whose last values stand
     for the operating point; every other deck is an operating point, and its end None."""
     lines = [f"* {plan.cell.name} at {corner.name}, static power"]
-    lines += header(corner, netlist, others if bias is None else ())
+    lines += header(corner, netlist, others)
     currents = []
     held = held or [None] * len(vectors)
     end = None
@@ -675,7 +761,7 @@ def measure_row(setup, plan, corner, stimulus, line, loads, data):
         old, new = outputs_of(plan, vectors[index]), outputs_of(plan, vectors[index + 1])
         for copy, load in enumerate(loads):
             found, charges = measure_edge(setup, plan, corner, data, copy, load, stimulus.related, index == 0,
-                                          line.window(index), old, new, stimulus.label)
+                                          line.window(index), old, new, f"{stimulus.label}, slew {line.slew * 1e12:g} ps")
             for key, value in found.items():
                 timing.setdefault(key, []).append(value)
             if load == min(loads):
@@ -790,16 +876,16 @@ def pin_waves(setup, plan, shares, vdd):
     return waves
 
 
-def clock_deck(setup, plan, corner, netlist, slew, loads, bias, stem):
+def clock_deck(setup, plan, corner, netlist, slew, loads, bias, stem, others=()):
     """Copies whose enable rises while the latch holds the other value than its data: one for each value
     to store and each load, with bias on the ports that the fixture drives. Returns the deck, its
     timeline and each copy's (stored value, load)."""
     enable, data_in = plan.latch["enable"], plan.latch["data_in"]
     ramp = liberty.ramp_length(slew)
     closing, moving, opening = (LEAD + ramp / 2 + step * (ramp + QUIET) for step in range(3))
-    line = Timeline(slew, ramp, (opening - ramp / 2,), whole(opening + ramp / 2 + SETTLE))
+    line = Timeline(slew, ramp, (opening - ramp / 2,), whole(opening + ramp / 2 + settling(loads)))
     copies = [(stored, load) for stored in (1, 0) for load in loads]
-    lines = [f"* {plan.cell.name} at {corner.name}, {enable} opening, slew {slew * 1e12:g} ps"] + header(corner, netlist)
+    lines = [f"* {plan.cell.name} at {corner.name}, {enable} opening, slew {slew * 1e12:g} ps"] + header(corner, netlist, others)
     for copy, (stored, load) in enumerate(copies):
         shares = {
             enable: logic_points(1, [(closing, 0), (opening, 1)], ramp, line.end),
@@ -869,10 +955,17 @@ def span(trial):
     clock, data = liberty.ramp_length(trial.clock_slew), liberty.ramp_length(trial.data_slew)
     if trial.kind == "capture":
         return -(clock + data) / 2 + EARLIEST, (clock + data) / 2 + LATEST
-    return 1e-12, clock + LATEST
+    return 0.0, clock + LATEST
 
 
-def trial_deck(setup, plan, corner, netlist, tries, load, bias, stem):
+def assumed(trial):
+    """Answers that a search of the trial knows without a run. A pulse of no width never opens the
+    latch, so it keeps the old value. With slow clock edges a pulse of a picosecond can store, and
+    the search then ends at its resolution above zero."""
+    return {0.0: False} if trial.kind == "pulse" else {}
+
+
+def trial_deck(setup, plan, corner, netlist, tries, load, bias, stem, others=()):
     """One copy for each (trial, value) in tries, with bias on the ports that the fixture drives.
     Returns the deck and the time at which each copy is judged, JUDGE after its last input edge."""
     enable, data_in = plan.latch["enable"], plan.latch["data_in"]
@@ -898,7 +991,7 @@ def trial_deck(setup, plan, corner, netlist, tries, load, bias, stem):
         waves.append(moves)
         judged.append(last + JUDGE)
     end = whole(max(judged))
-    lines = [f"* {plan.cell.name} at {corner.name}, {' '.join(trial.label for trial, _ in tries)}"] + header(corner, netlist)
+    lines = [f"* {plan.cell.name} at {corner.name}, {' '.join(trial.label for trial, _ in tries)}"] + header(corner, netlist, others)
     for copy, moves in enumerate(waves):
         shares = {name: logic_points(first, steps, length, end) for name, (first, steps, length) in moves.items()}
         lines += copy_lines(setup, plan, corner, copy, pin_waves(setup, plan, shares, corner.vdd), load, bias)
@@ -930,15 +1023,16 @@ class NoBoundary(MeasurementError):
     pass
 
 
-def search(low, high, copies=1, resolution=RESOLUTION, rounds=ROUNDS, what="the trial"):
+def search(low, high, copies=1, resolution=RESOLUTION, rounds=ROUNDS, what="the trial", known=None):
     """Finds (kept, stored), the values at which a trial last keeps the old value and first stores the
     new one, each within resolution of the nearest other answer. A generator: it yields the values to
     try and is sent their answers, True (stored), False (kept) or None (neither). The ends low and high
-    must answer differently, and the answers may change only once, through None."""
+    must answer differently, and the answers may change only once, through None. known holds answers
+    that need no run."""
     if copies < 1 or not low < high:
         raise CharacterisationError(f"{what}: a search needs one copy or more and low below high")
-    tried = {}
-    values = [float(value) for value in np.linspace(low, high, copies + 1)]
+    tried = {float(value): answer for value, answer in (known or {}).items() if low <= value <= high}
+    values = [float(value) for value in np.linspace(low, high, copies + 1) if float(value) not in tried]
     for _ in range(rounds):
         answers = yield values
         if len(answers) != len(values):
@@ -965,15 +1059,16 @@ def search(low, high, copies=1, resolution=RESOLUTION, rounds=ROUNDS, what="the 
 
 
 def guided(guess, width, fallback, **options):
-    """search() in guess +- width, then in four times that, and over fallback if the answer does not
-    change in either."""
+    """search() in guess +- width, then in four times that, each within fallback, and over fallback if
+    the answer does not change in either."""
+    low, high = fallback
     if guess is not None:
         for reach in (width, 4 * width):
             try:
-                return (yield from search(guess - reach, guess + reach, **options))
+                return (yield from search(max(low, guess - reach), min(high, guess + reach), **options))
             except NoBoundary:
                 pass
-    return (yield from search(*fallback, **options))
+    return (yield from search(low, high, **options))
 
 
 def lockstep(searches, run):
@@ -1008,6 +1103,7 @@ class TrialTask:
     groups: tuple
     load: float
     bias: dict
+    others: tuple = ()
 
     def __call__(self, folder):
         results, before = {}, None
@@ -1016,7 +1112,8 @@ class TrialTask:
 
             def run(batches):
                 tries = [(trial, value) for trial, values in batches.items() for value in values]
-                deck, judged = trial_deck(self.setup, self.plan, self.corner, self.netlist, tries, self.load, self.bias, stem)
+                deck, judged = trial_deck(self.setup, self.plan, self.corner, self.netlist, tries, self.load, self.bias, stem,
+                                          self.others)
                 (folder / f"{stem}.txt").unlink(missing_ok=True)
                 ngspice.run(deck, folder)
                 data = read_waves(folder / f"{stem}.txt", trial_probes(self.plan, len(tries)), max(judged))
@@ -1029,7 +1126,7 @@ class TrialTask:
             for place, trial in enumerate(group):
                 guess = None if before is None else sum(results[before[place]]) / 2
                 what = f"{self.plan.cell.name} at {self.corner.name}, {trial.label}"
-                searches[trial] = guided(guess, NEAR, span(trial), what=what)
+                searches[trial] = guided(guess, NEAR, span(trial), what=what, known=assumed(trial))
             for trial, (kept, stored) in lockstep(searches, run).items():
                 if stored < kept:
                     raise MeasurementError(f"{self.plan.cell.name} at {self.corner.name}, {trial.label}: the latch stores "
@@ -1048,10 +1145,12 @@ class ClockTask:
     slew: float
     loads: tuple
     bias: dict
+    others: tuple = ()
 
     def __call__(self, folder):
         stem = f"{self.plan.cell.name}_{self.corner.name}_{self.plan.latch['enable']}_{self.slew * 1e12:g}ps"
-        deck, line, copies = clock_deck(self.setup, self.plan, self.corner, self.netlist, self.slew, self.loads, self.bias, stem)
+        deck, line, copies = clock_deck(self.setup, self.plan, self.corner, self.netlist, self.slew, self.loads, self.bias, stem,
+                                        self.others)
         (folder / f"{stem}.txt").unlink(missing_ok=True)
         ngspice.run(deck, folder)
         data = read_waves(folder / f"{stem}.txt", probes(self.setup, self.plan, self.corner, len(copies)), line.end)
@@ -1311,33 +1410,40 @@ def latch_group(plan):
 def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS, loads=LOADS, work=WORK):
     """{corner name: (liberty.Library, seconds in ngspice)}."""
     workers = Workers(jobs, work)
-    tasks, plans, others = [], {}, {}
+    tasks, plans, others, sources = [], {}, {}, {}
     known = {cell.name: cell for cell in library.cells(template)}
+    bias_cells = {cell.name for cell in known.values() if cell.kind == "bias"}
+
+    def simulated(cell):
+        sources[cell.name] = Path(netlist_for(cell))
+        return merged(sources[cell.name], Path(work) / "netlists")
+
     for cell in cells:
         own = setup.for_cell(cell.name)
-        netlist = netlist_for(cell)
-        others[cell.name] = fixture_netlists(own, known, netlist_for)
+        netlist = simulated(cell)
+        others[cell.name] = fixture_netlists(own, known, simulated)
         plans[cell.name] = (own, plan(cell, ports_of(netlist, cell.name), own.legal), netlist)
     for corner in corners:
         for name, (own, found, netlist) in plans.items():
-            bias = None
+            # Every deck holds VBN at the fixture's operating point instead of carrying a bias cell in
+            # each copy, which took most of its time. Against a bias cell in each copy, the buffer's
+            # delays moved by 0.07 ps at most and the latch's delays and setup by 0.1 ps.
+            started = time.monotonic()
+            bias = bias_point(own, found, corner, netlist, others[name], workers.folder / "bias")
+            workers.seconds[corner.name] = workers.seconds.get(corner.name, 0.0) + time.monotonic() - started
+            holding = held(own, found.ports, bias_cells) if bias else own
+            rest = fixture_netlists(holding, known, simulated)
             if found.latch:
-                # A latch's decks hold VBN at the fixture's operating point instead of carrying a bias
-                # cell each, which took most of their time. Its delays and setup moved by 0.1 ps at
-                # most and its static power by under 0.02 % against a bias cell of its own.
-                started = time.monotonic()
-                bias = bias_point(own, found, corner, netlist, others[name], workers.folder / "bias")
-                workers.seconds[corner.name] = workers.seconds.get(corner.name, 0.0) + time.monotonic() - started
                 for groups in trial_groups(slews):
-                    tasks.append(("trials", corner.name, name, None, TrialTask(own, found, corner, netlist, groups, min(loads), bias)))
+                    tasks.append(("trials", corner.name, name, None, TrialTask(holding, found, corner, netlist, groups, min(loads), bias, rest)))
                 for slew in slews:
-                    tasks.append(("clock", corner.name, name, slew, ClockTask(own, found, corner, netlist, slew, tuple(loads), bias)))
+                    tasks.append(("clock", corner.name, name, slew, ClockTask(holding, found, corner, netlist, slew, tuple(loads), bias, rest)))
             for stimulus in stimuli(found):
                 for slew in slews:
-                    task = RowTask(own, found, corner, netlist, stimulus, slew, tuple(loads), others[name], bias)
+                    task = RowTask(holding, found, corner, netlist, stimulus, slew, tuple(loads), rest, bias)
                     tasks.append(("row", corner.name, name, (stimulus, slew), task))
             states = static_states(found)
-            task = StaticTask(own, found, corner, netlist, [vector for vector, _ in states], others[name], [held for _, held in states], bias)
+            task = StaticTask(holding, found, corner, netlist, [vector for vector, _ in states], rest, [held for _, held in states], bias)
             tasks.append(("static", corner.name, name, None, task))
     # a latch's searches are the longest tasks, so they start first
     tasks.sort(key=lambda task: task[0] != "trials")
@@ -1381,7 +1487,7 @@ def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS
                     pins.append(liberty.Pin(found.complements[output], "output", liberty.complement(cell.function[output])))
             area = cell.width(template) * template.height
             views.append(liberty.CellView(cell.name, area, pins, arcs, leakage, checks, latch_group(found)))
-        netlists = {shown(path) for cell in cells for path in (plans[cell.name][2], *others[cell.name])}
+        netlists = {shown(path) for path in sources.values()}
         source = "generated by tocml.characterise from " + ", ".join(sorted(netlists))
         source += f" at {corner.name} (mos_{corner.process}, res_{corner.res}, {corner.vdd:g} V, {corner.temp:g} C); do not edit"
         libraries[corner.name] = (
