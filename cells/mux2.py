@@ -21,8 +21,8 @@ def describe_gate(name, select, gates, inputs, function, draw, width=None, role=
     width = width or template["bias_point"]["stacked_pair_w"]
     fingers = round(width / 2.0)
 
-    def pair(role, drain, gate, source):
-        return Device(f"M{role}", "sg13_lv_nmos", (drain, gate, source, "VSS"), w=width, l=0.13, ng=fingers, role=role)
+    def pair(name, drain, gate, source):
+        return Device(f"M{name}", "sg13_lv_nmos", (drain, gate, source, "VSS"), w=width, l=0.13, ng=fingers, role=role)
 
     devices = [
         Device("MT", "sg13_lv_nmos", ("tail", "VBN", "VSS", "VSS"), w=4.0, l=0.5, ng=2, role="tail"),

@@ -173,6 +173,18 @@ def test_differs_from_template(name, changes, pattern):
     rejected(replaced(buffer(), name, **changes), pattern)
 
 
+@pytest.mark.parametrize(
+    "module, width, pattern",
+    [
+        ("and2", 12.0, r"pair device MS is W 12\.0 L 0\.13, the template's pair of the AND2 is W 8\.0"),
+        ("xor2", 8.0, r"pair device MS is W 8\.0 L 0\.13, the template's pair of a cell with two levels is W 12\.0"),
+        ("mux2", 8.0, r"pair device MS is W 8\.0 L 0\.13, the template's pair of a cell with two levels is W 12\.0"),
+    ],
+)
+def test_gate_pairs_held_to_template(module, width, pattern):
+    rejected(importlib.import_module(f"cells.{module}").describe(width), pattern)
+
+
 def test_tail_count():
     rejected(dataclasses.replace(buffer(), tails=2), r"1 tail devices for 2 tail units")
     rejected(replaced(buffer(), "MT", role=""), r"0 tail devices for 1 tail units")
