@@ -11,6 +11,7 @@ from tocml import template as template_module
 from tocml.cell import Cell, Pin
 from tocml.devices import Device
 
+NAME = "tocml_carry2_1"
 FUNCTION = {"W": "A1 & (B1 | B0)", "V": "A1 & (B1 | A0)"}
 MULTIPLEXERS = {"W": "B0", "V": "A0"}
 
@@ -47,8 +48,8 @@ def describe(width=None):
         devices += multiplexer(output, select, width, fingers)
     devices += [Device("TP", "ptap1", ("VSS", "VSS")), Device("TN", "ntap1", ("VDD", "VDD"))]
     return Cell(
-        name="tocml_carry2_1",
-        sites=floorplan(devices, template)["sites"],
+        name=NAME,
+        sites=floorplan(NAME, devices, template)["sites"],
         devices=devices,
         pins=[
             Pin("A1", "input", "A1_N"),
@@ -77,12 +78,12 @@ def names(output):
     return {role: f"M{output}{role}" for role in mux.ROLES}
 
 
-def floorplan(devices, template):
+def floorplan(cell, devices, template):
     """Left edges of Activ along the first multiplexer, the pitch of the second, and the cell's sites."""
     site = template.site_width
-    tail = next(device for device in devices if device.role == "tail")
-    pair = next(device for device in devices if device.role == "stacked")
-    plan = mux.floorplan(tail, pair, pair, site)
+    # look up both multiplexers here, so that a missing device is reported while the cell is described
+    first, *_ = [mux.by_role(cell, devices, names(output)) for output in MULTIPLEXERS]
+    plan = mux.floorplan(first["T"], first["S"], first["B"], site)
     end = plan.pop("end")
     plan["pitch"] = mux.sites(end + mux.GAP - mux.MARGIN, site) * site
     plan = {key: layout.snap(value) for key, value in plan.items()}
@@ -93,13 +94,12 @@ def floorplan(devices, template):
 def draw(cell, template):
     component = layout.new(cell.name)
     layout.frame(component, cell, template)
-    plan = floorplan(cell.devices, template)
-    devices = {device.name: device for device in cell.devices}
+    plan = floorplan(cell.name, cell.devices, template)
 
-    drawn = [
-        mux.draw(component, template, devices, names(output), plan, RUNS, index * plan["pitch"])
-        for index, output in enumerate(MULTIPLEXERS)
-    ]
+    drawn = []
+    for index, output in enumerate(MULTIPLEXERS):
+        roles = mux.by_role(cell.name, cell.devices, names(output))
+        drawn.append(mux.draw(component, template, roles, plan, RUNS, index * plan["pitch"]))
 
     # shared inputs: one Metal3 run each between the two multiplexers' gates
     first, second = (each.gates for each in drawn)

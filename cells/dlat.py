@@ -10,6 +10,8 @@ from tocml import template as template_module
 from tocml.cell import Cell, Pin
 from tocml.devices import Device
 
+NAME = "tocml_dlat_1"
+
 
 def describe(holding=None):
     template = template_module.load()
@@ -33,8 +35,8 @@ def describe(holding=None):
         Device("TN", "ntap1", ("VDD", "VDD")),
     ]
     return Cell(
-        name="tocml_dlat_1",
-        sites=floorplan(devices, template)["sites"],
+        name=NAME,
+        sites=floorplan(NAME, devices, template)["sites"],
         devices=devices,
         pins=[Pin("D", "input", "D_N"), Pin("CLK", "input", "CLK_N"), Pin("Q", "output", "Q_N")],
         function={"Q": "IQ"},
@@ -55,16 +57,15 @@ RUNS = {"D": 2.74, "Q_N": 3.16, "Q": 3.58, "D_N": 4.00}
 DATA_PIN = 3
 
 
-def floorplan(devices, template):
-    return mux.single(devices, NAMES, template)
+def floorplan(cell, devices, template):
+    return mux.single(cell, devices, NAMES, template)
 
 
 def draw(cell, template):
     component = layout.new(cell.name)
     layout.frame(component, cell, template)
-    plan = floorplan(cell.devices, template)
-    devices = {device.name: device for device in cell.devices}
-    drawn = mux.draw(component, template, devices, NAMES, plan, RUNS)
+    plan = floorplan(cell.name, cell.devices, template)
+    drawn = mux.draw(component, template, mux.by_role(cell.name, cell.devices, NAMES), plan, RUNS)
 
     # data pins over the clock strip, right of CLK_N
     for net, step in (("D", DATA_PIN), ("D_N", DATA_PIN + 1)):

@@ -19,12 +19,26 @@ def describe_gate(name, select, gates, inputs, function, draw, width=None, role=
     given, and `role` names the template item that they must equal."""
     template = template_module.load()
     width = width or template["bias_point"]["stacked_pair_w"]
+    devices = multiplexer(select, gates, width, role)
+    return Cell(
+        name=name,
+        sites=floorplan(name, devices, template)["sites"],
+        devices=devices,
+        pins=[Pin(pin, "input", f"{pin}_N") for pin in inputs] + [Pin("Y", "output", "Y_N")],
+        function=function,
+        tails=1,
+        load=buf.describe().load,
+        layout=draw,
+    )
+
+
+def multiplexer(select, gates, width, role):
     fingers = round(width / 2.0)
 
     def pair(name, drain, gate, source):
         return Device(f"M{name}", "sg13_lv_nmos", (drain, gate, source, "VSS"), w=width, l=0.13, ng=fingers, role=role)
 
-    devices = [
+    return [
         Device("MT", "sg13_lv_nmos", ("tail", "VBN", "VSS", "VSS"), w=4.0, l=0.5, ng=2, role="tail"),
         pair("S", "high", select, "tail"),
         pair("SN", "other", f"{select}_N", "tail"),
@@ -37,23 +51,13 @@ def describe_gate(name, select, gates, inputs, function, draw, width=None, role=
         Device("TP", "ptap1", ("VSS", "VSS")),
         Device("TN", "ntap1", ("VDD", "VDD")),
     ]
-    return Cell(
-        name=name,
-        sites=floorplan(devices, template)["sites"],
-        devices=devices,
-        pins=[Pin(pin, "input", f"{pin}_N") for pin in inputs] + [Pin("Y", "output", "Y_N")],
-        function=function,
-        tails=1,
-        load=buf.describe().load,
-        layout=draw,
-    )
 
 
 NAMES = {role: f"M{role}" for role in mux.ROLES}
 
 
-def floorplan(devices, template):
-    return mux.single(devices, NAMES, template)
+def floorplan(cell, devices, template):
+    return mux.single(cell, devices, NAMES, template)
 
 
 def draw_gate(cell, template, runs, pins):
@@ -62,14 +66,14 @@ def draw_gate(cell, template, runs, pins):
     of the select pair rides on its select pin instead."""
     component = layout.new(cell.name)
     layout.frame(component, cell, template)
-    plan = floorplan(cell.devices, template)
-    devices = {device.name: device for device in cell.devices}
-    drawn = mux.draw(component, template, devices, NAMES, plan, runs)
-    select = devices[NAMES["S"]].nets[1]
+    plan = floorplan(cell.name, cell.devices, template)
+    roles = mux.by_role(cell.name, cell.devices, NAMES)
+    drawn = mux.draw(component, template, roles, plan, runs)
+    select = roles["S"].nets[1]
     riding = {select: drawn.select_x, f"{select}_N": drawn.select_n_x}
 
     for net, y in runs.items():
-        reached = [x for role, x in drawn.contacts.items() if devices[NAMES[role]].nets[1] == net]
+        reached = [x for role, x in drawn.contacts.items() if roles[role].nets[1] == net]
         if not reached:
             raise ValueError(f"{cell.name}: the run of {net} reaches no gate")
         if net in riding:

@@ -6,7 +6,9 @@ import re
 import pytest
 
 import cells as descriptions
-from tocml import cdl, library
+import cells.carry2
+import cells.mux2
+from tocml import cdl, library, views
 from tocml.cell import Pin, validate
 from tocml.devices import TAPS, DescriptionError, Device, check
 from tocml.template import load
@@ -235,6 +237,55 @@ def test_not_a_device():
 
 def test_function_of_unknown_input():
     rejected(dataclasses.replace(buffer(), function={"Y": "B"}), r"B")
+
+
+# a multiplexer short of one device
+
+def without(monkeypatch, module, name):
+    described = module.multiplexer
+    monkeypatch.setattr(module, "multiplexer", lambda *args: [device for device in described(*args) if device.name != name])
+
+
+@pytest.mark.parametrize(
+    "module, name, cell",
+    [
+        (cells.carry2, "MWAN", "tocml_carry2_1"),
+        (cells.carry2, "MVT", "tocml_carry2_1"),
+        (cells.mux2, "MAN", "tocml_mux2_1"),
+        (cells.mux2, "MB", "tocml_mux2_1"),
+    ],
+)
+def test_multiplexer_missing_device(monkeypatch, module, name, cell):
+    without(monkeypatch, module, name)
+    source = module.__name__.replace(".", "/")
+    with pytest.raises(DescriptionError, match=rf"^{source}\.py: {cell}: the multiplexer has no device {name}$"):
+        library.cells(TEMPLATE, modules=(module.__name__.split(".")[1],))
+
+
+def test_views_name_missing_device(monkeypatch, tmp_path, capsys):
+    without(monkeypatch, cells.carry2, "MWAN")
+    assert views.main(["--build", str(tmp_path), "--views", str(tmp_path / "views")]) == 1
+    printed = capsys.readouterr()
+
+    assert printed.err.splitlines() == ["views: cells/carry2.py: tocml_carry2_1: the multiplexer has no device MWAN"]
+    assert printed.out == ""
+    assert not any(tmp_path.iterdir())
+
+
+def test_views_name_device_removed_after_description(monkeypatch, tmp_path, capsys):
+    described = cells.carry2.describe
+
+    def broken():
+        cell = described()
+        return dataclasses.replace(cell, devices=[device for device in cell.devices if device.name != "MWAN"])
+
+    monkeypatch.setattr(cells.carry2, "describe", broken)
+    assert views.main(["--build", str(tmp_path), "--views", str(tmp_path / "views"), "tocml_carry2_1"]) == 1
+    printed = capsys.readouterr()
+
+    assert printed.err.splitlines() == ["views: cells/carry2.py: tocml_carry2_1: the multiplexer has no device MWAN"]
+    assert printed.out == ""
+    assert not (tmp_path / "gds").exists()
 
 
 # CDL of the buffer

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 from cells import buf
 from tocml import layout
+from tocml.devices import DescriptionError
 
 ROLES = ("T", "S", "SN", "AN", "A", "BN", "B")
 
@@ -38,6 +39,15 @@ class Drawn:
     contacts: dict
     select_x: float
     select_n_x: float
+
+
+def by_role(cell, devices, names):
+    """The device of each role in ROLES, found by the name that names gives it."""
+    named = {device.name: device for device in devices}
+    missing = [names[role] for role in ROLES if names[role] not in named]
+    if missing:
+        raise DescriptionError(f"{cell}: the multiplexer has no device {', '.join(missing)}")
+    return {role: named[names[role]] for role in ROLES}
 
 
 def sites(x, site):
@@ -78,12 +88,12 @@ def floorplan(tail, pair, other, site, margin=MARGIN):
 SINGLE_MARGIN = 0.19
 
 
-def single(devices, names, template):
+def single(cell, devices, names, template):
     """Left edges of Activ of the tail and the three strips of a cell of one multiplexer, and its sites;
     names gives the device of each role."""
     site = template.site_width
-    named = {device.name: device for device in devices}
-    plan = floorplan(named[names["T"]], named[names["S"]], named[names["B"]], site, SINGLE_MARGIN)
+    found = by_role(cell, devices, names)
+    plan = floorplan(found["T"], found["S"], found["B"], site, SINGLE_MARGIN)
     end = plan.pop("end")
     plan = {key: layout.snap(value) for key, value in plan.items()}
     plan["sites"] = sites(end + MARGIN, site)
@@ -136,17 +146,16 @@ def run(component, y, x0, x1):
     layout.rect(component, "Metal3", min(x0, x1) - 0.145, y - 0.1, max(x0, x1) + 0.145, y + 0.1)
 
 
-def draw(component, template, devices, names, plan, runs, shift=0.0):
+def draw(component, template, roles, plan, runs, shift=0.0):
     """One multiplexer, shifted right by shift.
 
-    names gives the device of each role in ROLES. Each data gate gets a contact on the track
+    roles gives the device of each role in ROLES. Each data gate gets a contact on the track
     nearest its bar's middle and a stub up or down to the Metal3 level that runs gives for its net.
     """
     track = template.track_x
     pitch = template["tracks"]["pitch_x"]
     offset = template["tracks"]["offset_x"]
     bar_mid = (buf.BAR_BOTTOM + buf.BAR_TOP) / 2
-    roles = {role: devices[names[role]] for role in ROLES}
     n = roles["S"].ng
     m = roles["B"].ng
     output, complement = roles["AN"].nets[0], roles["A"].nets[0]
@@ -190,7 +199,7 @@ def draw(component, template, devices, names, plan, runs, shift=0.0):
     output_track = math.ceil((high[n - 1] - offset) / pitch - 1e-6)
     output_x, complement_x = track(output_track), track(output_track + 1)
     if output_x > high[n + 1] - 0.41:
-        raise ValueError(f"{output}: no track for the output pin between {names['AN']}'s and {names['A']}'s drains")
+        raise ValueError(f"{output}: no track for the output pin between {roles['AN'].name}'s and {roles['A'].name}'s drains")
 
     # drains: the output from AN and BN on the middle level, the complement from A and B above it
     bus(component, MIDDLE, high[1:n:2] + other[1:m:2])
@@ -225,7 +234,7 @@ def draw(component, template, devices, names, plan, runs, shift=0.0):
         left, right = fingers_of[role][0][0], fingers_of[role][-1][1]
         index = round(((left + right) / 2 - offset) / pitch)
         if index in taken:
-            raise ValueError(f"{output}: the contact of {names[role]} falls on an output pin's track")
+            raise ValueError(f"{output}: the contact of {roles[role].name} falls on an output pin's track")
         taken.add(index)
         x = track(index)
         layout.rect(component, "GatPoly", min(left, x - 0.15), buf.BAR_BOTTOM, max(right, x + 0.15), buf.BAR_TOP)
