@@ -421,3 +421,200 @@ def test_a_cmos_low_level_under_the_rail_is_read(case):
     edit(case / "run/spec/swing/tt_temp_25/run.log", "cml2cmos_low_v = 7.0639670000e-08", "cml2cmos_low_v = -2.0e-09")
 
     assert gather(case, CELLS + LINE)["converted"]["tocml_cml2cmos_1"]["rails"]["tt"] == pytest.approx(1.2 + 2e-9)
+
+
+# loads and power
+
+LOADS = CELLS + LINE + ["tocml_tie_1", "tocml_xor2_1"]
+
+
+def test_loads_and_power_hold_their_figures(case):
+    loads = gather(case, LOADS)["loads"]
+
+    assert list(loads) == ["tocml_buf_1", "tocml_tie_1", "tocml_xor2_1", "tocml_drv_1", "tocml_term_1",
+                           "tocml_cmos2cml_1", "tocml_cml2cmos_1", "tocml_bias_1"]
+    assert loads["tocml_buf_1"]["input"] == {"tt": 16.4252, "ss": 15.2143}
+    assert loads["tocml_buf_1"]["max"] == {"tt": 160.0, "ss": 160.0}
+    # the largest state, not the cell_leakage_power of 146676 nW
+    assert loads["tocml_buf_1"]["static"] == pytest.approx({"tt": 146.700, "ss": 107.027})
+    assert loads["tocml_xor2_1"]["input"] == {"tt": 33.6676, "ss": 32.6812}
+    assert loads["tocml_xor2_1"]["static"] == pytest.approx({"tt": 145.700, "ss": 106.045})
+    assert loads["tocml_cml2cmos_1"]["input"] == {"tt": 26.1228, "ss": 23.9014}
+    assert loads["tocml_cml2cmos_1"]["static"] == pytest.approx({"tt": 139.823, "ss": 98.3982})
+    assert loads["tocml_tie_1"]["input"] == {"tt": None, "ss": None}
+    assert loads["tocml_tie_1"]["static"] == pytest.approx({"tt": 146.587, "ss": 106.939})
+    assert loads["tocml_bias_1"]["static"] == pytest.approx({"tt": 240.0 * 1.2, "ss": 220.0 * 1.08})
+    assert loads["tocml_term_1"]["static"] == pytest.approx({"tt": 121.95810252 * 1.2, "ss": 98.886087067 * 1.08})
+    assert loads["tocml_term_1"]["max"] == {"tt": None, "ss": None}
+
+
+def test_page_holds_the_table_of_loads_and_power(case):
+    text = datasheet.page(gather(case, LOADS))
+    heading, *rows = datasheet.tables(text)[-1]
+    found = {row[0]: dict(zip(heading, row)) for row in rows}
+
+    assert heading == ["Cell", "Input capacitance, fF", "Max capacitance, fF", "Static power, uW"]
+    assert found["``tocml_buf_1``"] == {"Cell": "``tocml_buf_1``", "Input capacitance, fF": "16.43 / 15.21",
+                                        "Max capacitance, fF": "160.0 / 160.0", "Static power, uW": "146.7 / 107.0"}
+    assert found["``tocml_tie_1``"]["Input capacitance, fF"] == "none"
+    assert found["``tocml_bias_1``"]["Max capacitance, fF"] == "none"
+    assert found["``tocml_bias_1``"]["Static power, uW"] == "288.0 / 237.6"
+    assert found["``tocml_term_1``"]["Static power, uW"] == "146.3 / 106.8"
+    assert "largest leakage power" in text and "line bench" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      capacitance : 16.3333;\n", "", "pin A_N of tocml_buf_1 has no capacitance"),
+    ("      capacitance : 16.3333;\n", "      capacitance : 0;\n", "capacitance of tocml_buf_1 pin A_N"),
+    ("      capacitance : 16.3333;\n", "      capacitance : big;\n", "capacitance of tocml_buf_1 pin A_N"),
+    ("    pin (A_N) {\n      direction : input;\n      capacitance : 16.3333;\n    }\n", "", "0 pins A_N"),
+    ("      max_capacitance : 40;\n", "", "pin Y_N of tocml_buf_1 has no max_capacitance"),
+])
+def test_a_pin_without_its_capacitance_fails(case, old, new, message):
+    edit(case / "views" / "lib" / "tocml_tt.lib", old, new)
+    sign(case)
+
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        gather(case)
+
+
+def test_an_output_of_the_tie_without_a_load_limit_fails(case):
+    text = (case / "views" / "lib" / "tocml_ss.lib").read_text()
+    start = text.index("  cell (tocml_tie_1)")
+    at = text.index("      max_capacitance : 160;\n", start)
+    (case / "views" / "lib" / "tocml_ss.lib").write_text(text[:at] + text[at + len("      max_capacitance : 160;\n"):])
+    sign(case)
+
+    with pytest.raises(datasheet.DatasheetError, match="pin Y of tocml_tie_1 has no max_capacitance"):
+        gather(case, CELLS + ["tocml_tie_1"])
+
+
+PINS = """library (tocml_tt) {{
+  capacitive_load_unit (1, {unit});
+  leakage_power_unit : "1nW";
+  cell (tocml_and2_1) {{
+{groups}
+  }}
+}}
+"""
+
+
+def pin_group(name, direction, attribute, value):
+    return f"    pin ({name}) {{\n      direction : {direction};\n      {attribute} : {value};\n    }}"
+
+
+@pytest.mark.parametrize("largest", ["A", "B_N"])
+@pytest.mark.parametrize("written", [["A", "A_N", "B", "B_N"], ["B_N", "B", "A_N", "A"]])
+@pytest.mark.parametrize("described", [["A", "A_N", "B", "B_N"], ["B_N", "B", "A_N", "A"]])
+def test_the_largest_of_unequal_input_capacitances_is_picked(largest, written, described):
+    values = {"A": 17.7, "A_N": 16.4, "B": 31.5, "B_N": 36.0}
+    if largest == "A":
+        values["A"], values["B_N"] = values["B_N"], values["A"]
+    text = PINS.format(unit="ff", groups="\n".join(pin_group(name, "input", "capacitance", values[name]) for name in written))
+    tree = liberty.parse_text(text, "pins")
+
+    assert datasheet.largest_pin_figure(tree, "tocml_and2_1", described, "capacitance", "pins") == 36.0
+
+
+@pytest.mark.parametrize("values", [(40, 160), (160, 40)])
+def test_the_largest_max_capacitance_is_picked_and_follows_the_unit(values):
+    groups = "\n".join(pin_group(name, "output", "max_capacitance", value) for name, value in zip(("Y", "Y_N"), values))
+    tree = liberty.parse_text(PINS.format(unit="ff", groups=groups), "pins")
+    in_pf = liberty.parse_text(PINS.format(unit="pf", groups=groups), "pins")
+
+    assert datasheet.largest_pin_figure(tree, "tocml_and2_1", ["Y", "Y_N"], "max_capacitance", "pins") == 160.0
+    assert datasheet.largest_pin_figure(in_pf, "tocml_and2_1", ["Y", "Y_N"], "max_capacitance", "pins") == 160000.0
+
+
+def state(when, value):
+    return f'    leakage_power () {{\n      when : "{when}";\n      value : {value};\n    }}'
+
+
+@pytest.mark.parametrize("values", [(144248, 144300, 144100), (144300, 144100, 144248), (144100, 144248, 144300)])
+def test_the_largest_leakage_state_is_picked(values):
+    groups = "    cell_leakage_power : 144216;\n" + "\n".join(state(when, value) for when, value in zip(("!B", "A & B", "!A & B"), values))
+    tree = liberty.parse_text(PINS.format(unit="ff", groups=groups), "pins")
+
+    assert datasheet.leakage(tree, "tocml_and2_1", "pins") == pytest.approx(144.3)
+
+
+@pytest.mark.parametrize("groups, message", [
+    ("", "no leakage power"),
+    ("    leakage_power () {\n      when : \"A\";\n    }", "not a number"),
+    (state("A", 0), "not a positive number"),
+    (state("A & PDN", 144248), "names PDN"),
+    (state("A", 144248).replace("value : 144248", "value : lots"), "not a number"),
+])
+def test_a_missing_or_garbled_leakage_fails(groups, message):
+    tree = liberty.parse_text(PINS.format(unit="ff", groups=groups or "    area : 1;"), "pins")
+
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.leakage(tree, "tocml_and2_1", "pins")
+
+
+def test_a_leakage_without_its_unit_fails():
+    text = PINS.format(unit="ff", groups=state("A", 144248)).replace('  leakage_power_unit : "1nW";\n', "")
+
+    with pytest.raises(datasheet.DatasheetError, match="leakage_power_unit"):
+        datasheet.leakage(liberty.parse_text(text, "pins"), "tocml_and2_1", "pins")
+
+
+def test_leakage_states_need_no_cell_leakage_power(case):
+    edit(case / "views" / "lib" / "tocml_tt.lib", "    cell_leakage_power : 146676;\n", "")
+    sign(case)
+
+    assert gather(case)["loads"]["tocml_buf_1"]["static"]["tt"] == pytest.approx(146.7)
+
+
+@pytest.mark.parametrize("path, old, new, cells, message", [
+    ("views/lib/tocml_ss.lib", "      when : \"A\";\n      value : 107027;\n", "      when : \"A\";\n", CELLS,
+     "leakage power of tocml_buf_1 when A"),
+    ("views/lib/tocml_tt.lib", "    cell_leakage_power : 146587;\n", "", CELLS + ["tocml_tie_1"], "tocml_tie_1 no leakage power"),
+    ("run/spec/swing/ss_temp_125/run.log", "bias_ua = 2.2000000000e+02\n", "", CELLS, "bias_ua"),
+    ("run/spec/line/ss_temp_125/run.log", "tail_ua = 9.8886087067e+01\n", "", CELLS + ["tocml_term_1"], "tail_ua"),
+    ("run/spec/line/tt_temp_25/run.log", "tail_ua = 1.2195810252e+02", "tail_ua = 0", CELLS + ["tocml_term_1"], "tail_ua"),
+])
+def test_a_missing_static_power_fails(case, path, old, new, cells, message):
+    edit(case / path, old, new)
+    sign(case)
+
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        gather(case, cells)
+
+
+@pytest.mark.parametrize("old, new, cell, past", [
+    ("capacitance : 16.4252;", "capacitance : 16.60;", "tocml_buf_1", True),
+    ("capacitance : 16.4252;", "capacitance : 16.58;", "tocml_buf_1", False),
+    ("value : 146700;", "value : 148300;", "tocml_buf_1", True),
+    ("value : 146700;", "value : 148100;", "tocml_buf_1", False),
+    ("cell_leakage_power : 146587;", "cell_leakage_power : 145000;", "tocml_tie_1", True),
+    ("cell_leakage_power : 146587;", "cell_leakage_power : 145200;", "tocml_tie_1", False),
+])
+def test_a_load_or_power_figure_just_past_one_percent_differs(case, old, new, cell, past):
+    committed = datasheet.page(gather(case, LOADS))
+    edit(case / "views" / "lib" / "tocml_tt.lib", old, new)
+    sign(case)
+    found = datasheet.differences(committed, datasheet.page(gather(case, LOADS)))
+
+    assert bool(found) == past
+    if past:
+        assert len(found) == 1 and cell in found[0]
+
+
+def test_a_committed_page_without_loads_and_power_differs(case):
+    text = datasheet.page(gather(case, LOADS))
+
+    assert datasheet.differences(text[:text.index("Loads and power")], text)
+
+
+def test_the_command_fails_against_a_page_with_another_static_power(case, tmp_path, capsys):
+    out, committed = tmp_path / "page.rst", tmp_path / "committed.rst"
+    arguments = ["--run", str(case / "run"), "--root", str(case), "--cells", *LOADS, "--out", str(out)]
+    assert datasheet.main(arguments) == 0
+    text = out.read_text()
+    at = text.index("Loads and power")
+    committed.write_text(text[:at] + text[at:].replace("146.7 / 107.0", "144.0 / 107.0", 1))
+
+    assert datasheet.main(arguments + ["--against", str(out)]) == 0
+    assert datasheet.main(arguments + ["--against", str(committed)]) == 1
+    assert "``tocml_buf_1``, Static power, uW: 146.7, the committed page 144 " in capsys.readouterr().out

@@ -262,12 +262,70 @@ def femtofarads(tree, path):
         raise DatasheetError(f"{path} has no capacitive_load_unit in ff or pf") from error
 
 
-def worst_delay(tree, cell, path):
-    """(delay in ps, slew in ps, load in fF) of the greatest middle entry of any cell_rise or cell_fall table
-    of the cell."""
+def microwatts(tree, path):
+    unit = re.fullmatch(r"\s*(1|10|100)\s*(pW|nW|uW|mW)\s*", tree.attributes.get("leakage_power_unit", ""))
+    if not unit:
+        raise DatasheetError(f"{path} has no leakage_power_unit of 1, 10 or 100 pW, nW, uW or mW")
+    return int(unit.group(1)) * {"pW": 1e-6, "nW": 1e-3, "uW": 1.0, "mW": 1e3}[unit.group(2)]
+
+
+def liberty_cell(tree, cell, path):
     group = tree.first("cell", cell)
     if group is None:
         raise DatasheetError(f"{path} has no cell {cell}")
+    return group
+
+
+def number(value, what):
+    try:
+        return float(value)
+    except (TypeError, ValueError) as error:
+        raise DatasheetError(f"{what} is {value!r}, not a number") from error
+
+
+def largest_pin_figure(tree, cell, pins, attribute, path):
+    """The largest value of attribute, a capacitance, over the named pins of the cell, in fF."""
+    group = liberty_cell(tree, cell, path)
+    if not pins:
+        raise DatasheetError(f"{cell} has no pins to read {attribute} from")
+    scale = femtofarads(tree, path)
+    found = []
+    for name in pins:
+        matches = [pin for pin in group.all("pin") if name in pin.names]
+        if len(matches) != 1:
+            raise DatasheetError(f"{path} gives {cell} {len(matches)} pins {name}, not one")
+        if attribute not in matches[0].attributes:
+            raise DatasheetError(f"{path}: pin {name} of {cell} has no {attribute}")
+        what = f"the {attribute} of {cell} pin {name} in {path}"
+        found.append(figure(scale * number(matches[0].attributes[attribute], what), what))
+    return max(found)
+
+
+def leakage(tree, cell, path):
+    """The largest leakage power of the cell's states in uW, or its cell_leakage_power where it gives no state."""
+    group = liberty_cell(tree, cell, path)
+    scale = microwatts(tree, path)
+    states = group.all("leakage_power")
+    found = []
+    for state in states:
+        when = state.attributes.get("when", "")
+        # every figure of the page is with PDN high, and a state that names PDN may be the power-down one
+        if "PDN" in re.findall(r"\w+", when):
+            raise DatasheetError(f"{path}: a leakage state of {cell} names PDN ({when!r})")
+        what = f"the leakage power of {cell} when {when or 'always'} in {path}"
+        found.append(figure(scale * number(state.attributes.get("value"), what), what))
+    if not states:
+        if "cell_leakage_power" not in group.attributes:
+            raise DatasheetError(f"{path} gives {cell} no leakage power")
+        what = f"the cell_leakage_power of {cell} in {path}"
+        found.append(figure(scale * number(group.attributes["cell_leakage_power"], what), what))
+    return max(found)
+
+
+def worst_delay(tree, cell, path):
+    """(delay in ps, slew in ps, load in fF) of the greatest middle entry of any cell_rise or cell_fall table
+    of the cell."""
+    group = liberty_cell(tree, cell, path)
     scale, farads = picoseconds(tree, path), femtofarads(tree, path)
     found = []
     for pin in group.all("pin"):
@@ -353,10 +411,11 @@ def bias_figures(report, run, values, lef_folder, conditions, root=ROOT):
     if loads[largest] != wanted:
         raise DatasheetError(f"the bias rows at {largest} tails miss {sorted(wanted - loads[largest])}")
     found = {"area": lef_area(report, Path(lef_folder) / f"{BIAS}.lef", BIAS, root), "tails": largest,
-             "current": {}, "wake": {}, "standby": {}, "standby_tails": {}}
+             "current": {}, "wake": {}, "standby": {}, "standby_tails": {}, "static": {}}
     for corner, (vdd, temp) in conditions.items():
         _, folder = point(corner, temp)
         found["current"][corner] = printed(run / "spec" / "swing" / folder / "run.log", ["bias_ua"])["bias_ua"]
+        found["static"][corner] = figure(vdd * found["current"][corner], f"the static power of {BIAS} at {corner}")
         found["wake"][corner] = spec_value(values, "bias_wake", f"{corner} tails={largest}", "ns")
         found["standby"][corner] = spec_value(values, "standby_bias", f"{corner} temp={HOT}", "nA")
         found["standby_tails"][corner] = spec_value(values, "standby_bias_tails", f"{corner} temp={HOT}", "uA")
@@ -386,12 +445,30 @@ def termination_ohm(cell):
     return figure(cell.load, f"the load of {cell.name}"), pair
 
 
-def termination_figures(report, values, lef_folder, conditions, root=ROOT):
+def termination_figures(report, run, values, lef_folder, conditions, root=ROOT):
     ohm, pair = termination_ohm(library.get(TERMINATION))
     found = {"area": lef_area(report, Path(lef_folder) / f"{TERMINATION}.lef", TERMINATION, root), "ohm": ohm,
-             "pair": pair, "standby": {}}
-    for corner in conditions:
+             "pair": pair, "standby": {}, "static": {}}
+    for corner, (vdd, temp) in conditions.items():
         found["standby"][corner] = spec_value(values, LINE_STANDBY, f"{corner} temp={HOT}", "nA")
+        # the driver has open drains, so its whole tail current enters from VDD through the termination
+        _, folder = point(corner, temp)
+        tail = printed(run / "spec" / "line" / folder / "run.log", ["tail_ua"])["tail_ua"]
+        found["static"][corner] = figure(vdd * tail, f"the static power of {TERMINATION} at {corner}")
+    return found
+
+
+def load_figures(cell, trees, conditions):
+    """The largest input capacitance and max_capacitance in fF and the static power in uW of a cell with a
+    Liberty view at each corner. A cell without inputs has no input capacitance (None)."""
+    inputs = [name for pin in cell.inputs for name in (pin.name, pin.complement) if name]
+    outputs = [name for pin in cell.outputs for name in (pin.name, pin.complement) if name]
+    found = {"input": {}, "max": {}, "static": {}}
+    for corner in conditions:
+        path, tree = trees[corner]
+        found["input"][corner] = largest_pin_figure(tree, cell.name, inputs, "capacitance", path) if inputs else None
+        found["max"][corner] = largest_pin_figure(tree, cell.name, outputs, "max_capacitance", path)
+        found["static"][corner] = leakage(tree, cell.name, path)
     return found
 
 
@@ -433,8 +510,9 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
     report = load_report(run / "report.json")
     values = load_values(run / "spec" / "values.csv")
     conditions = corners(limits)
-    names = [cell.name for cell in library.cells() if cell.kind not in ("tap", "fill")] if cells is None else cells
-    known = [row.cell for row in ROWS] + [BIAS, DRIVER, TERMINATION] + [row.cell for row in CONVERTERS]
+    described = {cell.name: cell for cell in library.cells()}
+    names = [name for name, cell in described.items() if cell.kind not in ("tap", "fill")] if cells is None else cells
+    known = [row.cell for row in ROWS] + [DRIVER, TERMINATION] + [row.cell for row in CONVERTERS] + [BIAS]
     strange = [name for name in names if name not in known]
     if strange:
         raise DatasheetError(f"the datasheet has no row for {', '.join(strange)}")
@@ -443,7 +521,7 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
     trees = libraries(report, lib, root)
     areas = liberty_areas(trees)
     stamp = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-    return {
+    found = {
         "run": f"signoff {report['version']}, SIGNOFF {report['verdict']}, report.json of {stamp:%Y-%m-%d %H:%M} UTC, "
                f"commit {revision()}",
         "conditions": conditions,
@@ -452,10 +530,21 @@ def gather(run=RUN, lib=LIB, lef=LEF, limits=LIMITS, root=ROOT, cells=None):
         "kit": {row.cell: kit_figures(row, run, conditions) for row in rows if row.pair},
         "bias": bias_figures(report, run, values, lef, conditions, root) if BIAS in names else None,
         "driver": driver_figures(run, values, areas, conditions) if DRIVER in names else None,
-        "termination": termination_figures(report, values, lef, conditions, root) if TERMINATION in names else None,
+        "termination": termination_figures(report, run, values, lef, conditions, root) if TERMINATION in names else None,
         "converters": converters,
         "converted": {row.cell: converter_figures(row, run, values, areas, trees, conditions) for row in converters},
+        "loads": {},
     }
+
+    # the bias cell and the termination have no Liberty view
+    for name in (name for name in known if name in names):
+        if name in (BIAS, TERMINATION):
+            own = found["bias"] if name == BIAS else found["termination"]
+            found["loads"][name] = {"input": dict.fromkeys(conditions), "max": dict.fromkeys(conditions),
+                                    "static": own["static"]}
+        else:
+            found["loads"][name] = load_figures(described[name], trees, conditions)
+    return found
 
 
 # the page
@@ -495,7 +584,9 @@ def page(found):
         "extracted cells, and the areas are those of the committed Liberty (the LEF for the bias cell and the "
         "termination) that it read. "
         f"Each is given as tt / ss, at {conditions}, except standby, which is given at {HOT} C at both corners, "
-        "where it is highest. CML inputs are driven between VDD - 0.25 V and VDD.",
+        "where it is highest. CML inputs are driven between VDD - 0.25 V and VDD. Input capacitances, load "
+        "limits and static power come from the same Liberty where a cell has one, and the static power is the "
+        "largest leakage power over the cell's input states, with PDN high.",
         "",
         "Cells",
         "-----",
@@ -559,7 +650,38 @@ def page(found):
             "its final value.",
             "",
         ]
+    lines += loads_and_power(found)
     return "\n".join(lines)
+
+
+def both_or_none(values):
+    return "none" if any(value is None for value in values.values()) else both(values)
+
+
+def loads_and_power(found):
+    if not found["loads"]:
+        return []
+    rows = [[f"``{cell}``", both_or_none(figures["input"]), both_or_none(figures["max"]), both(figures["static"])]
+            for cell, figures in found["loads"].items()]
+    lines = ["Loads and power", "---------------", ""]
+    lines += table(["Cell", "Input capacitance, fF", "Max capacitance, fF", "Static power, uW"], rows, (22, 26, 26, 26))
+    text = [
+        "The input capacitance is the largest ``capacitance`` of the cell's input pins and the max capacitance the "
+        "largest ``max_capacitance`` of its outputs, both from the Liberty of each corner. The static power of a cell "
+        "with a Liberty view is the largest ``leakage_power`` over its states there, or its ``cell_leakage_power`` "
+        "where it gives no state, as for the tie, which has no input."]
+    if BIAS in found["loads"]:
+        text.append("The bias cell's static power is its supply current in the swing deck times VDD.")
+    if TERMINATION in found["loads"]:
+        text.append(
+            "The termination's static power is the driver's tail current in the line bench times VDD, because the "
+            "driver's open drains draw that current from VDD through the termination. The driver's Liberty is "
+            "characterised with a termination on its outputs, so its own figure holds the same current, and a driver "
+            "with its termination draws the driver's figure, not the sum of both.")
+    if BIAS in found["loads"] or TERMINATION in found["loads"]:
+        text.append("The bias cell and the termination have no Liberty view, and the datasheet gives no capacitance "
+                    "for either.")
+    return lines + [" ".join(text), ""]
 
 
 def line_and_converters(found):

@@ -1,6 +1,7 @@
-/* written for the datasheet tests: the cells' areas and the converters' delay tables */
+/* written for the datasheet tests: the cells' areas, pin capacitances, leakage and the converters' delay tables */
 library (tocml_ss) {
   time_unit : "1ns";
+  leakage_power_unit : "1nW";
   capacitive_load_unit (1, ff);
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
@@ -10,20 +11,163 @@ library (tocml_ss) {
   }
   cell (tocml_buf_1) {
     area : 61.6896;
-  }
-  cell (tocml_xor2_1) {
-    area : 174.182;
-  }
-  cell (tocml_drv_1) {
-    area : 61.6896;
-  }
-  cell (tocml_cmos2cml_1) {
-    area : 90.7200;
+    cell_leakage_power : 107027;
+    leakage_power () {
+      when : "!A";
+      value : 107027;
+    }
+    leakage_power () {
+      when : "A";
+      value : 107027;
+    }
     pin (A) {
+      direction : input;
+      capacitance : 15.2143;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 15.131;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
       direction : input;
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_tie_1) {
+    area : 61.6896;
+    cell_leakage_power : 106939;
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_xor2_1) {
+    area : 174.182;
+    cell_leakage_power : 106034;
+    leakage_power () {
+      when : "!A & !B";
+      value : 106045;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 106000;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 106045;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 106045;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 32.6812;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 32.1715;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 19.9342;
+    }
+    pin (B_N) {
+      direction : input;
+      capacitance : 19.9924;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_drv_1) {
+    area : 61.6896;
+    cell_leakage_power : 107027;
+    leakage_power () {
+      when : "!A";
+      value : 107027;
+    }
+    leakage_power () {
+      when : "A";
+      value : 107027;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 15.1972;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 15.123;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_cmos2cml_1) {
+    area : 90.7200;
+    leakage_power () {
+      when : "!A";
+      value : 106940;
+    }
+    leakage_power () {
+      when : "A";
+      value : 106939;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 3.66578;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
       function : "A";
       timing () {
         related_pin : "A";
@@ -46,6 +190,7 @@ library (tocml_ss) {
     }
     pin (Y_N) {
       direction : output;
+      max_capacitance : 160;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -69,14 +214,31 @@ library (tocml_ss) {
   }
   cell (tocml_cml2cmos_1) {
     area : 87.0912;
+    leakage_power () {
+      when : "!A";
+      value : 98398.2;
+    }
+    leakage_power () {
+      when : "A";
+      value : 98390;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
     pin (A) {
       direction : input;
+      capacitance : 11.4174;
     }
     pin (A_N) {
       direction : input;
+      capacitance : 23.9014;
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 160;
       function : "A";
       timing () {
         related_pin : "A";

@@ -1,6 +1,7 @@
-/* written for the datasheet tests: the cells' areas and the converters' delay tables */
+/* written for the datasheet tests: the cells' areas, pin capacitances, leakage and the converters' delay tables */
 library (tocml_tt) {
   time_unit : "1ns";
+  leakage_power_unit : "1nW";
   capacitive_load_unit (1, ff);
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
@@ -10,20 +11,163 @@ library (tocml_tt) {
   }
   cell (tocml_buf_1) {
     area : 61.6896;
-  }
-  cell (tocml_xor2_1) {
-    area : 174.182;
-  }
-  cell (tocml_drv_1) {
-    area : 61.6896;
-  }
-  cell (tocml_cmos2cml_1) {
-    area : 90.7200;
+    cell_leakage_power : 146676;
+    leakage_power () {
+      when : "!A";
+      value : 146653;
+    }
+    leakage_power () {
+      when : "A";
+      value : 146700;
+    }
     pin (A) {
+      direction : input;
+      capacitance : 16.4252;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 16.3333;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
       direction : input;
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 40;
+    }
+  }
+  cell (tocml_tie_1) {
+    area : 61.6896;
+    cell_leakage_power : 146587;
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_xor2_1) {
+    area : 174.182;
+    cell_leakage_power : 145646;
+    leakage_power () {
+      when : "!A & !B";
+      value : 145600;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 145633;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 145700;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 145650;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 33.6676;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 33.155;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 20.9758;
+    }
+    pin (B_N) {
+      direction : input;
+      capacitance : 21.0322;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_drv_1) {
+    area : 61.6896;
+    cell_leakage_power : 146653;
+    leakage_power () {
+      when : "!A";
+      value : 146653;
+    }
+    leakage_power () {
+      when : "A";
+      value : 146653;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 16.4089;
+    }
+    pin (A_N) {
+      direction : input;
+      capacitance : 16.327;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
+    }
+    pin (Y_N) {
+      direction : output;
+      max_capacitance : 160;
+    }
+  }
+  cell (tocml_cmos2cml_1) {
+    area : 90.7200;
+    leakage_power () {
+      when : "!A";
+      value : 146587;
+    }
+    leakage_power () {
+      when : "A";
+      value : 146590;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 3.79754;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 160;
       function : "A";
       timing () {
         related_pin : "A";
@@ -46,6 +190,7 @@ library (tocml_tt) {
     }
     pin (Y_N) {
       direction : output;
+      max_capacitance : 160;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -69,14 +214,31 @@ library (tocml_tt) {
   }
   cell (tocml_cml2cmos_1) {
     area : 87.0912;
+    leakage_power () {
+      when : "!A";
+      value : 139823;
+    }
+    leakage_power () {
+      when : "A";
+      value : 139800;
+    }
+    pin (VBN) {
+      direction : input;
+    }
+    pin (PDN) {
+      direction : input;
+    }
     pin (A) {
       direction : input;
+      capacitance : 11.9069;
     }
     pin (A_N) {
       direction : input;
+      capacitance : 26.1228;
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 160;
       function : "A";
       timing () {
         related_pin : "A";
