@@ -883,6 +883,8 @@ Datasheet
 
 The line driver, the termination and the two converters have a table of their own. The driver's tail current and line delay come from the line bench's log (``spec/line/``) and its far-end differential swing is twice ``swing_line``. The termination's value is the load of its description, and its standby current (``standby_term``) also carries the driver's tail. The converters' currents and the CML-to-CMOS converter's output levels come from the swing deck. A converter's delay at each corner is the greatest entry at the middle slew and load (60 ps and 10 fF) of any ``cell_rise`` or ``cell_fall`` table of the cell in that corner's Liberty.
 
+The last table, Loads and power, gives every cell's largest input capacitance and largest ``max_capacitance`` at both corners from the Liberty, and its static power with PDN high, which is the largest ``leakage_power`` of its states in the Liberty (``cell_leakage_power`` for the tie, which has no state). The bias cell and the termination have no Liberty view, so they give no capacitance, and their static power is VDD times the bias cell's supply current in the swing deck and the driver's tail current in the line bench, which enters through the termination.
+
 The script refuses a run that left a check out or did not end with SIGNOFF PASS or OPEN, a Liberty or LEF other than the file that the run read, a cell of the library without a row in ``tocml/datasheet.py``, a delay table with no middle entry, and any figure that is missing, printed more than once, not a number or not positive. After ``signoff run``, ``make signoff`` writes the page again into ``build/datasheet.rst`` and compares its tables with those of the committed page. It fails where a figure differs from the committed one by more than 1 % or where any other text of a table differs. A change that moves a figure therefore needs the page written again after a whole run and committed with the change. Figures are given to four significant digits, so rounding takes at most 0.05 % of the 1 %.
 
 The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 1 ps in the buffer chain, which moved the swing at the highest passing rate by less than 0.04 mV. The AND2 and the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S with A1 = 1 and A0 = 0, so that these chains pass the signal through the lower pairs alone. Each is bisected between 0.3 and 1.5 GHz in five steps and printed as ``and2_ghz``, ``xor2_ghz`` and ``mux2_ghz``. With every chain the toggle bench runs 55 transients and took about 461 s at ss and 411 s at tt, each on one core, in the run of ``.ci/run`` at fd9d058.
