@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from blocks.rowtest import generate
-from tocml import liberty, library, loads
+from tocml import ROOT, liberty, library, loads
 from tocml import lines as line_rule
 
 CASES = Path(__file__).parent / "cases"
@@ -248,3 +249,54 @@ def test_a_cell_missing_from_the_liberty_fails():
     with pytest.raises(loads.LoadError, match=r"tocml_xor2_1 is in none of .*loads_tt\.lib"):
         loads.fit(netlist, CELLS, loads.read(FILES), 0.0, 0.0)
 
+
+# the rowtest generator
+
+def limited(tmp_path, limit):
+    """The committed Liberty files with every max_capacitance set to limit."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for corner in ("tt", "ss"):
+        text = (ROOT / "views" / "lib" / f"tocml_{corner}.lib").read_text()
+        text, count = re.subn(r"max_capacitance : [^;]+;", f"max_capacitance : {limit};", text)
+        assert count
+        (folder / f"tocml_{corner}.lib").write_text(text)
+    return folder
+
+
+def test_rowtest_is_split_within_its_limits_and_keeps_its_function(tmp_path):
+    # 70 fF splits the fan-out of three buffers and the XOR2s' pairs into a MUX2
+    netlist = generate.build()
+    before = snapshot(netlist)
+    model = generate.fit(netlist, limited(tmp_path, 70))
+
+    assert model.overloads() == []
+    assert len(netlist.instances) > len(before)
+    assert_same_function(netlist, before)
+    assert {master for master, name, _ in netlist.instances if name not in before} == {"tocml_buf_1"}
+    generate.verilog(netlist)
+
+
+def test_rowtest_over_its_limits_fails_with_a_line_for_each_output(tmp_path, capsys):
+    out = tmp_path / "rowtest.v"
+
+    assert generate.main(["--out", str(out), "--lib", str(limited(tmp_path, 40))]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert all(re.match(r"^generate: \w+/\w+ \(\w+\): ", line) for line in lines)
+    assert any(line.startswith("generate: and23/Y (g1): carry20/B1 alone loads a net with 64.6 fF") for line in lines)
+    assert not out.exists()
+
+
+def test_rowtest_without_its_liberty_fails(tmp_path, capsys):
+    out = tmp_path / "rowtest.v"
+
+    assert generate.main(["--out", str(out), "--lib", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"generate: {tmp_path / 'tocml_tt.lib'} does not exist"]
+    assert not out.exists()
+
+
+def test_settings_give_the_output_load(tmp_path):
+    settings = tmp_path / "template.tcl"
+
+    assert generate.main(["--out", str(tmp_path / "rowtest.v"), "--settings", str(settings), "--lib", str(limited(tmp_path, 1000))]) == 0
+    assert f"set output_load {generate.OUTPUT_LOAD:g}\n" in settings.read_text()
