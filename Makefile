@@ -16,6 +16,8 @@ export UV_NATIVE_TLS := 1
 # KLayout's own Python, which has klayout.db
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BLOCK := rowtest
+# the Liberty files that the block's loads and timing are judged against
+LIB ?= views/lib
 VIEWS := cdl lef lib verilog
 
 STAGE := .ci/stage
@@ -47,19 +49,21 @@ verilog: env
 	$(STAGE) verilog $(PY) -m tocml.verilog --lib views/lib --out build/views/verilog
 
 # the committed netlist must be the generator's own output; OpenSTA then times paths that enter
-# cells through _N pins, and any warning in its log fails the stage
+# cells through _N pins and checks every output's load with the routed parasitics, and any warning
+# in its log fails the stage. The tests marked routed read the routed block, so they run here.
 block: views
 	$(STAGE) block sh -c 'set -e; mkdir -p build/$(BLOCK); \
-	  $(PY) blocks/$(BLOCK)/generate.py --out build/$(BLOCK)/$(BLOCK).v --settings build/$(BLOCK)/template.tcl; \
+	  $(PY) blocks/$(BLOCK)/generate.py --lib $(LIB) --out build/$(BLOCK)/$(BLOCK).v --settings build/$(BLOCK)/template.tcl; \
 	  cmp build/$(BLOCK)/$(BLOCK).v blocks/$(BLOCK)/$(BLOCK).v || { echo "blocks/$(BLOCK)/$(BLOCK).v differs from what its generator writes"; exit 1; }; \
 	  BLOCK=$(BLOCK) JOBS=$(JOBS) openroad -exit -no_init blocks/flow.tcl > build/$(BLOCK)/flow.log 2>&1 || { tail -20 build/$(BLOCK)/flow.log; exit 1; }; \
 	  grep "^flow:" build/$(BLOCK)/flow.log; \
 	  $(KLAYOUT_PYTHON) blocks/gds.py --def build/$(BLOCK)/$(BLOCK).def --out build/$(BLOCK)/$(BLOCK).gds > build/$(BLOCK)/gds.log 2>&1 || { cat build/$(BLOCK)/gds.log; exit 1; }; \
 	  grep "^gds:" build/$(BLOCK)/gds.log; \
 	  $(PY) blocks/rails.py build/$(BLOCK)/$(BLOCK).def; \
-	  BLOCK=$(BLOCK) openroad -exit -no_init blocks/timing.tcl > build/$(BLOCK)/timing.log 2>&1 || { tail -20 build/$(BLOCK)/timing.log; exit 1; }; \
+	  BLOCK=$(BLOCK) LIB=$(LIB) openroad -exit -no_init blocks/timing.tcl > build/$(BLOCK)/timing.log 2>&1 || { grep "^timing:" build/$(BLOCK)/timing.log; tail -3 build/$(BLOCK)/timing.log; exit 1; }; \
 	  if grep -i "warning" build/$(BLOCK)/timing.log; then echo "timing: OpenROAD warned, see build/$(BLOCK)/timing.log"; exit 1; fi; \
-	  grep "^timing:" build/$(BLOCK)/timing.log'
+	  grep "^timing:" build/$(BLOCK)/timing.log; \
+	  $(PY) -m pytest -q -m routed tests'
 
 # the compare bench writes one corner's figures at a time, and the report needs both from this run. the
 # tests marked extracted read this run's extracted netlists and bench figures, so they run here.
@@ -72,7 +76,7 @@ signoff: views extract lib verilog block
 	$(PY) -m tocml.datasheet --out build/datasheet.rst --against doc/datasheet.rst
 
 unit: env
-	$(STAGE) unit $(PY) -m pytest -q -m "not extracted" tests
+	$(STAGE) unit $(PY) -m pytest -q -m "not extracted and not routed" tests
 
 # the bias loop's step response and amplifier offset, which no row of the specification holds
 loop: env views
