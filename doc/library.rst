@@ -909,7 +909,7 @@ A block reads these views.
    * - ``build/gds/*.gds``
      - the layout, written by ``make views``, never committed
 
-Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. OpenROAD cannot buffer a pair, so the netlist generator of a block places its own ``tocml_buf_1`` cells where fan-out must be split, and the flow runs no repair_design, resizing or buffering. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A long line is driven by a ``tocml_drv_1`` and ends in exactly one ``tocml_term_1``, and the netlist generator refuses any other use of either (see Line driver and termination). Signals enter a block at CMOS levels through ``tocml_cmos2cml_1`` and leave through ``tocml_cml2cmos_1``. A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
+Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. Every output must drive at most its ``max_capacitance``, counting the Liberty capacitance of every pin on its net and the routed wire. OpenROAD cannot buffer a pair, so the netlist generator of a block estimates each output's load from the Liberty files and places its own ``tocml_buf_1`` cells where the load would exceed the limit, with both nets of a pair behind each buffer. The flow runs no repair_design, resizing or buffering, and the block stage fails on any output over its limit with the parasitics that OpenRCX extracts from the routed block. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A long line is driven by a ``tocml_drv_1`` and ends in exactly one ``tocml_term_1``, and the netlist generator refuses any other use of either (see Line driver and termination). Signals enter a block at CMOS levels through ``tocml_cmos2cml_1`` and leave through ``tocml_cml2cmos_1``. A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
 
 One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch, the three gates, the line driver and the two converters have one tail each, the carry cell two, and the termination none. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
 

@@ -48,11 +48,11 @@ The following must be on `PATH`, with the ihp-sg13g2 kit in `$PDK_ROOT`.
 
 `rowtest` is a block of every row cell, placed and routed so that `signoff` has a routed block to check until the demonstrator replaces it. `make block` builds it in five steps, all of which write under `build/rowtest/`.
 
-1. `blocks/rowtest/generate.py` writes the netlist and the template's values for the flow. The netlist must equal the committed `blocks/rowtest/rowtest.v`, so a change to the generator is committed with the netlist that it writes.
+1. `blocks/rowtest/generate.py` writes the netlist and the template's values for the flow, with buffers on every net whose load would exceed its driver's `max_capacitance` (see Loads and buffers). It reads the Liberty files in `views/lib`, or in the folder that `LIB` names (`make block LIB=build/views/lib`). The netlist must equal the committed `blocks/rowtest/rowtest.v`, so a change to the generator or to the Liberty files is committed with the netlist that it writes.
 2. `blocks/flow.tcl` places and routes the block in OpenROAD (`openroad -exit -no_init blocks/flow.tcl` with `BLOCK=rowtest`) and writes `rowtest.odb` and `rowtest.def`. Its log is `flow.log`.
 3. `blocks/gds.py`, run with KLayout's Python, writes `rowtest.gds` from the DEF and the cells' GDS in `build/gds/`, so `make views` must have run first.
 4. `blocks/rails.py` checks the supply grid of the routed DEF and fails the build on a violation or on a DEF that it cannot read.
-5. `blocks/timing.tcl` reads the routed database and both Liberty files into OpenSTA in OpenROAD and times paths that enter a cell through an `_N` pin (see Timing through `_N` nets). Its log is `timing.log`, and its paths are in `timing.rpt`.
+5. `blocks/timing.tcl` reads the routed database and both Liberty files into OpenSTA in OpenROAD, extracts the routed wires into `rowtest.spef`, times paths that enter a cell through an `_N` pin (see Timing through `_N` nets) and checks every output's load with the routed parasitics. Its log is `timing.log`, and its paths and loads are in `timing.rpt`. The tests marked `routed` (`tests/test_timing.py`) then run the script on the routed block with altered Liberty files, so they run in this stage and not in the unit stage.
 
 The netlist holds one `tocml_bias_1`, which drives VBN, chains of `tocml_buf_1` that split into fan-out trees, the first layer of a 3-bit adder (a `tocml_and2_1` for each bit's generate term a b and another with exchanged nets for its not-kill term a + b, and a `tocml_xor2_1` for a xor b), two `tocml_carry2_1` that combine the three groups, two `tocml_mux2_1` that select each upper bit's sum by the carry into it, a divide-by-two of two `tocml_dlat_1` on a buffered clock input, a `tocml_tie_1` with two buffers, and a path from the CMOS input `cin` through `tocml_cmos2cml_1` and a `tocml_drv_1`, whose routed pair ends in a `tocml_term_1` and a buffer, to `tocml_cml2cmos_1` and the CMOS output `cout`. Every other chain input and leaf output is a pair of block pins, and PDN is a block pin. The generator refuses a netlist that breaks the connection rule of the line driver (see Line driver and termination in `doc/library.rst`). The generator places all buffers itself, and the flow runs no repair_design, resizing or buffering, because OpenROAD cannot buffer a differential pair.
 
@@ -80,9 +80,17 @@ The rail check solves the resistor network of each supply: rail and strap segmen
 
 These are half of the ratings of the process specification (section 2.15). `signoff` checks the routed block itself through `[routed]` in `signoff/tocml.toml`, which names `build/rowtest/rowtest.odb` and `build/rowtest/rowtest.gds`.
 
+### Loads and buffers
+
+Every output of a block must drive at most its `max_capacitance`, counting the Liberty capacitance of every pin that it drives and the routed wire. The generator estimates the load of each output as the sum, over the input pins on its net, of their Liberty `capacitance` (the larger of the tt and ss values) and a fixed wire of `WIRE_PER_SINK` for each pin. A block output adds the output load of the timing script (`OUTPUT_LOAD`, which the generator writes into the flow's settings) and one more wire. The limit is the smaller of the two corners' `max_capacitance`. The wire figure is the largest wire capacitance for each sink that OpenRCX found on the routed `rowtest`, rounded up. The tie's outputs are constant and have no arcs, so the Liberty gives them no limit and the generator sets none. The termination and the bias cell have no Liberty view, so their pins add only wire, and the line driver's tables already hold its termination.
+
+Where a net is over its limit, the generator moves its sinks behind new `tocml_buf_1` cells. Both nets of a pair move together, and each pin goes to the buffer's net of its own polarity, so the function of the block does not change. As many sinks stay on the driver as fit beside the buffers, and where the driver cannot hold enough buffers they form a tree. A termination and a block output stay on their driver. The generator fails with one line for each output that it cannot fit, naming the instance and pin, where one sink with its wire exceeds the limit of a buffer, where a buffer within its limit can drive only one of the loads, or where a single net, such as the CMOS output of `tocml_cml2cmos_1`, is over its limit.
+
+After routing, `blocks/timing.tcl` checks the loads again. OpenRCX extracts the routed database once with the rules of the flow's ihp-sg13g2 platform (`$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules`), and the same SPEF is read at tt and ss, because the rules do not follow the corner. `report_check_types -max_capacitance` then gives the load and limit of every output at each corner. The script prints the largest load at each corner and fails with a line `timing: max capacitance: PIN at CORNER, LOAD fF against LIMIT fF` for every output over its limit. It also fails when the rules are missing, when the extraction warns or writes no SPEF, when `read_spef` prints anything, or when a driver has no parasitics. VBN and PDN are the exception to the last rule, because their pins join by abutment off the routed wire. OpenRCX reports that the wire of VBN starts at no pin (RCX-0114), because the flow routes VBN while only the taps' pins are on it. The script prints this as expected and lets it pass, since VBN has no arcs. The Liberty files hold no `max_transition` or `max_fanout`, so OpenSTA's `-max_slew` and `-max_fanout` checks have nothing to report and are not run. The extraction of `rowtest` takes under 0.1 s on two cores.
+
 ### Timing through `_N` nets
 
-Every arc of the Liberty has a twin from the complement of its input pin, so OpenSTA can time a path that enters a cell through either net of a pair. `blocks/timing.tcl` shows this on the routed `rowtest` at tt and ss. The block has no timing budget of its own, so the script gives every path a clock and nothing more: the pair `clk` and `clk_N` as two clocks of 1 ns, `clk_N` with the inverted waveform, every other input at 0 ns from `clk` with 60 ps edges, every output at 0 ns with 10 fF, and ideal wires. It reports the max and min paths of the cases below.
+Every arc of the Liberty has a twin from the complement of its input pin, so OpenSTA can time a path that enters a cell through either net of a pair. `blocks/timing.tcl` shows this on the routed `rowtest` at tt and ss. The block has no timing budget of its own, so the script gives every path a clock and nothing more: the pair `clk` and `clk_N` as two clocks of 1 ns, `clk_N` with the inverted waveform, every other input at 0 ns from `clk` with 60 ps edges, every output at 0 ns with the generator's output load, and the routed parasitics. It reports the max and min paths of the cases below.
 
 | Case | Pin entered | Net |
 |---|---|---|
@@ -94,7 +102,7 @@ Every arc of the Liberty has a twin from the complement of its input pin, so Ope
 | through the upper pair of a multiplexer | `mux20/A1_N` | `p1` |
 | from the CMOS input through the converters and the line | `buf55/A_N` | `line_N` |
 
-The script fails when a case has no constrained max or min path, when a path misses its pin, or when `check_setup -verbose` reports anything but the expected warning that the clock pins of the latches each have two clocks. The stage also fails on any warning in `timing.log`. Slack is printed but not judged, because the constraints are arbitrary.
+The script fails when a case has no constrained max or min path, when a path misses its pin, or when `check_setup -verbose` reports anything but the expected warning that the clock pins of the latches each have two clocks, as well as on the loads and parasitics above. The stage also fails on any warning in `timing.log`. Slack is printed but not judged, because the constraints are arbitrary.
 
 ## Sign-off verdict
 
