@@ -167,13 +167,31 @@ def recorded():
     return ch.read_waves(CASES / "latch_capture.txt", NAMES, max(JUDGED))
 
 
-@pytest.mark.parametrize(("copy", "stored", "answer"), [(0, 1, False), (1, 1, False), (2, 1, True), (0, 0, True), (2, 0, False)])
+# the first two copies end with Q low, but Q rose by 44 % and 50 % of its swing on the way, which the
+# arcs check of signoff takes as disturbed from half of the swing
+@pytest.mark.parametrize(("copy", "stored", "answer"), [(0, 1, None), (1, 1, None), (2, 1, True), (0, 0, True), (2, 0, None)])
 def test_held_value_is_read_at_the_output_levels(copy, stored, answer):
     assert ch.holds(OWN, planned(), TT, recorded(), copy, JUDGED[copy], stored) is answer
 
 
 def test_output_still_moving_holds_neither_value():
     assert ch.holds(OWN, planned(), TT, recorded(), 1, JUDGED[1] - 0.5e-9, 1) is None
+
+
+@pytest.mark.parametrize(("rise", "fall", "answer"), [(0.39, 0.0, False), (0.0, 0.39, False), (0.41, 0.0, None), (0.0, 0.41, None)])
+def test_kept_value_with_an_excursion_just_past_its_bound(rise, fall, answer):
+    """Q starts low and Q_N high, 0.3 V apart; one of them moves by a share of that and back."""
+    low, high = 0.9, 1.2
+    times = np.array([0.0, 0.5e-9, 1e-9, 1.5e-9])
+    data = {"time": times, "v(q_0)": np.array([low, low + 0.3 * rise, low, low]),
+            "v(q_n_0)": np.array([high, high - 0.3 * fall, high, high])}
+    assert ch.holds(OWN, planned(), TT, data, 0, 1.5e-9, 1) is answer
+
+
+def test_excursion_after_the_judged_time_is_not_counted():
+    times = np.array([0.0, 1e-9, 1.5e-9])
+    data = {"time": times, "v(q_0)": np.array([0.9, 0.9, 1.1]), "v(q_n_0)": np.array([1.2, 1.2, 1.2])}
+    assert ch.holds(OWN, planned(), TT, data, 0, 1e-9, 1) is False
 
 
 @pytest.mark.parametrize(("high", "answer"), [(1.1501, True), (1.1499, None)])

@@ -814,10 +814,14 @@ def static_power(log, currents):
 # work at one and fail at the other, so no push-out or glitch criterion is used: it would move the
 # figure off the point where storage fails. Hold is then about minus setup, so it is negative.
 JUDGE = 1e-9
+# signoff's arcs check takes a latch as disturbed where an output that should stand moves by half of
+# its swing, so a copy keeps the old value only if no output moved by more than 40 % of its swing
+EXCURSION = 0.4
 RESOLUTION = 1e-12
 ROUNDS = 24
 # a search that starts from the result of a neighbouring trial looks this far either side of it
 NEAR = 20e-12
+TRIAL_STEP = STEP
 # offsets tried around the closing edge, beyond the half ramps of both inputs
 EARLIEST, LATEST = -100e-12, 400e-12
 
@@ -901,14 +905,15 @@ def whole(end):
     return math.ceil(round(end * 1e12, 6)) * 1e-12
 
 
-def run_lines(end, stem, names):
+def run_lines(end, stem, names, step=None):
+    step = step or STEP
     return [
         f".option {OPTIONS}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"tran {STEP / 4:.3g} {end:.6g} 0 {STEP:.3g}",
+        f"tran {step / 4:.3g} {end:.6g} 0 {step:.3g}",
         f"wrdata {stem}.txt {' '.join(names)}",
         "quit",
         ".endc",
@@ -995,7 +1000,7 @@ def trial_deck(setup, plan, corner, netlist, tries, load, bias, stem, others=())
     for copy, moves in enumerate(waves):
         shares = {name: logic_points(first, steps, length, end) for name, (first, steps, length) in moves.items()}
         lines += copy_lines(setup, plan, corner, copy, pin_waves(setup, plan, shares, corner.vdd), load, bias)
-    lines += run_lines(end, stem, trial_probes(plan, len(tries)))
+    lines += run_lines(end, stem, trial_probes(plan, len(tries)), TRIAL_STEP)
     return "\n".join(lines) + "\n", judged
 
 
@@ -1005,7 +1010,7 @@ def trial_probes(plan, copies):
 
 def holds(setup, plan, corner, data, copy, at, stored):
     """True where a copy's outputs show that it holds stored at time at, False where they show the other
-    value, and None where they show neither."""
+    value and never moved by more than EXCURSION of their swing on the way, and None otherwise."""
     times = data["time"]
     closed = latch_vector(plan, 0, 0)
     for value in (stored, 1 - stored):
@@ -1015,8 +1020,21 @@ def holds(setup, plan, corner, data, copy, at, stored):
             highest_zero, lowest_one = output_bounds(setup, pin, corner.vdd)
             shown &= volts >= lowest_one if wanted else volts <= highest_zero
         if shown:
-            return value == stored
+            return True if value == stored else (False if steady(plan, data, copy, at) else None)
     return None
+
+
+def steady(plan, data, copy, at):
+    """Whether every output pair stayed within EXCURSION of its swing of where it started, up to at.
+    The swing is taken between a pin and its complement at the start."""
+    times = data["time"]
+    inside = times <= at
+    for pin in plan.outputs:
+        own, other = (data[f"v({node(name, copy)})"] for name in pair(plan, pin))
+        for wave, start, far in ((own, own[0], other[0]), (other, other[0], own[0])):
+            if np.max(np.abs(wave[inside] - start)) > EXCURSION * abs(far - start):
+                return False
+    return True
 
 
 class NoBoundary(MeasurementError):
