@@ -821,7 +821,6 @@ RESOLUTION = 1e-12
 ROUNDS = 24
 # a search that starts from the result of a neighbouring trial looks this far either side of it
 NEAR = 20e-12
-TRIAL_STEP = STEP
 # offsets tried around the closing edge, beyond the half ramps of both inputs
 EARLIEST, LATEST = -100e-12, 400e-12
 
@@ -905,15 +904,14 @@ def whole(end):
     return math.ceil(round(end * 1e12, 6)) * 1e-12
 
 
-def run_lines(end, stem, names, step=None):
-    step = step or STEP
+def run_lines(end, stem, names):
     return [
         f".option {OPTIONS}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        f"tran {step / 4:.3g} {end:.6g} 0 {step:.3g}",
+        f"tran {STEP / 4:.3g} {end:.6g} 0 {STEP:.3g}",
         f"wrdata {stem}.txt {' '.join(names)}",
         "quit",
         ".endc",
@@ -1000,7 +998,7 @@ def trial_deck(setup, plan, corner, netlist, tries, load, bias, stem, others=())
     for copy, moves in enumerate(waves):
         shares = {name: logic_points(first, steps, length, end) for name, (first, steps, length) in moves.items()}
         lines += copy_lines(setup, plan, corner, copy, pin_waves(setup, plan, shares, corner.vdd), load, bias)
-    lines += run_lines(end, stem, trial_probes(plan, len(tries)), TRIAL_STEP)
+    lines += run_lines(end, stem, trial_probes(plan, len(tries)))
     return "\n".join(lines) + "\n", judged
 
 
