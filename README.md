@@ -112,7 +112,7 @@ While the rows of `signoff/pending` stand, a full run ends with `SIGNOFF OPEN`. 
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages of any missing tool and runs `make test`, which fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end it writes the wall time and core-minutes of each stage to `reports/ci_time.md`, against the budgets of the architecture, and prints that report and then `signoff/pending`, which are the last lines of a normal run. The budget of 120 core-minutes is checked on two cores:
+`.ci/run` installs the Debian packages of any missing tool and runs `make test`, which fails when a target fails, so a failing `signoff run` fails CI. It works with an empty `HOME`. At the end `python3 -m tocml.stages` writes `reports/ci_time.md`, and `.ci/run` prints that report and then `signoff/pending`, which are the last lines of a normal run. The report names the commit and gives the wall time, CPU time and core-minutes of each stage against the budgets of the architecture. It also splits the signoff stage into its checks, the benches of its spec check and its faults. The split is estimated from the times of the tool runs' logs, with the cores shared at each moment among the runs active then, and a missing or unknown log fails the report and so fails CI. The budget of 120 core-minutes is checked on two cores:
 
     taskset -c 0,1 bash .ci/run
 
