@@ -32,7 +32,7 @@ $(VENV)/.done: pyproject.toml
 	test -x "$(PYTHON312)" || { echo "Python 3.12.1 not found at $(PYTHON312); set PYENV_ROOT or PYTHON312"; exit 1; }
 	$(STAGE) env sh -c '$(PYTHON312) -m venv $(VENV) \
 	  && $(VENV)/bin/pip install --quiet uv \
-	  && $(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf pytest \
+	  && $(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf pytest pytest-xdist \
 	  && $(VENV)/bin/uv pip install --quiet --python $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1'
 	touch $@
 
@@ -76,7 +76,7 @@ signoff: views extract lib verilog block
 	$(PY) -m tocml.datasheet --out build/datasheet.rst --against doc/datasheet.rst
 
 unit: env
-	$(STAGE) unit $(PY) -m pytest -q -m "not extracted and not routed" tests
+	$(STAGE) unit $(PY) -m pytest -q -n $(JOBS) -m "not extracted and not routed" tests
 
 # the bias loop's step response and amplifier offset, which no row of the specification holds
 loop: env views

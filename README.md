@@ -22,7 +22,7 @@ The Python environment `.venv` is made by `make` on first use, from the pyenv in
 - `pdk-schema`
 - `scikit-rf`
 - `ihp-gdsfactory==2.0.1`, installed with `--no-deps` after the others
-- `pytest`
+- `pytest` and `pytest-xdist`, which runs the unit tests on every core
 
 The environment is made again when `pyproject.toml` changes.
 
