@@ -80,7 +80,7 @@ unit: env
 
 # the bias loop's step response and amplifier offset, which no row of the specification holds
 loop: env views
-	$(STAGE) loop $(PY) benches/bias_loop.py
+	$(STAGE) loop $(PY) benches/bias_loop.py --jobs $(JOBS)
 
 # the margins of the two-level cells at each pair width on the schematic; fails unless the template draws the narrowest that passes
 study: env

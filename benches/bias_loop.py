@@ -2,8 +2,10 @@
 
 import argparse
 import math
+import os
 import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import bias_rows, runner
@@ -96,33 +98,43 @@ def step(corner, tails, folder, netlist, simulate=None):
     return response(*wave(folder / "step.txt"))
 
 
-def offsets(corner, samples, folder, netlist, simulate=None):
+def offsets(corner, samples, folder, netlist, simulate=None, jobs=1):
+    """The offset of every seed from 1 to samples, each in its own run folder."""
     simulate = simulate or runner.simulate
-    found = []
-    for seed in range(1, samples + 1):
+
+    def sample(seed):
         log = simulate(OFFSET, Path(folder) / str(seed), **corner, netlist=netlist, mismatch=True, seed=seed)
-        found.append(runner.figures(log, ["offset_mv"])["offset_mv"])
-    return found
+        return runner.figures(log, ["offset_mv"])["offset_mv"]
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(sample, range(1, samples + 1)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="step response and amplifier offset of tocml_bias_1")
     parser.add_argument("--folder", default=str(runner.ROOT / "build" / "bias_loop"))
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     misses = []
     try:
         netlist = bias_rows.schematics((STEP, OFFSET))
+        cases = [(name, corner, tails) for name, corner in runner.corners().items() for tails in TAILS]
+
+        def stepped(case):
+            name, corner, tails = case
+            return step(corner, tails, folder / "step" / f"{name}_{tails}", netlist)
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            steps = list(pool.map(stepped, cases))
+        for (name, _, tails), found in zip(cases, steps):
+            for key, value in found.items():
+                print(f"{name}_{tails}_{key} = {value:.6g}")
+            if found["overshoot_pct"] > OVERSHOOT_PCT:
+                misses.append(f"{name} with {tails} tails overshoots {found['overshoot_pct']:.3g} %")
         for name, corner in runner.corners().items():
-            for tails in TAILS:
-                found = step(corner, tails, folder / "step" / f"{name}_{tails}", netlist)
-                for key, value in found.items():
-                    print(f"{name}_{tails}_{key} = {value:.6g}")
-                if found["overshoot_pct"] > OVERSHOOT_PCT:
-                    misses.append(f"{name} with {tails} tails overshoots {found['overshoot_pct']:.3g} %")
-        for name, corner in runner.corners().items():
-            found = spread(offsets(corner, args.samples, folder / "offset" / name, netlist))
+            found = spread(offsets(corner, args.samples, folder / "offset" / name, netlist, jobs=args.jobs))
             if found.pop("over"):
                 misses.append(f"{name} offset is {found['three_sigma_mv']:.3g} mV at three sigma")
             for key, value in found.items():
