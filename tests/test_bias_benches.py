@@ -1,4 +1,5 @@
 import re
+import time
 from pathlib import Path
 from string import Template
 
@@ -311,7 +312,7 @@ def test_spread_just_past_the_budget():
                                                      (0.0, 10.001 / 3 * 2 ** 0.5, 1), (0.0, 9.999 / 3 * 2 ** 0.5, 0)])
 def test_loop_script_just_past_its_limits(tmp_path, monkeypatch, overshoot, offset, code):
     monkeypatch.setattr(bias_loop, "step", lambda *args: {"overshoot_pct": overshoot, "settle_ns": 50, "step_mv": 6})
-    monkeypatch.setattr(bias_loop, "offsets", lambda *args: [0.0, offset])
+    monkeypatch.setattr(bias_loop, "offsets", lambda *args, **options: [0.0, offset])
 
     assert bias_loop.main(["--folder", str(tmp_path)]) == code
 
@@ -328,3 +329,12 @@ def test_loop_script_fails_without_a_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "simulate", lambda *args, **options: "")
 
     assert bias_loop.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_offset_samples_keep_their_seed_order_on_several_jobs(tmp_path):
+    def simulate(deck, folder, **options):
+        # later seeds finish first, so that a pool that returned them as they end would mix them up
+        time.sleep(0.02 * (5 - options["seed"]))
+        return f"offset_mv = {options['seed']}\n"
+
+    assert bias_loop.offsets(corner(), 4, tmp_path, "", simulate, jobs=3) == [1.0, 2.0, 3.0, 4.0]
