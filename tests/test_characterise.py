@@ -754,3 +754,11 @@ def test_settling_grows_with_the_heaviest_load_past_its_floor():
     assert ch.settling([2e-15, floor_load * 1.01]) == pytest.approx(ch.SETTLE * 1.01)
     line = ch.timeline(60e-12, [160e-15])
     assert line.starts[1] - line.starts[0] == pytest.approx(line.ramp + ch.SETTLE_TAU * ch.LOAD_OHMS * 160e-15)
+
+
+def test_loads_that_settle_within_the_floor_share_a_deck_apart_from_the_heavier():
+    floor_load = ch.SETTLE / (ch.SETTLE_TAU * ch.LOAD_OHMS)
+    assert ch.load_groups([floor_load * 1.01, 2e-15, floor_load]) == ((2e-15, floor_load), (floor_load * 1.01,))
+    assert ch.load_groups([10e-15, 2e-15]) == ((2e-15, 10e-15),)
+    assert ch.load_groups([160e-15]) == ((160e-15,),)
+    assert sum(ch.load_groups(ch.LOADS), ()) == tuple(sorted(ch.LOADS))

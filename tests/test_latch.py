@@ -251,6 +251,14 @@ def test_search_brackets_both_edges_of_a_region_that_holds_neither(stored_above)
     assert abs(stored - 50e-12) <= ch.RESOLUTION and abs(kept - edge) <= ch.RESOLUTION
 
 
+@pytest.mark.parametrize("neither", [6e-12, 40e-12])
+def test_both_edges_of_a_region_that_holds_neither_are_narrowed_together(neither):
+    _, plain = run_search(ch.search(-300e-12, 500e-12), threshold(50e-12))
+    (kept, stored), rounds = run_search(ch.search(-300e-12, 500e-12), threshold(50e-12, neither=neither))
+    assert abs(kept - (50e-12 - neither)) <= ch.RESOLUTION and abs(stored - 50e-12) <= ch.RESOLUTION
+    assert rounds == plain
+
+
 @pytest.mark.parametrize(("resolution", "rounds"), [(1e-12, 3), (0.999e-12, 4)])
 def test_search_stops_at_its_resolution_and_not_just_past_it(resolution, rounds):
     (kept, stored), count = run_search(ch.search(0.0, 4e-12, resolution=resolution), threshold(2.5e-12))

@@ -446,6 +446,14 @@ def settling(loads):
     return max(SETTLE, SETTLE_TAU * LOAD_OHMS * max(loads, default=0.0))
 
 
+def load_groups(loads):
+    """The loads in decks of their own: those that settle within SETTLE, and the heavier ones, whose
+    longer runs the light copies need not share."""
+    light = tuple(load for load in sorted(loads) if settling([load]) == SETTLE)
+    heavy = tuple(load for load in sorted(loads) if settling([load]) > SETTLE)
+    return tuple(group for group in (light, heavy) if group)
+
+
 def timeline(slew, loads=(0.0,)):
     ramp = liberty.ramp_length(slew)
     settle = settling(loads)
@@ -1069,8 +1077,9 @@ def search(low, high, copies=1, resolution=RESOLUTION, rounds=ROUNDS, what="the 
         if not wide:
             near, far = order[last_first], order[first_other]
             return (near, far) if first is False else (far, near)
-        start, stop = max(wide, key=lambda gap: gap[1] - gap[0])
-        values = [float(value) for value in np.linspace(start, stop, copies + 2)[1:-1]]
+        # both edges of a span that answers neither are narrowed in the same round, since one deck
+        # holds their copies at little more than the cost of one
+        values = [float(value) for start, stop in dict.fromkeys(wide) for value in np.linspace(start, stop, copies + 2)[1:-1]]
     raise MeasurementError(f"{what}: no boundary within {resolution * 1e12:g} ps after {rounds} rounds")
 
 
@@ -1453,11 +1462,13 @@ def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS
                 for groups in trial_groups(slews):
                     tasks.append(("trials", corner.name, name, None, TrialTask(holding, found, corner, netlist, groups, min(loads), bias, rest)))
                 for slew in slews:
-                    tasks.append(("clock", corner.name, name, slew, ClockTask(holding, found, corner, netlist, slew, tuple(loads), bias, rest)))
+                    for group in load_groups(loads):
+                        tasks.append(("clock", corner.name, name, slew, ClockTask(holding, found, corner, netlist, slew, group, bias, rest)))
             for stimulus in stimuli(found):
                 for slew in slews:
-                    task = RowTask(holding, found, corner, netlist, stimulus, slew, tuple(loads), rest, bias)
-                    tasks.append(("row", corner.name, name, (stimulus, slew), task))
+                    for group in load_groups(loads):
+                        task = RowTask(holding, found, corner, netlist, stimulus, slew, group, rest, bias)
+                        tasks.append(("row", corner.name, name, (stimulus, slew), task))
             states = static_states(found)
             task = StaticTask(holding, found, corner, netlist, [vector for vector, _ in states], rest, [held for _, held in states], bias)
             tasks.append(("static", corner.name, name, None, task))
@@ -1473,14 +1484,18 @@ def characterise(corners, cells, netlist_for, jobs, setup, template, slews=SLEWS
         for cell in cells:
             own, found, netlist = plans[cell.name]
             rows, clocks, bounds, capacitances, leakage = {}, {}, {}, {}, {}
-            for (kind, corner_name, name, key, _), result in results:
+            for (kind, corner_name, name, key, task), result in results:
                 if corner_name != corner.name or name != cell.name:
                     continue
                 if kind in ("row", "clock"):
                     timing, measured = result
-                    (rows if kind == "row" else clocks)[key] = timing
-                    for pin, values in measured.items():
-                        capacitances.setdefault(pin, []).extend(values)
+                    found_rows = rows if kind == "row" else clocks
+                    # the groups of a row come in the order of their loads, and each adds its columns
+                    for part, values in timing.items():
+                        found_rows.setdefault(key, {}).setdefault(part, []).extend(values)
+                    if min(loads) in task.loads:
+                        for pin, values in measured.items():
+                            capacitances.setdefault(pin, []).extend(values)
                 elif kind == "trials":
                     bounds.update(result)
                 else:
