@@ -922,7 +922,11 @@ The rails carry the DC current of every tail, 120 uA at tt, so the supply grid o
 Views
 -----
 
-Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives. Each copy of a cell in a deck takes VBN from its own bias cell, whose supply is a copy of VDD, so the static power in the Liberty is the cell's own. A latch's decks hold VBN at the voltage of an operating point of its bias cell instead, because the bias cells took most of their time, and its delays and setup moved by 0.1 ps at most.
+Each cell has one description in ``cells/``. ``python -m tocml.views`` writes from it the GDS (``build/gds/``), the CDL and the LEF (``views/``), and ``python -m tocml.verilog`` writes the Verilog from the committed typical Liberty. ``python -m tocml.characterise`` writes one Liberty file a corner from ngspice runs on the netlists that ``signoff extract`` gives.
+
+Every table has input slews of 20, 60, 200 and 800 ps and loads of 2, 10, 20, 40, 80 and 160 fF on each output, and the ``max_capacitance`` of every output with an arc is the largest load, 160 fF. The loads reach a fan-out of three carry-cell data inputs, and the slews reach the output slew of a cell near that load (about 0.7 ns at tt and 1 ns at ss). Each deck holds one copy of the cell for each load at one slew, except that the heaviest load has a deck of its own, because its copies need a longer run. Each edge starts once the one before has settled for at least 2.5 ns and for eight time constants of 3 kOhm on the deck's heaviest load.
+
+Three things keep characterisation within its budget. The decks hold VBN with a source at the voltage of an operating point of the cell's own fixture (a bias cell whose supply is a copy of VDD), instead of carrying a bias cell in every copy, which took most of their time. The parallel fingers that ``signoff extract`` gives as separate devices, with the same four nets and sizes, are simulated as one device with ``m``, which the kit's subcircuit passes to the model as its multiplier, so the circuit is the same. A finger with its drain and source the other way round joins them with its drain and source sizes exchanged. The largest time step is 20 ps, and ngspice takes finer steps on its own through every edge. ``tests/test_extracted.py`` compares the buffer's tables at tt, from the Liberty that the run made, with the old decks at the points that both grids share (20, 60 and 200 ps, 2, 10 and 40 fF): a bias cell in every copy, every finger a device and steps of at most 4 ps. Every delay and slew must agree within 1 % or 0.5 ps.
 
 Every input pair has arcs from both of its pins (A and A_N) to both outputs, because an inversion is an exchange of nets and a path can enter a cell through either net. The decks switch both pins of a pair together, as the legal relation of ``signoff`` does, and each arc is timed from the single-ended crossing of its own pin in the same run, so the arcs from A_N need no simulation of their own. An arc from A_N has the sense opposite to that of A, and its ``cell_rise`` is the rise of the output as A_N falls. Its slews and energies are those of the same output edges. In this release the tables from A_N equal those from A in every digit that the Liberty holds, because the ramps of both pins are centred on the same instant.
 
