@@ -13,15 +13,20 @@ DECK = runner.BENCHES / "swing.sp"
 LEAST_MV = 250.0
 MOST_HIGH_MV = 50.0
 SAMPLES = 30
+# the latch's levels are read settled, and against 50 ps no figure of the margin bench moved by 0.01 mV
+LATCH_STEP = "200p"
 
-# the swing deck's figures of each cell: its output swings, its high level's drop, and whether it lost its state
+# the swing deck's figures of each cell: its output swings, its high level's drop, whether it lost its state,
+# and the deck's parameter that keeps the cell in a run
 CELLS = {
-    "carry2": {"swing": ("carry2_w_mv", "carry2_v_mv"), "high": "carry2_high_mv"},
-    "dlat": {"swing": ("dlat_mv",), "high": "dlat_high_mv", "lost": "dlat_lost"},
-    "and2": {"swing": ("and2_mv",), "high": "and2_high_mv"},
-    "xor2": {"swing": ("xor2_mv",), "high": "xor2_high_mv"},
-    "mux2": {"swing": ("mux2_mv",), "high": "mux2_high_mv"},
+    "carry2": {"swing": ("carry2_w_mv", "carry2_v_mv"), "high": "carry2_high_mv", "param": "with_carry2"},
+    "dlat": {"swing": ("dlat_mv",), "high": "dlat_high_mv", "lost": "dlat_lost", "param": "with_latch"},
+    "and2": {"swing": ("and2_mv",), "high": "and2_high_mv", "param": "with_and2"},
+    "xor2": {"swing": ("xor2_mv",), "high": "xor2_high_mv", "param": "with_xor2"},
+    "mux2": {"swing": ("mux2_mv",), "high": "mux2_high_mv", "param": "with_mux2"},
 }
+# the swing deck's other cells, which no margin is taken of
+OTHERS = "with_others"
 
 # typical devices at the low supply with best-case resistors, the slow corner, and typical devices hot
 CASES = {
@@ -35,18 +40,33 @@ class MarginError(RuntimeError):
     pass
 
 
+def runs(cells):
+    """{run folder: the deck's parameters} of one sample. The latch's transient runs with the bias cell alone, and
+    the sweep holds only the other cells asked for."""
+    params = {OTHERS: 0} | {CELLS[cell]["param"]: 0 for cell in CELLS}
+    swept = [cell for cell in cells if cell != "dlat"]
+    found = {}
+    if swept:
+        found["sweep"] = params | {CELLS[cell]["param"]: 1 for cell in swept}
+    if "dlat" in cells:
+        found["latch"] = params | {CELLS["dlat"]["param"]: 1, "step": LATCH_STEP}
+    return found
+
+
 def levels(netlist, case, folder, seed=None, simulate=None, cells=tuple(CELLS)):
-    """{cell: least swing and high level's drop under vdd in mV, and 1 where it lost its state} from one run of the
-    swing deck, for the cells asked for. The latch's transient is left out of a run that does not judge it."""
+    """{cell: least swing and high level's drop under vdd in mV, and 1 where it lost its state} from the swing deck,
+    for the cells asked for, in one mismatch sample or the nominal devices."""
     simulate = simulate or runner.simulate
     unknown = [cell for cell in cells if cell not in CELLS]
     if unknown or not cells:
         raise MarginError(f"no margins are known for {', '.join(unknown) or 'no cell'}")
-    params = {"with_latch": int("dlat" in cells)}
-    log = simulate(DECK, folder, **case, netlist=netlist, mismatch=seed is not None, seed=seed, params=params)
     chosen = {cell: CELLS[cell] for cell in cells}
-    names = [name for figures in chosen.values() for name in (*figures["swing"], figures["high"], figures.get("lost")) if name]
-    found = runner.figures(log, names)
+    found = {}
+    for run, params in runs(cells).items():
+        log = simulate(DECK, Path(folder) / run, **case, netlist=netlist, mismatch=seed is not None, seed=seed,
+                       params=params)
+        held = [cell for cell in chosen if params[CELLS[cell]["param"]]]
+        found |= runner.figures(log, [name for cell in held for name in figures_of(cell)])
     results = {}
     for cell, figures in chosen.items():
         lost = found[figures["lost"]] if "lost" in figures else 0.0
@@ -58,6 +78,11 @@ def levels(netlist, case, folder, seed=None, simulate=None, cells=tuple(CELLS)):
             "lost": int(lost),
         }
     return results
+
+
+def figures_of(cell):
+    figures = CELLS[cell]
+    return [*figures["swing"], figures["high"], *([figures["lost"]] if "lost" in figures else [])]
 
 
 def worst(results):

@@ -115,7 +115,7 @@ def test_measure_runs_every_seed_and_takes_the_worst_drop_of_both_hot_cases(tmp_
     seen = []
 
     def simulate(deck, folder, process, vdd, temp, res, netlist, mismatch, seed, params):
-        seen.append((process, vdd, res, seed))
+        seen.append((process, vdd, res, seed, Path(folder).name))
         case = "slow" if process == "ss" else "hot" if vdd > 1.1 else "low_supply"
         high = {"slow": 31.0, "hot": 42.0, "low_supply": 45.0}[case] if seed == 7 else 10.0
         # seed 3 loses the latch's state in the slow case and seed 5 in the low-supply case
@@ -125,8 +125,10 @@ def test_measure_runs_every_seed_and_takes_the_worst_drop_of_both_hot_cases(tmp_
     found = margin.measure("", tmp_path, samples=9, jobs=2, simulate=simulate)
     carry, latch = found["carry2"], found["dlat"]
 
-    assert len(seen) == 3 * (9 + 1)
-    assert sorted(seed for process, vdd, res, seed in seen if process == "ss" and seed) == list(range(1, 10))
+    # a sweep and a transient for each seed and the nominal devices
+    assert len(seen) == 2 * 3 * (9 + 1)
+    for run in ("sweep", "latch"):
+        assert sorted(seed for process, vdd, res, seed, name in seen if process == "ss" and seed and name == run) == list(range(1, 10))
     assert carry["slow_mismatch_mv"] == 291
     assert carry["slow_mv"] == 300
     # the low-supply case is not one of the high level's
@@ -146,19 +148,40 @@ def test_nominal_loss_is_kept_apart_from_the_samples(tmp_path):
     assert (found["slow_lost"], found["hold_failures"]) == (1, 0)
 
 
-@pytest.mark.parametrize("cells, latch", [(("carry2",), 0), (("dlat",), 1), (("carry2", "dlat"), 1)])
+@pytest.mark.parametrize("cells, latch", [(("carry2",), {0}), (("dlat",), {1}), (("carry2", "dlat"), {0, 1})])
 def test_the_latch_runs_only_where_it_is_judged(tmp_path, cells, latch):
     seen = []
 
     def simulate(deck, folder, process, vdd, temp, res, netlist, mismatch, seed, params):
         seen.append(params["with_latch"])
-        # a run without the latch prints none of its figures
-        return printed(280, 280, 10) if params["with_latch"] else printed(280, 280, 10).split("dlat_mv")[0]
+        # a run without the latch prints none of its figures, and the latch's run prints only those
+        text = printed(280, 280, 10)
+        return "dlat_mv" + text.split("dlat_mv")[1] if params["with_latch"] else text.split("dlat_mv")[0]
 
     found = margin.measure("", tmp_path, samples=2, jobs=1, simulate=simulate, cells=cells)
 
-    assert set(seen) == {latch}
+    assert set(seen) == latch
     assert set(found) == set(cells)
+
+
+@pytest.mark.parametrize("cells, sweep, latch", [
+    (("carry2", "dlat", "and2", "xor2", "mux2"), {"with_carry2", "with_and2", "with_xor2", "with_mux2"}, True),
+    (("and2",), {"with_and2"}, False),
+    (("dlat", "mux2"), {"with_mux2"}, True),
+    (("dlat",), None, True),
+])
+def test_each_run_holds_only_its_own_cells(cells, sweep, latch):
+    found = margin.runs(cells)
+    held = {name: {param for param, value in params.items() if param.startswith("with_") and value}
+            for name, params in found.items()}
+
+    assert held.get("sweep") == sweep
+    assert ("latch" in found) == latch
+    if latch:
+        assert held["latch"] == {"with_latch"}
+        assert found["latch"]["step"] == margin.LATCH_STEP
+    assert all(params["with_others"] == 0 for params in found.values())
+    assert "step" not in found.get("sweep", {})
 
 
 @pytest.mark.parametrize("cells", [(), ("mux9",)])
