@@ -13,8 +13,9 @@ DECK = runner.BENCHES / "swing.sp"
 LEAST_MV = 250.0
 MOST_HIGH_MV = 50.0
 SAMPLES = 30
-# the latch's levels are read settled, and against 50 ps no figure of the margin bench moved by 0.01 mV
-LATCH_STEP = "200p"
+# against 50 ps, steps of 100 ps moved the latch's figures by 0.25 mV at most, on an 8 um holding pair whose levels
+# still drift at the end of a state
+LATCH_STEP = "100p"
 
 # the swing deck's figures of each cell: its output swings, its high level's drop, whether it lost its state,
 # and the deck's parameter that keeps the cell in a run
