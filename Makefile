@@ -66,12 +66,14 @@ block: views
 	  $(PY) -m pytest -q -m routed tests'
 
 # the compare bench writes one corner's figures at a time, and the report needs both from this run. the
-# tests marked extracted read this run's extracted netlists and bench figures, so they run here.
+# width study's judge takes the drawn widths from this run's margin bench and the others from the study.
+# the tests marked extracted read this run's extracted netlists and bench figures, so they run here.
 # the datasheet is written again from this run and must agree with doc/datasheet.rst within 1 %
-signoff: views extract lib verilog block
+signoff: views extract lib verilog block study
 	rm -rf build/compare
 	$(STAGE) signoff signoff run $(CONFIG)
 	$(PY) benches/compare.py --report
+	$(PY) benches/width_study.py --judge build/signoff/tocml/spec/margin/tt/command.log
 	$(PY) -m pytest -q -m extracted tests
 	$(PY) -m tocml.datasheet --out build/datasheet.rst --against doc/datasheet.rst
 
@@ -82,7 +84,7 @@ unit: env
 loop: env views
 	$(STAGE) loop $(PY) benches/bias_loop.py
 
-# the margins of the two-level cells at each pair width on the schematic; fails unless the template draws the narrowest that passes
+# the margins of the two-level cells on the schematic at each pair width but the drawn one, for the judge after signoff run
 study: env
 	$(STAGE) study $(PY) benches/width_study.py --jobs $(JOBS)
 

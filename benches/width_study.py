@@ -1,8 +1,10 @@
-"""Pair widths of the two-level cells on the schematic at 8, 12 and 16 um: the pairs of the carry cell, the AND2, the XOR2
-and the MUX2, and the latch's holding pair."""
+"""Pair widths of the two-level cells at 8, 12 and 16 um: the pairs of the carry cell, the AND2, the XOR2 and the
+MUX2, and the latch's holding pair. The study simulates each cell on the schematic at the widths that it is not drawn
+at, and the judge adds the figures of its drawn width that the margin bench measured on the extracted cells."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +27,8 @@ OWN_BOUNDS = {"dlat": {"hold_failures": ("max", 0)}}
 # the template item that each cell's study sets
 ITEMS = {"carry2": "stacked_pair_w", "dlat": "holding_pair_w", "and2": "and2_pair_w", "xor2": "stacked_pair_w",
          "mux2": "stacked_pair_w"}
+FOLDER = runner.ROOT / "build" / "width_study"
+FIGURES = FOLDER / "figures.txt"
 
 
 def netlist(width=None):
@@ -36,9 +40,13 @@ def netlist(width=None):
     return "\n".join(characterise.schematic_netlist(cell) for cell in cells)
 
 
+def bounds(cell):
+    return BOUNDS | OWN_BOUNDS.get(cell, {})
+
+
 def misses(figures, cell="carry2"):
     found = []
-    for name, (kind, bound) in (BOUNDS | OWN_BOUNDS.get(cell, {})).items():
+    for name, (kind, bound) in bounds(cell).items():
         if name not in figures:
             raise margin.MarginError(f"the study of {cell} has no figure {name}")
         value = figures[name]
@@ -64,50 +72,155 @@ def shared(tables, cells):
     return None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="margins of the two-level cells at each pair width, on the schematic")
-    parser.add_argument("--folder", default=str(runner.ROOT / "build" / "width_study"))
-    parser.add_argument("--samples", type=int, default=margin.SAMPLES)
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    args = parser.parse_args(argv)
-    tables = {cell: {} for cell in ITEMS}
+def drawn_widths(bias_point):
+    missing = sorted({item for item in ITEMS.values() if item not in bias_point})
+    if missing:
+        raise margin.MarginError(f"the template's bias_point has no {', '.join(missing)}")
+    return {cell: float(bias_point[item]) for cell, item in ITEMS.items()}
+
+
+def studied(drawn):
+    """{width: the cells that the study simulates at it}, which are all but those drawn at that width."""
+    found = {}
+    for width in WIDTHS:
+        cells = tuple(cell for cell in ITEMS if drawn[cell] != width)
+        if cells:
+            found[width] = cells
+    return found
+
+
+def figure_name(cell, width, name):
+    return f"{cell}_w{width:g}_{name}"
+
+
+def study(folder, samples, jobs, drawn):
+    """The lines of the study's file: every bound's figure of every cell at each width that it is not drawn at."""
+    lines = []
+    for width, cells in studied(drawn).items():
+        found = margin.measure(netlist(width), Path(folder) / f"w{width:g}", samples, jobs, cells=cells)
+        for cell in cells:
+            if cell not in found:
+                raise margin.MarginError(f"the run at {width:g} um has no figures of {cell}")
+            for name in bounds(cell):
+                if name not in found[cell]:
+                    raise margin.MarginError(f"the run at {width:g} um has no figure {name} of {cell}")
+                lines.append(f"{figure_name(cell, width, name)} = {found[cell][name]:.10g}")
+    return lines
+
+
+def study_figures(path, drawn):
+    """{cell: {width: figures}} from the study's file, which must hold every figure that the study of this template
+    writes and nothing else."""
+    path = Path(path)
+    if not path.exists():
+        raise margin.MarginError(f"the study's figures {path} do not exist; make study writes them")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({runner.NUMBER})\s*", line)
+        if not match:
+            raise margin.MarginError(f"line {number} of {path} is not a figure: {line!r}")
+        if match[1] in found:
+            raise margin.MarginError(f"{path} gives {match[1]} twice")
+        found[match[1]] = float(match[2])
+    wanted = {figure_name(cell, width, name): (cell, width, name)
+              for width, cells in studied(drawn).items() for cell in cells for name in bounds(cell)}
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise margin.MarginError(f"{path} has no figure {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    extra = [name for name in found if name not in wanted]
+    if extra:
+        raise margin.MarginError(f"{path} holds {extra[0]}, which the study of this template does not simulate; "
+                                 "make study writes the file again")
+    tables = {}
+    for name, (cell, width, figure) in wanted.items():
+        tables.setdefault(cell, {}).setdefault(width, {})[figure] = found[name]
+    return tables
+
+
+def drawn_figures(path):
+    """{cell: figures} at the drawn widths, from the margin bench's log of signoff run."""
+    path = Path(path)
+    if not path.exists():
+        raise margin.MarginError(f"the margin bench's log {path} does not exist; signoff run writes it")
+    names = {f"{cell}_{name}": (cell, name) for cell in ITEMS for name in bounds(cell)}
     try:
-        for width in WIDTHS:
-            folder = Path(args.folder) / f"w{width:g}"
-            found = margin.measure(netlist(width), folder, args.samples, args.jobs)
-            for cell, table in tables.items():
-                if cell not in found:
-                    raise margin.MarginError(f"the run at {width:g} um has no figures of {cell}")
-                missed = misses(found[cell], cell)
-                table[width] = found[cell]
-                for name in BOUNDS | OWN_BOUNDS.get(cell, {}):
-                    print(f"{cell}_w{width:g}_{name} = {found[cell][name]:.6g}")
-                print(f"{cell}_w{width:g}_misses = {len(missed)}")
-        for cell, table in tables.items():
-            width = narrowest(table, cell)
-            print(f"{cell}_narrowest_um = {width:g}" if width else f"{cell}_narrowest_um = none")
-        items = {}
-        for cell, item in ITEMS.items():
-            items.setdefault(item, []).append(cell)
-        chosen = {item: shared(tables, cells) for item, cells in items.items()}
-    except (ngspice.SimulationError, margin.MarginError) as error:
-        print(f"width_study: {error}", file=sys.stderr)
-        return 1
+        found = runner.figures(path.read_text(), list(names))
+    except ngspice.SimulationError as error:
+        raise margin.MarginError(f"{path}: {error}") from error
+    tables = {cell: {} for cell in ITEMS}
+    for printed, (cell, name) in names.items():
+        tables[cell][name] = found[printed]
+    return tables
+
+
+def table_lines(tables, drawn):
+    """Each cell at each width, with the netlist that its figures come from."""
+    names = list(BOUNDS) + [name for own in OWN_BOUNDS.values() for name in own]
+    header = ["cell", "width_um", "netlist", *names, "misses"]
+    rows = []
+    for cell in ITEMS:
+        for width in sorted(tables[cell]):
+            figures = tables[cell][width]
+            rows.append([cell, f"{width:g}", "extracted" if width == drawn[cell] else "schematic",
+                         *(f"{figures[name]:.6g}" if name in figures else "-" for name in names),
+                         str(len(misses(figures, cell)))])
+    sizes = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
+    return ["  ".join(text.ljust(size) for text, size in zip(row, sizes)).rstrip() for row in [header, *rows]]
+
+
+def judge(log, figures, drawn):
+    """0 where the template draws every item at the narrowest width that meets every bound of its cells, else 1."""
+    tables = study_figures(figures, drawn)
+    for cell, found in drawn_figures(log).items():
+        tables.setdefault(cell, {})[drawn[cell]] = found
+    for line in table_lines(tables, drawn):
+        print(line)
+    items = {}
+    for cell, item in ITEMS.items():
+        items.setdefault(item, []).append(cell)
     failed = False
-    bias_point = template_module.load()["bias_point"]
-    for item, width in chosen.items():
-        cells = " and ".join(items[item])
+    for item, cells in items.items():
+        width = shared(tables, cells)
+        names = " and ".join(cells)
         if width is None:
-            print(f"width_study: no width meets every bound of {cells}", file=sys.stderr)
+            print(f"width_study: no width meets every bound of {names}", file=sys.stderr)
             failed = True
             continue
         print(f"{item}_narrowest_um = {width:g}")
-        drawn = bias_point[item]
-        if width != drawn:
-            print(f"width_study: the template's {item} is {drawn:g} um, and the narrowest that meets every bound of "
-                  f"{cells} is {width:g} um", file=sys.stderr)
+        if width != drawn[cells[0]]:
+            print(f"width_study: the template's {item} is {drawn[cells[0]]:g} um, and the narrowest that meets every "
+                  f"bound of {names} is {width:g} um", file=sys.stderr)
             failed = True
     return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="margins of the two-level cells at each pair width")
+    parser.add_argument("--judge", metavar="LOG",
+                        help="judge the template by this margin log of signoff run and the study's figures")
+    parser.add_argument("--figures", default=str(FIGURES), help="the study's file, written by the study and read by the judge")
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--samples", type=int, default=margin.SAMPLES)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    try:
+        drawn = drawn_widths(template_module.load()["bias_point"])
+        if args.judge:
+            return judge(args.judge, args.figures, drawn)
+        # a study that fails leaves no file for the judge
+        figures = Path(args.figures)
+        figures.unlink(missing_ok=True)
+        lines = study(args.folder, args.samples, args.jobs, drawn)
+    except (ngspice.SimulationError, margin.MarginError, template_module.TemplateError) as error:
+        print(f"width_study: {error}", file=sys.stderr)
+        return 1
+    figures.parent.mkdir(parents=True, exist_ok=True)
+    figures.write_text("".join(f"{line}\n" for line in lines))
+    for line in lines:
+        print(line)
+    return 0
 
 
 if __name__ == "__main__":

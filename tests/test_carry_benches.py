@@ -280,26 +280,6 @@ def test_replica_drop_is_tail_current_times_load(tmp_path, corner):
     assert found["drop_mv"] == pytest.approx(hand_mv, rel=0.005)
 
 
-@pytest.mark.parametrize("carry, latch, code", [((8.0,), (8.0,), 0), ((), (8.0,), 1), ((8.0,), (), 1),
-                                               ((8.0, 12.0), (8.0,), 1), ((8.0,), (8.0, 12.0), 1)])
-def test_study_holds_the_template_to_the_narrowest_widths(monkeypatch, tmp_path, capsys, carry, latch, code):
-    # the template draws 12 um pairs and a 12 um holding pair; the tuples are the widths that fail
-    def measure(netlist, folder, samples, jobs):
-        width = float(Path(folder).name.removeprefix("w"))
-        # the XOR2 and the MUX2 share the carry cell's item and pass where it passes; the AND2 passes at 8 um
-        gates = {cell: passing(slow_mv=200.0) if width in carry else passing() for cell in ("xor2", "mux2")}
-        return {
-            "carry2": passing(slow_mv=200.0) if width in carry else passing(),
-            "dlat": passing("dlat", hold_failures=1) if width in latch else passing("dlat"),
-            "and2": passing(),
-        } | gates
-
-    monkeypatch.setattr(margin, "measure", measure)
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
-
-    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
-
-
 # the replica deck, on a behavioural bias cell
 
 def replica(folder, error, corner="tt"):

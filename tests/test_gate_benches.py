@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from string import Template
 
@@ -59,6 +60,51 @@ def test_a_missing_gate_fails_the_deck(tmp_path):
     netlist = FAKE.substitute(LEVELS).replace(".subckt tocml_xor2_1", ".subckt tocml_other_1")
     with pytest.raises(ngspice.SimulationError):
         swing(tmp_path, netlist)
+
+
+# a cell left out of the deck is not placed, so a cell that would short the supply runs, and none of its figures
+# is printed. ngspice still expands it, so the netlist must hold it
+LEFT_OUT = {"with_carry2": ("carry2",), "with_latch": ("dlat",), "with_and2": ("and2",), "with_xor2": ("xor2",),
+            "with_mux2": ("mux2",), "with_others": ("buf", "tie", "cmos2cml", "cml2cmos")}
+OWN_FIGURES = {"carry2": "carry2_w_mv", "dlat": "dlat_mv", "and2": "and2_mv", "xor2": "xor2_mv", "mux2": "mux2_mv",
+               "buf": "buf_mv", "tie": "tie_mv", "cmos2cml": "cmos2cml_mv", "cml2cmos": "cml2cmos_high_v"}
+
+
+def shorted(netlist, cells):
+    for cell in cells:
+        pattern = rf"(?ims)^(\.subckt tocml_{cell}_1 [^\n]*\n).*?^(\.ends\b[^\n]*)$"
+        assert re.search(pattern, netlist), cell
+        netlist = re.sub(pattern, r"\1vshort VDD VSS 0\n\2", netlist)
+    return netlist
+
+
+@pytest.mark.parametrize("param", list(LEFT_OUT))
+def test_a_cell_left_out_is_not_placed_and_prints_no_figure(tmp_path, param):
+    netlist = shorted(FAKE.substitute(LEVELS), LEFT_OUT[param])
+    log = runner.simulate(runner.BENCHES / "swing.sp", tmp_path, **runner.corners()["tt"], netlist=netlist, params={param: 0})
+
+    kept = [name for cell, name in OWN_FIGURES.items() if cell not in LEFT_OUT[param]]
+    assert len(runner.figures(log, kept)) == len(kept)
+    for cell in LEFT_OUT[param]:
+        with pytest.raises(ngspice.SimulationError, match="printed no value"):
+            runner.figures(log, [OWN_FIGURES[cell]])
+
+
+@pytest.mark.parametrize("param", ["with_carry2", "with_latch"])
+def test_a_shorted_cell_that_is_kept_fails_the_deck(tmp_path, param):
+    netlist = shorted(FAKE.substitute(LEVELS), LEFT_OUT[param])
+    with pytest.raises(ngspice.SimulationError):
+        runner.simulate(runner.BENCHES / "swing.sp", tmp_path, **runner.corners()["tt"], netlist=netlist)
+
+
+def test_a_run_with_only_the_latch_sweeps_nothing(tmp_path):
+    params = {name: 0 for name in LEFT_OUT} | {"with_latch": 1}
+    netlist = shorted(FAKE.substitute(LEVELS), [cell for name, cells in LEFT_OUT.items() if name != "with_latch" for cell in cells])
+    log = runner.simulate(runner.BENCHES / "swing.sp", tmp_path, **runner.corners()["tt"], netlist=netlist, params=params)
+
+    assert runner.figures(log, ["dlat_mv"])["dlat_mv"] == pytest.approx(300.0, abs=0.1)
+    printed = {line.split("=")[0].strip() for line in log.splitlines() if re.match(r"\s*\w+\s*=\s*\S+\s*$", line)}
+    assert printed == {"q_at", "qn_at", "dlat_tail_ua", "dlat_mv", "dlat_high_mv", "dlat_lost"}
 
 
 # the margin script's gates
@@ -129,72 +175,6 @@ def test_margin_fails_when_a_gate_is_not_printed(monkeypatch, tmp_path, capsys):
 
 
 # the width study's gates
-
-def passing(**changes):
-    figures = {name: (300.0 if kind == "min" else 20.0) for name, (kind, bound) in width_study.BOUNDS.items()}
-    return figures | changes
-
-
-@pytest.mark.parametrize("cell, failing, code", [
-    ("and2", (), 0), ("and2", (8.0,), 1), ("and2", (8.0, 12.0, 16.0), 1),
-    ("xor2", (8.0,), 0), ("xor2", (), 0), ("xor2", (8.0, 12.0), 1),
-    ("mux2", (8.0,), 0), ("mux2", (), 0), ("mux2", (8.0, 12.0, 16.0), 1),
-])
-def test_study_holds_each_gate_to_its_template_item(monkeypatch, tmp_path, capsys, cell, failing, code):
-    # the template draws the AND2 at 8 um and the XOR2 and the MUX2 at 12 um; the other gates pass as drawn
-    drawn = {"and2": 8.0, "xor2": 12.0, "mux2": 12.0}
-
-    def measure(netlist, folder, samples, jobs):
-        width = float(Path(folder).name.removeprefix("w"))
-        found = {other: passing(slow_mv=200.0) if width < drawn[other] else passing() for other in GATES}
-        found[cell] = passing(hot_mismatch_high_mv=50.01) if width in failing else passing()
-        return found | {"carry2": passing(slow_mv=200.0) if width < 12.0 else passing(),
-                        "dlat": passing(hold_failures=1) if width < 12.0 else passing(hold_failures=0)}
-
-    monkeypatch.setattr(margin, "measure", measure)
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
-
-    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
-    out = capsys.readouterr().out
-    assert f"{cell}_w8_misses = {int(8.0 in failing)}" in out
-
-
-# the XOR2 and the MUX2 are drawn with the carry cell's item, which is judged by all three together
-@pytest.mark.parametrize("passing_at_8, code", [((), 0), (("mux2",), 0), (("xor2", "mux2"), 0),
-                                                (("carry2", "xor2"), 0), (("carry2", "xor2", "mux2"), 1)])
-def test_study_judges_a_shared_item_by_every_cell_drawn_with_it(monkeypatch, tmp_path, capsys, passing_at_8, code):
-    def measure(netlist, folder, samples, jobs):
-        width = float(Path(folder).name.removeprefix("w"))
-        found = {cell: passing() if width >= 12.0 or cell in passing_at_8 else passing(low_supply_mismatch_mv=249.99)
-                 for cell in ("carry2", "xor2", "mux2")}
-        return found | {"and2": passing(), "dlat": passing(hold_failures=0 if width >= 12.0 else 1)}
-
-    monkeypatch.setattr(margin, "measure", measure)
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
-
-    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == code
-    captured = capsys.readouterr()
-    assert f"stacked_pair_w_narrowest_um = {8 if code else 12}" in captured.out
-    if code:
-        assert "carry2 and xor2 and mux2 is 8 um" in captured.err
-
-
-@pytest.mark.parametrize("lost, message", [("low_supply_mismatch_mv", "low_supply_mismatch_mv"), (None, "no figures of xor2")])
-def test_study_fails_when_a_gate_lacks_its_figures(monkeypatch, tmp_path, capsys, lost, message):
-    def measure(netlist, folder, samples, jobs):
-        found = {cell: passing() for cell in ("carry2", *GATES)} | {"dlat": passing(hold_failures=0)}
-        if lost:
-            del found["xor2"][lost]
-        else:
-            del found["xor2"]
-        return found
-
-    monkeypatch.setattr(margin, "measure", measure)
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
-
-    assert width_study.main(["--folder", str(tmp_path), "--jobs", "1"]) == 1
-    assert message in capsys.readouterr().err
-
 
 def test_study_netlist_draws_the_gates_at_the_width_studied():
     netlist = width_study.netlist(16.0)

@@ -12,7 +12,7 @@ Two commands do all of the set-up and the work.
 
 | Command | Does |
 |---|---|
-| `make` | builds every view, extracts and characterises the cells, and runs `signoff run signoff/tocml.toml` |
+| `make` | builds every view, extracts and characterises the cells, runs the width study and `signoff run signoff/tocml.toml` |
 | `make test` | runs the unit tests in `tests/`, then the same build and sign-off |
 
 The Python environment `.venv` is made by `make` on first use, from the pyenv interpreter 3.12.1. It is found through `$PYENV_ROOT` or `pyenv root`, and setting `PYTHON312` to another 3.12 interpreter overrides both. The packages are installed with uv:
@@ -28,7 +28,7 @@ The environment is made again when `pyproject.toml` changes.
 
 The cells of the library are the descriptions that `MODULES` in `tocml/library.py` lists. The Makefile asks `python -m tocml.library` for the names, and each bench script takes the cells that its deck places. `signoff/tocml.toml` keeps its own list in `[library] cells`, which `tests/test_cell_lists.py` compares with the library, together with the cells that the rowtest generator, the decks and the other entries of that file name.
 
-Each stage is also a target of its own (`env`, `unit`, `views`, `loop`, `study`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. The `extract` stage also extracts the kit cells that `signoff/kit.toml` lists, the nearest sg13g2_stdcell cells of the library's, for the compare bench. After `signoff run`, the `signoff` target writes `reports/compare.md` from the figures that this bench wrote at both corners, and fails if either corner's are missing. It then runs the tests marked `extracted` (`tests/test_extracted.py`), which read the netlists that this run extracted and the figures that its compare bench wrote, so they cannot run in the unit stage. It then writes the datasheet again into `build/datasheet.rst` from that run and fails where a figure differs from the committed `doc/datasheet.rst` by more than 1 %. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
+Each stage is also a target of its own (`env`, `unit`, `views`, `loop`, `study`, `extract`, `lib`, `verilog`, `block`, `signoff`), run in that order by `make test`, and each appends its wall and CPU time to `build/ci/stages.tsv`. The `extract` stage also extracts the kit cells that `signoff/kit.toml` lists, the nearest sg13g2_stdcell cells of the library's, for the compare bench. The `study` stage simulates the two-level cells on the schematic at the pair widths that they are not drawn at (see Pair widths in the reference manual), and the `signoff` target needs it. After `signoff run`, the `signoff` target writes `reports/compare.md` from the figures that this bench wrote at both corners, and fails if either corner's are missing. It then judges the pair widths of the template by the study's figures and those of the drawn widths that the margin bench wrote in this run, and fails where the template does not draw the narrowest width that passes. It then runs the tests marked `extracted` (`tests/test_extracted.py`), which read the netlists that this run extracted and the figures that its compare bench wrote, so they cannot run in the unit stage. It then writes the datasheet again into `build/datasheet.rst` from that run and fails where a figure differs from the committed `doc/datasheet.rst` by more than 1 %. `make update` writes the committed views again after a change to a description or to the characteriser. It makes every view under `build/views/` first and copies them into `views/` only when all of them have been made, so a step that fails leaves the committed views as they were.
 
 ## Tools
 
