@@ -13,16 +13,18 @@ tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2
 * holding 0 with D low and then high. D moves only while CLK is low, a whole state from any clock
 * edge. its levels are read at the end of each state, and dlat_lost is 1 where it loses its state.
 
-* a plain Newton start spent its 100 iterations and failed over to gmin stepping in every run of this
-* deck that was measured, so the operating point starts with gmin stepping
+* a plain Newton start spent its 100 iterations and failed over to gmin stepping in each run of this
+* deck that was checked, so the operating point starts with gmin stepping
 .option noopiter
 .param vdd=1.2
 .param drive=0.25
 .param phase=2n
 * the transient's largest step
 .param step=50p
-* a cell whose parameter is 0 is left out of the run with its figures, and a sweep or the transient
-* runs only where one of its cells is in. with_others holds the buffer, the tie and the converters
+* a cell whose parameter is 0 is not placed and prints no figure, and a sweep or the transient runs
+* only where one of its cells is in. with_others holds the buffer, the tie and the converters. ngspice
+* expands a cell before it drops it, so the netlist must hold every cell, and each cell draws the same
+* mismatch values whichever others are in
 .param with_others=1
 .param with_carry2=1
 .param with_latch=1

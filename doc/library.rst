@@ -384,7 +384,13 @@ The standby of ``tocml_cml2cmos_1`` was compared with the leakage of its devices
 Pair widths
 -----------
 
-The pairs of a cell with two levels are as narrow as every margin of the cells drawn with them allows, and the latch's holding pair as narrow as every margin of the latch allows. ``benches/width_study.py`` measures the schematics of the carry cell, the latch and the three gates with the bias cell's at 8, 12 and 16 um, with every input at a swing of 0.25 V, and ``make test`` runs it. At each width the carry cell and the gates take that width for all of their pairs, and the latch for its holding pair, with its clock and tracking pairs at 12 um. Each width is a template item: ``stacked_pair_w`` for the carry cell, the XOR2 and the MUX2, ``holding_pair_w`` for the latch's holding pair and ``and2_pair_w`` for the AND2. The study fails unless the template draws, for each item, the narrowest width that meets every bound of every cell drawn with it.
+The pairs of a cell with two levels are as narrow as every margin of the cells drawn with them allows, and the latch's holding pair as narrow as every margin of the latch allows. Each width is a template item: ``stacked_pair_w`` for the carry cell, the XOR2 and the MUX2, ``holding_pair_w`` for the latch's holding pair and ``and2_pair_w`` for the AND2. The cells are measured at 8, 12 and 16 um in the cases of the margin bench (``benches/margin.py``), with every input at a swing of 0.25 V. At each width the carry cell and the gates take that width for all of their pairs, and the latch for its holding pair, with its clock and tracking pairs at 12 um.
+
+Each cell is simulated once at each width. Its drawn width is measured by the margin bench, which ``signoff run`` runs on the extracted cells, because the rows of the specification hold on extracted netlists. ``make study`` runs ``benches/width_study.py``, which simulates the schematics of the cells and the bias cell at the other widths and writes their figures to ``build/width_study/figures.txt``. A cell is left out of the study's run at its drawn width, so the run at 12 um holds only the AND2 and the run at 8 um every cell but the AND2. After ``signoff run``, the ``signoff`` target runs ``benches/width_study.py --judge`` on the margin bench's log of that run (``build/signoff/tocml/spec/margin/tt/command.log``). The judge prints every cell at every width with the netlist that its figures come from, and fails unless the template draws, for each item, the narrowest width that meets every bound of every cell drawn with it. It also fails on a missing or garbled log or file, on a figure missing from either, and on a file that holds a cell at its drawn width, which was written for another template.
+
+Each mismatch sample, and the nominal devices of each case, take two runs of the swing deck. The first sweeps the carry cell and the gates through their sixteen codes, and the second runs the latch's transient with only the bias cell beside it, in steps of 100 ps. A run leaves the other cells out through the deck's parameters (``with_carry2``, ``with_latch``, ``with_and2``, ``with_xor2``, ``with_mux2``, and ``with_others`` for the buffer, the tie and the converters). ngspice expands a cell that is left out before it drops it, so the cell still takes its turn in the mismatch draws, and every cell draws the same values as in one run of the whole deck. The bias cell draws the same values in both runs of a sample. Every operating point of the deck starts with gmin stepping (``.option noopiter``), because the plain Newton start failed after its 100 iterations in each run that was checked.
+
+These runs were compared with the earlier form, one run of the whole deck for each sample with 50 ps steps and a plain Newton start. ``benches/margin.py`` at commit c493baf and at commit 48a4ab0 was run on the same extracted cells, and the 87 figures of the two logs agree within 0.014 mV (``dlat_hot_mv``, 309.781 mV against 309.767 mV), with every count equal. On the schematic, ``benches/width_study.py`` at the same two commits gave the latch with an 8 um holding pair, whose levels still drift at the end of a holding state, a least swing over 30 samples at the low supply of 187.374 mV and 187.136 mV. Steps of 200 ps moved that sample (seed 17) by 0.98 mV against 50 ps, so the step is 100 ps.
 
 .. list-table:: Carry cell, every pair
    :header-rows: 1
@@ -392,7 +398,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
 
    * - Case
      - 8 um
-     - 12 um
+     - 12 um, extracted
      - 16 um
      - Bound
    * - least swing, ss, 1.08 V, 125 C
@@ -402,7 +408,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - at least 250 mV
    * - same, least of 30 mismatch samples
      - 262.5 mV
-     - 280.5 mV
+     - 279.4 mV
      - 289.2 mV
      - at least 250 mV
    * - least swing, tt, 1.08 V, 125 C, best-case rppd
@@ -412,7 +418,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - at least 250 mV
    * - same, least of 30 mismatch samples
      - 243.9 mV
-     - 266.1 mV
+     - 266.5 mV
      - 277.5 mV
      - at least 250 mV
    * - high level under VDD, ss, 1.08 V, 125 C, worst of 30 samples
@@ -422,7 +428,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - at most 50 mV
    * - high level under VDD, tt, 1.20 V, 125 C, worst of 30 samples
      - 45.7 mV
-     - 33.6 mV
+     - 34.0 mV
      - 27.3 mV
      - at most 50 mV
 
@@ -432,17 +438,17 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
 
    * - Case
      - 8 um
-     - 12 um
+     - 12 um, extracted
      - 16 um
      - Bound
    * - least swing, ss, 1.08 V, 125 C
      - 275.5 mV
-     - 298.3 mV
+     - 298.1 mV
      - 306.3 mV
      - at least 250 mV
    * - same, least of 30 mismatch samples
      - 256.2 mV
-     - 282.1 mV
+     - 272.3 mV
      - 290.9 mV
      - at least 250 mV
    * - least swing, tt, 1.08 V, 125 C, best-case rppd
@@ -451,18 +457,18 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - 292.3 mV
      - at least 250 mV
    * - same, least of 30 mismatch samples
-     - 187.4 mV
-     - 261.5 mV
+     - 187.1 mV
+     - 254.5 mV
      - 276.8 mV
      - at least 250 mV
    * - high level under VDD, ss, 1.08 V, 125 C, worst of 30 samples
      - 32.2 mV
-     - 17.8 mV
+     - 18.4 mV
      - 13.4 mV
      - at most 50 mV
    * - high level under VDD, tt, 1.20 V, 125 C, worst of 30 samples
-     - 81.1 mV
-     - 33.6 mV
+     - 81.2 mV
+     - 34.8 mV
      - 24.5 mV
      - at most 50 mV
    * - samples that lose their state when D flips, of 90
@@ -476,7 +482,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
    :widths: 40 12 12 12 24
 
    * - Case
-     - AND2
+     - AND2, extracted
      - XOR2
      - MUX2
      - Bound
@@ -486,7 +492,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - 278.7 mV
      - at least 250 mV
    * - same, least of 30 mismatch samples
-     - 279.9 mV
+     - 277.4 mV
      - 263.8 mV
      - 268.7 mV
      - at least 250 mV
@@ -496,26 +502,26 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
      - 260.1 mV
      - at least 250 mV
    * - same, least of 30 mismatch samples
-     - 269.2 mV
+     - 265.8 mV
      - 246.5 mV
      - 250.8 mV
      - at least 250 mV
    * - high level under VDD, ss, 1.08 V, 125 C, worst of 30 samples
-     - 28.0 mV
+     - 28.5 mV
      - 28.1 mV
      - 29.6 mV
      - at most 50 mV
    * - high level under VDD, tt, 1.20 V, 125 C, worst of 30 samples
-     - 44.4 mV
+     - 45.5 mV
      - 45.2 mV
      - 46.9 mV
      - at most 50 mV
 
-At 12 um the gates' least figures are 267.3 mV (XOR2, low supply, mismatch) and 34.4 mV (MUX2, high level at tt, 1.20 V and 125 C), and at 16 um 278.0 mV and 27.9 mV.
+At 12 um the gates' least figures are 268.2 mV (XOR2, extracted, low supply, mismatch) and 33.8 mV (MUX2, extracted, high level at tt, 1.20 V and 125 C), and at 16 um 278.0 mV and 27.9 mV.
 
-The XOR2 and the MUX2 are the carry cell's multiplexer with other nets on its gates, so the three are one circuit at DC and differ only in the mismatch values that each instance draws. At 8 um the least swing at the low supply over 30 samples is 243.9 mV for the carry cell, 246.5 mV for the XOR2 and 250.8 mV for the MUX2. The MUX2 alone would pass at 8 um by 0.8 mV on its own draw, while the same circuit misses by up to 6.1 mV on the others, so the study judges a shared item by every cell drawn with it and keeps the MUX2 at 12 um with the others. The AND2 is a different circuit and passes at 8 um with 19.2 mV to spare on the same case, so it has its own item.
+The XOR2 and the MUX2 are the carry cell's multiplexer with other nets on its gates, so the three are one circuit at DC and differ only in the mismatch values that each instance draws. At 8 um the least swing at the low supply over 30 samples is 243.9 mV for the carry cell, 246.5 mV for the XOR2 and 250.8 mV for the MUX2. The MUX2 alone would pass at 8 um by 0.8 mV on its own draw, while the same circuit misses by up to 6.1 mV on the others, so the study judges a shared item by every cell drawn with it and keeps the MUX2 at 12 um with the others. The AND2 is a different circuit and passes at 8 um with 15.8 mV to spare on the same case, so it has its own item.
 
-The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bias cell sampled with the cells. The latch's swing is the least over six states (transparent with D at 1 and at 0, and holding either value with D at and against it), and a sample loses its state when Q and Q_N have crossed at the end of a holding state against D. The count is over the samples of the three mismatch cases. 8 um misses the mismatch case at the low supply in the carry cell and the latch, and in the latch also the high level at 1.20 V and 125 C. The carry cell, the XOR2 and the MUX2 therefore take 12 um (``stacked_pair_w`` in ``template.toml``), and so does the latch's holding pair (``holding_pair_w``). The AND2 takes 8 um (``and2_pair_w``). The buffer and the tie keep 8 um, and so does the replica, whose pairs stand for the narrowest pair of any cell. The tables are the output of ``benches/width_study.py --jobs 3`` run on this machine with the cells and bias cell of this release (the gates' table at commit 8f7d46b).
+The mismatch samples are seeds 1 to 30 of the kit's mismatch models, with the bias cell sampled with the cells. The latch's swing is the least over six states (transparent with D at 1 and at 0, and holding either value with D at and against it), and a sample loses its state when Q and Q_N have crossed at the end of a holding state against D. The count is over the samples of the three mismatch cases. 8 um misses the mismatch case at the low supply in the carry cell, and in the latch the low supply with and without mismatch and the high level at 1.20 V and 125 C. The carry cell, the XOR2 and the MUX2 therefore take 12 um (``stacked_pair_w`` in ``template.toml``), and so does the latch's holding pair (``holding_pair_w``). The AND2 takes 8 um (``and2_pair_w``). The buffer and the tie keep 8 um, and so does the replica, whose pairs stand for the narrowest pair of any cell. The tables are the judge's table for ``make study JOBS=2`` and ``signoff sim signoff/tocml.toml margin``, both run at commit 48a4ab0 on this machine.
 
 Figures
 -------
