@@ -392,6 +392,8 @@ Each mismatch sample, and the nominal devices of each case, take two runs of the
 
 These runs were compared with the earlier form, one run of the whole deck for each sample with 50 ps steps and a plain Newton start. ``benches/margin.py`` at commit c493baf and at commit 48a4ab0 was run on the same extracted cells, and the 87 figures of the two logs agree within 0.014 mV (``dlat_hot_mv``, 309.781 mV against 309.767 mV), with every count equal. On the schematic, ``benches/width_study.py`` at the same two commits gave the latch with an 8 um holding pair, whose levels still drift at the end of a holding state, a least swing over 30 samples at the low supply of 187.374 mV and 187.136 mV. Steps of 200 ps moved that sample (seed 17) by 0.98 mV against 50 ps, so the step is 100 ps.
 
+The swing bench itself keeps every cell and 50 ps steps, and its operating points also start with gmin stepping. ``signoff sim signoff/tocml.toml swing`` at commit c493baf and at commit 148083d printed the same 1258 values in its 37 runs, within 1.3 parts in a million.
+
 .. list-table:: Carry cell, every pair
    :header-rows: 1
    :widths: 40 12 12 12 24
