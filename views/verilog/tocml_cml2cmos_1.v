@@ -11,7 +11,7 @@ module tocml_cml2cmos_1 (A, A_N, Y, VBN, PDN);
   assign Y = A;
 
   specify
-    (A => Y) = (0.2417, 0.1885);
-    (A_N => Y) = (0.2417, 0.1885);
+    (A => Y) = (0.3904, 0.2966);
+    (A_N => Y) = (0.3904, 0.2966);
   endspecify
 endmodule

@@ -12,7 +12,7 @@ module tocml_cmos2cml_1 (A, Y, Y_N, VBN, PDN);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (0.1180, 0.1774);
-    (A => Y_N) = (0.1802, 0.1900);
+    (A => Y) = (0.2150, 0.2815);
+    (A => Y_N) = (0.3131, 0.2785);
   endspecify
 endmodule

@@ -21,22 +21,22 @@ module tocml_dlat_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBN, PDN);
   assign Q_N = ~IQ;
 
   specify
-    (D => Q) = (0.1335, 0.1098);
-    (D_N => Q) = (0.1335, 0.1098);
-    (posedge CLK => (Q +: D)) = (0.1604, 0.1893);
-    (negedge CLK_N => (Q +: D)) = (0.1604, 0.1893);
-    (D => Q_N) = (0.1344, 0.1122);
-    (D_N => Q_N) = (0.1344, 0.1122);
-    (posedge CLK => (Q_N -: D)) = (0.1610, 0.1891);
-    (negedge CLK_N => (Q_N -: D)) = (0.1610, 0.1891);
-    $setup(D, negedge CLK, 0.0538);
-    $hold(negedge CLK, D, -0.0504);
-    $setup(D, posedge CLK_N, 0.0538);
-    $hold(posedge CLK_N, D, -0.0504);
-    $setup(D_N, negedge CLK, 0.0538);
-    $hold(negedge CLK, D_N, -0.0504);
-    $setup(D_N, posedge CLK_N, 0.0538);
-    $hold(posedge CLK_N, D_N, -0.0504);
+    (D => Q) = (0.1951, 0.1727);
+    (D_N => Q) = (0.1951, 0.1727);
+    (posedge CLK => (Q +: D)) = (0.2214, 0.2494);
+    (negedge CLK_N => (Q +: D)) = (0.2214, 0.2494);
+    (D => Q_N) = (0.1965, 0.1747);
+    (D_N => Q_N) = (0.1965, 0.1747);
+    (posedge CLK => (Q_N -: D)) = (0.2222, 0.2493);
+    (negedge CLK_N => (Q_N -: D)) = (0.2222, 0.2493);
+    $setup(D, negedge CLK, 0.0424);
+    $hold(negedge CLK, D, -0.0269);
+    $setup(D, posedge CLK_N, 0.0424);
+    $hold(posedge CLK_N, D, -0.0269);
+    $setup(D_N, negedge CLK, 0.0424);
+    $hold(negedge CLK, D_N, -0.0269);
+    $setup(D_N, posedge CLK_N, 0.0424);
+    $hold(posedge CLK_N, D_N, -0.0269);
     $width(posedge CLK, 0.1049);
     $width(negedge CLK_N, 0.1049);
   endspecify
