@@ -11,6 +11,8 @@ tocml_drv_1 into 500 um of Metal3 line pair, tocml_term_1 and a tocml_buf_1 at t
 * EDGECAPACITANCE 4.48e-5 pF/um on each edge). both of the larger values are setRC.tcl's, taken
 * because more of each slows the line, and more resistance also lowers the driver's drains. they
 * are fixed, and do not follow the corner or the temperature.
+* the transient steps at most 10 ps. against steps of 1 ps (signoff sim at commit c493baf, both corners
+* and all three temperatures) delay_ps moved by at most 0.06 ps.
 
 .param vdd=1.2
 .param drive=0.25
@@ -23,6 +25,9 @@ tocml_drv_1 into 500 um of Metal3 line pair, tocml_term_1 and a tocml_buf_1 at t
 .param stop=6.3n
 * with_delay=0 leaves the transient out, for a run that needs only the levels
 .param with_delay=1
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping
+.option noopiter
 .csparam edge_up={edge_up}
 .csparam edge_down={edge_down}
 .csparam stop={stop}
@@ -98,7 +103,7 @@ print line_ohm line_ff
 print swing_mv
 
 if with_delay
-  tran 1p $&stop
+  tran 1p $&stop 0 10p
   let before_up = edge_up - 1e-12
   let before_down = edge_down - 1e-12
   meas tran a_low find v(a) at=$&before_up
