@@ -3,7 +3,10 @@ divide-by-two of two tocml_dlat_1 clocked by a 250 mV square wave at freq
 * first takes its D from the second's Q_N. the latches load only each other. the clock swings
 * between vdd - 0.25 V and vdd with the toggle deck's edges, 50 ps end to end or a quarter period
 * above 5 GHz. after `warm` clock periods the four outputs are written to divider.txt over the
-* next `judged`, for benches/toggle.py to judge.
+* next `judged`, for benches/toggle.py to judge. the transient steps at most 4 ps. against 1 ps
+* (signoff sim at commit c493baf, both corners) every step of the search took the same side for the
+* same reason, and the least swing of a run that divides moved by at most 0.25 mV (0.16 mV within
+* 10 mV of 250 mV).
 
 .param vdd=1.2
 .param drive=0.25
@@ -14,6 +17,9 @@ divide-by-two of two tocml_dlat_1 clocked by a 250 mV square wave at freq
 .param stop={(warm + judged) / freq}
 .csparam stop={stop}
 .csparam window={stop - judged / freq}
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping
+.option noopiter
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
@@ -29,7 +35,7 @@ x2 q1 q1n clkn clk q2 q2n VBN VDD VDD VSS tocml_dlat_1
 .ic v(q1)={vdd} v(q1n)={vdd - 0.3}
 
 .control
-let step = 1e-12
+let step = 4e-12
 tran $&step $&stop $&window $&step
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,9 @@ chain of five tocml_buf_1 toggled by a 250 mV square wave at freq
 * fourth is judged, so that its input has passed three cells. chain_mv is the lesser peak-to-peak
 * swing of its two outputs over the last two periods, and stage_ps the greatest single-ended delay
 * into it in the last period, each net timed at the midpoint of its own levels. the transient's
-* time step is at most step.
+* time step is at most step, 4 ps in the buffer chain. against 1 ps (signoff sim at commit c493baf,
+* both corners) every step of its search took the same side, chain_mv moved by at most 0.17 mV
+* (0.06 mV within 10 mV of 250 mV) and stage_ps by 0.035 ps.
 
 .param vdd=1.2
 .param drive=0.25
@@ -14,11 +16,18 @@ chain of five tocml_buf_1 toggled by a 250 mV square wave at freq
 .param ramp={min(50p, 0.25 / freq)}
 .param settle=1n
 .param stop={settle + 4 / freq}
-.param step=1p
+.param step=4p
 .csparam stop={stop}
 .csparam step={step}
 .csparam window={stop - 2 / freq}
 .csparam last={stop - 1 / freq}
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping
+.option noopiter
+* KLU factors the carry chain's 1619 equations three to seven times faster than the default solver, and
+* with it and noopiter every chain_mv of the 70 chain runs (signoff sim at commit c493baf, both
+* corners) was the same to seven digits
+.option klu
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
