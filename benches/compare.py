@@ -26,7 +26,9 @@ CORNERS = ("tt", "ss")
 
 LOAD = 10e-15
 SLEW = 30e-12
-STEP = 0.2e-12
+# against steps of 0.2 ps (signoff sim at commit c493baf, both corners) no delay moved by more than 0.02 ps
+# and no energy by more than 0.01 %
+STEP = 2e-12
 # a CMOS output has switched once it has passed 10 and 90 % of the supply
 CMOS_BOUNDS = (0.1, 0.9)
 
@@ -297,6 +299,9 @@ def measures(pair, copy):
 def deck(pair, netlist, vdd, drive, ramp, load=LOAD):
     lines = [
         f"compare: {pair.cell} beside {pair.count} {pair.kit}, {load * 1e15:g} fF on each output",
+        # Newton's first attempt at the bias cell's operating point never converges and costs 100
+        # iterations, so every operating point starts with gmin stepping
+        ".option noopiter",
     ]
     if any(copy.cml for copy in pair.copies):
         bias = {"VBN": "vbn", "PDN": "pdn", "VDD": "vdd_bias", "VSS": "0"}
