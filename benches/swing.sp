@@ -22,6 +22,10 @@ tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2
 .csparam phase={phase}
 .csparam stop={6 * phase}
 .csparam with_latch={with_latch}
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping. against the direct attempt (signoff sim at commit
+* c493baf, all 37 runs) no figure moved by more than 2e-8 of itself or 1e-7 mV
+.option noopiter
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
