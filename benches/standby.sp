@@ -1,7 +1,10 @@
 tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2_1, tocml_mux2_1, tocml_term_1 with its tocml_drv_1, tocml_cmos2cml_1, tocml_cml2cmos_1 and tocml_bias_1 in standby, 128 unit tails on VBN, entered by PDN falling
 * the circuit starts active and PDN falls at {fall}, never from an operating point in standby, where a
 * floating VBN would settle near 0 V. each figure is the mean over the last {window} of the run, and
-* drift_pct is the largest change of a current from the window before it.
+* drift_pct is the largest change of a current from the window before it. the transient steps at most
+* 20 ns. against 5 ns (signoff sim at commit c493baf, both corners and both temperatures) no figure at
+* 125 C moved by more than 0.006 %. at 25 C the currents are under 3 nA and still drift by up to 20 %
+* from one window to the next, and none moved by more than 0.35 %.
 
 .param vdd=1.2
 .param drive=0.25
@@ -13,6 +16,9 @@ tocml_buf_1, tocml_tie_1, tocml_carry2_1, tocml_dlat_1, tocml_and2_1, tocml_xor2
 .csparam stop={stop}
 * trapezoidal integration rings on the nanoampere currents after the milliampere step, so use gear
 .option method=gear
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping
+.option noopiter
 
 vground VSS 0 0
 vpdn PDN 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0)
@@ -65,7 +71,7 @@ vtails_supply drain 0 {vdd - 0.4}
 xtails drain VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=128
 
 .control
-tran 2n $&stop 0 5n
+tran 2n $&stop 0 20n
 let late = stop - window
 let early = stop - 2 * window
 
