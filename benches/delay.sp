@@ -5,6 +5,8 @@ tocml_buf_1 and tocml_carry2_1 delay, worst single-ended edge of each, 10 fF on 
 * levels in this run (vdd - 0.125 V on the inputs), never at the crossing of a net and its
 * complement. buf_ps is the greatest of A to Y and A to Y_N on both input edges, and carry2_ps the
 * greatest over every arc of the carry cell that a copy below passes, on both input edges.
+* the transient steps at most 2 ps. against 0.2 ps (signoff sim at commit c493baf, both corners) no
+* edge of either cell moved by more than 0.024 ps.
 
 .param vdd=1.2
 .param drive=0.25
@@ -15,6 +17,9 @@ tocml_buf_1 and tocml_carry2_1 delay, worst single-ended edge of each, 10 fF on 
 .csparam edge_up={edge_up}
 .csparam edge_down={edge_down}
 .csparam stop={stop}
+* Newton's first attempt at the bias cell's operating point never converges and costs 100 iterations,
+* so every operating point starts with gmin stepping
+.option noopiter
 
 vsupply VDD 0 {vdd}
 vground VSS 0 0
@@ -53,7 +58,7 @@ cv4 v4 0 10f
 cvn4 vn4 0 10f
 
 .control
-let step = 0.2e-12
+let step = 2e-12
 tran $&step $&stop
 * settled levels
 let before_up = edge_up - 1e-12
