@@ -339,15 +339,15 @@ The line bench (``benches/line.sp``) drives a pair of 500 um lines from a ``tocm
    * - tt
      - -40, 25, 125 C
      - 358.4, 350.8, 330.2 mV
-     - 274.7, 273.0, 269.2 ps
+     - 274.7, 273.1, 269.2 ps
      - 122.7, 122.0, 120.3 uA
    * - ss
      - -40, 25, 125 C
      - 326.9, 323.3, 311.6 mV
-     - 298.7, 298.5, 297.9 ps
+     - 298.7, 298.5, 298.0 ps
      - 100.8, 100.2, 98.9 uA
 
-These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 44.9 and 42.6 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
+These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7, and the delays from the same command at commit c493baf with the transient's steps of at most 10 ps that the deck takes. Against the earlier steps of 1 ps they moved by at most 0.06 ps. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 44.9 and 42.6 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
 
 Converters
 ----------
@@ -745,6 +745,8 @@ Wake-up takes longer than with the first bias cell (146.7 ns at ss with 128 tail
 
 The loop's response to a 6 to 9 mV step of the reference, from ``benches/bias_loop.py`` on the schematic, overshoots by 4.3 % at tt with no tails and not at all otherwise. Over 30 mismatch samples the amplifier's offset has a sigma of 2.1 mV at tt and 2.8 mV at ss (three sigma 6.3 and 8.4 mV, inside the budget of 10 mV), with means of +0.3 and -1.2 mV.
 
+The swing, standby, delay, toggle, divider, line and compare decks set ``.option noopiter``, so that each operating point starts with gmin stepping. Newton's direct attempt never converges on the active bias cell and cost 100 iterations before the stepping began, which in the swing deck, with three operating points, was a sixth of all its iterations. The bias deck keeps the direct attempt, because its bias cell starts powered down and the attempt converges. The toggle deck also uses KLU, which factors the matrix of the chain of carry cells three to seven times as fast as the default solver. With both options every chain's swing in ``signoff sim`` at commit c493baf was the same to seven digits, and no figure of the swing deck moved by more than 2e-8 of itself.
+
 Latch timing
 ------------
 
@@ -815,7 +817,7 @@ The stretch row ``toggle_divider`` is measured on a divide-by-two of two ``tocml
 
 After eight clock periods the deck writes the four outputs over the next four. A rate passes when the differential output of each latch crosses zero once in every clock period, within 10 %, with no longer gap at either end of the window, and when Q and Q_N of both latches each swing at least 0.25 V. A crossing counts only once the output has passed 50 mV beyond zero. The bench bisects the rate between 1 and 6 GHz in eight steps on a log scale and prints the highest passing rate as ``divider_ghz`` and the least swing there as ``divider_mv``.
 
-The figures below are from the toggle bench on the extracted latch and bias cell in the ``signoff run`` of the last ``.ci/run`` (see Figures), beside those of ``benches/toggle.py`` on the committed schematics. They miss the goal of 5 GHz, because above these rates the output's swing falls under 0.25 V.
+The figures below are from the toggle bench on the extracted latch and bias cell in the ``signoff run`` of the last ``.ci/run`` (see Figures), beside those of ``benches/toggle.py`` on the committed schematics. They miss the goal of 5 GHz, because above these rates the output's swing falls under 0.25 V. That run stepped the divider's transient by at most 1 ps, and the deck now steps it by at most 4 ps. In ``signoff sim`` at commit c493baf this took every step of both searches to the same side and lowered ``divider_mv`` by 0.16 mV at tt and 0.06 mV at ss.
 
 .. list-table::
    :header-rows: 1
@@ -870,7 +872,7 @@ The bench ``compare`` (``benches/compare.py``) simulates each cell of the librar
      - sg13g2_mux2_1
      - A0 and A1 with S selecting them, and S with A0 and A1 unequal both ways, against the same arcs to X
 
-Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o``, ``dlat_over_kit``, ``and2_over_kit``, ``xor2_over_kit`` and ``mux2_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its six decks took about 188 s at tt and 185 s at ss, on one core each, in the run of ``.ci/run`` at fd9d058. A binate input (A and B of the XOR2, S of the MUX2) is moved once at each level of the other inputs, in the CML and the kit copies alike, so the slowest arc covers Y rising and falling at each of its edges.
+Every output carries 10 fF, and every input edge takes 30 ps from 20 to 80 %. CML inputs swing between the library's levels (VDD - 0.25 V and VDD), as in the Liberty and the delay rows, and CMOS inputs from rail to rail. Each edge is timed at the midpoint of its net's settled levels before and after it, and a cell's delay is its slowest arc. The CML cells take VBN from a bias cell on a supply of its own, so their static current is their own. Each kit cell has its own supply too, and its energy a transition is the charge drawn over a window around the transition, less leakage. The leakage comes from an operating point in each input state, because after a transition an inner node of sg13g2_a21o_1 and sg13g2_dlhq_1 decays for nanoseconds with up to a thousand times the leakage current. The bench prints ``buf_over_kit``, ``carry2_over_a21o``, ``dlat_over_kit``, ``and2_over_kit``, ``xor2_over_kit`` and ``mux2_over_kit`` for the stretch rows and writes its figures to ``build/compare/CORNER.json``, from which ``make signoff`` writes ``reports/compare.md`` once both corners are there. Its transients step at most 2 ps. Against steps of 0.2 ps (``signoff sim`` at commit c493baf, both corners) no delay moved by more than 0.02 ps and no energy by more than 0.01 %, and the six decks of a corner took about 44 s on one core instead of 300 s. A binate input (A and B of the XOR2, S of the MUX2) is moved once at each level of the other inputs, in the CML and the kit copies alike, so the slowest arc covers Y rising and falling at each of its edges.
 
 At tt the buffer is faster than sg13g2_buf_1 (42.1 against 77.7 ps), but the carry cell is no faster than an a21o (126.2 against 122.2 ps) and the latch only a little faster than sg13g2_dlhq_1 (192.7 against 208.7 ps). The kit cells lose more at ss, where the ratios are 0.40, 0.77 and 0.67, so neither stretch row of 0.4 is met. The tocml cells are 8.5, 13.9 and 5.6 times the area of their kit cells. The AND2 is as fast as sg13g2_and2_1 at tt (96.6 against 98.4 ps) and the XOR2 as sg13g2_xor2_1 (127.0 against 128.6 ps), and the MUX2 is faster than sg13g2_mux2_1 (127.1 against 175.7 ps). At ss their ratios are 0.72, 0.75 and 0.53, so neither compare_xor2 nor compare_mux2 (at most 0.4) is met. Each gate's slowest arc is from its lower input, B falling or S falling, and the gates are 14.0, 12.0 and 9.6 times the area of their kit cells. Their kit cells draw their static power only at 10.7, 11.4 and 8.2 GHz at tt, far above the gates' toggle rates (0.67, 1.06 and 1.06 GHz). A kit cell at activity 1 draws the static power of its tocml cell only at 11.2, 10.0 and 3.1 GHz at tt, above the rates at which the tocml cells still give 0.25 V (2.0 GHz for the buffer chain, 2.45 GHz for the divide-by-two), so the kit cells draw less power at every rate that both can run. The carry cell's delays are 1.9 ps under those of the delay row at tt and 4.8 ps under at ss, because the delay deck times both edges at the midpoint of the levels around the first, and at ss the levels after the two edges lie up to 16.5 mV from those of the operating point.
 
@@ -887,7 +889,7 @@ The last table, Loads and power, gives every cell's largest input capacitance an
 
 The script refuses a run that left a check out or did not end with SIGNOFF PASS or OPEN, a Liberty or LEF other than the file that the run read, a cell of the library without a row in ``tocml/datasheet.py``, a delay table with no middle entry, and any figure that is missing, printed more than once, not a number or not positive. After ``signoff run``, ``make signoff`` writes the page again into ``build/datasheet.rst`` and compares its tables with those of the committed page. It fails where a figure differs from the committed one by more than 1 % or where any other text of a table differs. A change that moves a figure therefore needs the page written again after a whole run and committed with the change. Figures are given to four significant digits, so rounding takes at most 0.05 % of the 1 %.
 
-The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 1 ps in the buffer chain, which moved the swing at the highest passing rate by less than 0.04 mV. The AND2 and the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S with A1 = 1 and A0 = 0, so that these chains pass the signal through the lower pairs alone. Each is bisected between 0.3 and 1.5 GHz in five steps and printed as ``and2_ghz``, ``xor2_ghz`` and ``mux2_ghz``. With every chain the toggle bench runs 55 transients and took about 461 s at ss and 411 s at tt, each on one core, in the run of ``.ci/run`` at fd9d058.
+The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 4 ps in the buffer chain and the divider, which moved the swing at the highest passing rate by less than 0.04 mV. The AND2 and the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S with A1 = 1 and A0 = 0, so that these chains pass the signal through the lower pairs alone. Each is bisected between 0.3 and 1.5 GHz in five steps and printed as ``and2_ghz``, ``xor2_ghz`` and ``mux2_ghz``. With every chain the toggle bench runs 55 transients, which took about 400 s a corner on one core in ``signoff sim`` (625 s at tt and 668 s at ss at commit c493baf, where the buffer chain and the divider stepped at most 1 ps).
 
 Using the cells in a block
 --------------------------
