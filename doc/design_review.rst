@@ -203,3 +203,43 @@ A schematic study of a two-level multiplexer and a latch with VBN from the drawn
      - Minor
      - The architecture and the datasheet quote the differential swing peak to peak.
      - The datasheet (``doc/datasheet.rst``, written by ``tocml/datasheet.py``) quotes the differential swing peak to peak, and ``tests/test_datasheet.py`` holds the committed page's figure within 0.85 to 1.01 times 2 I R at both corners.
+
+Block flow and demonstrator
+---------------------------
+
+A reading of the rewritten sections on loads, drives, blocks and the demonstrator found five more faults, with figures from runs on the extracted cells. They are described in "Design review of the tocml architecture", sections R16 to R20. The demonstrator is the next part of the order of work, so most of its tests are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With no step of its own, the demonstrator's logic check would run at the default 6 ns a vector, about 1,250 s a corner for four vectors at about 51 s a simulated nanosecond.
+     - Major
+     - Three vectors (the two carry chains and a change of the carry input) at a step set from the routed block's slowest path at ss with a margin.
+     - Not built yet (demonstrator). The stage-time report splits the signoff stage by check, so the logic check's cost will show there.
+   * - R17
+     - 66 operating points of the extracted demonstrator at two corners cost about 29 core-minutes, and with its logic check, standby, delay and fault it needed about 60 against the 25 left in CI.
+     - Major
+     - A budget of 35 core-minutes for the demonstrator in ``signoff run``, characterisation cut to 10 and the cell benches made cheaper to fit, and the don't-care fault run on its own vectors at one corner. No row, sample, corner or vector is dropped.
+     - ``reports/ci_time.md``, written by ``python3 -m tocml.stages`` at every run of ``.ci/run``, gives each stage against its budget and splits the signoff stage into its checks, benches and faults. The demonstrator's own parts: not built yet.
+   * - R18
+     - A ``_2`` converter on each of the 19 inputs would take the demonstrator to about 125 unit tails, and any more ``_2`` drive past the 128 that its one bias cell serves.
+     - Major
+     - ``_2`` drives only where a load needs them, the generator prints the tail count, and the netlist check refuses more than 128 tails on one bias cell.
+     - Not built yet (demonstrator and netlist check).
+   * - R19
+     - A ``_2`` carry cell needs four unit tails, about 210 nA of standby at tt and 125 C against 200 nA a cell.
+     - Major
+     - A cell has at most three unit tails, and heavy carry nets are split by buffers.
+     - The standby row of every cell. Splitting by buffers is in ``tocml/loads.py``, which ``blocks/rowtest/generate.py`` calls, with its tests in ``tests/test_loads.py``.
+   * - R20
+     - One VBN net a block caps every block at 128 unit tails, which a 32-bit carry-select adder of the next release exceeds.
+     - Minor
+     - None in this release. The next release needs a bias cell for more tails or VBN domains, chosen before that work starts.
+     - Not built yet (next release).
