@@ -205,14 +205,14 @@ def test_line_and_converters_hold_their_figures(case):
     assert cml2cmos["standby"] == {"tt": 74.0, "ss": 19.8}
 
 
-def test_converter_delays_are_the_greatest_middle_entries_of_each_corner(case):
+def test_converter_delays_are_the_greatest_entries_at_60_ps_and_10_ff_of_each_corner(case):
     converted = gather(case, CELLS + LINE)["converted"]
 
     # the worst is Y_N rising at tt and Y rising at ss, and the corner entries of every table are larger
     assert converted["tocml_cmos2cml_1"]["delay"] == pytest.approx({"tt": 86.8, "ss": 103.1})
     # the worst is the fall at tt and the rise at ss
     assert converted["tocml_cml2cmos_1"]["delay"] == pytest.approx({"tt": 134.7, "ss": 158.1})
-    assert converted["tocml_cml2cmos_1"]["middle"] == {(60.0, 10.0)}
+    assert converted["tocml_cml2cmos_1"]["point"] == {(60.0, 10.0)}
 
 
 def test_page_holds_the_table_of_the_line_and_the_converters(case):
@@ -315,8 +315,10 @@ ARCS = """library (tocml_tt) {{
 
 
 def worst(middles, unit="1ns"):
-    tree = liberty.parse_text(ARCS.format(*middles, unit=unit), "arcs")
-    return datasheet.worst_delay(tree, "tocml_cml2cmos_1", "arcs")
+    text = ARCS.format(*middles, unit=unit)
+    if unit == "100ps":
+        text = text.replace('index_1 ("0.02, 0.06, 0.2")', 'index_1 ("0.2, 0.6, 2")')
+    return datasheet.worst_delay(liberty.parse_text(text, "arcs"), "tocml_cml2cmos_1", "arcs")
 
 
 @pytest.mark.parametrize("middles", [
@@ -325,7 +327,7 @@ def worst(middles, unit="1ns"):
     ("0.1", "0.1", "0.2", "0.1"),
     ("0.1", "0.1", "0.1", "0.2"),
 ])
-def test_the_worst_delay_is_the_greatest_middle_entry_wherever_it_lies(middles):
+def test_the_worst_delay_is_the_greatest_entry_at_60_ps_and_10_ff_wherever_it_lies(middles):
     assert worst(middles) == pytest.approx((200.0, 60.0, 10.0))
 
 
@@ -335,13 +337,21 @@ def test_the_worst_delay_follows_the_time_unit():
         worst(("0.2", "0.1", "0.1", "0.1"), unit="1s")
 
 
-def test_a_table_without_a_middle_entry_fails():
-    text = ARCS.format("0.2", "0.1", "0.1", "0.1", unit="1ns").replace('index_2 ("2, 10, 40")', 'index_2 ("2, 10")')
-    text = re.sub(r'"([^"]*), 0\.9"', r'"\1"', text)
-    tree = liberty.parse_text(text, "arcs")
+@pytest.mark.parametrize(("old", "new"), [('index_2 ("2, 10, 40")', 'index_2 ("2, 11, 40")'),
+                                          ('index_1 ("0.02, 0.06, 0.2")', 'index_1 ("0.02, 0.061, 0.2")')])
+def test_a_table_without_an_entry_at_60_ps_and_10_ff_fails(old, new):
+    tree = liberty.parse_text(ARCS.format("0.2", "0.1", "0.1", "0.1", unit="1ns").replace(old, new), "arcs")
 
-    with pytest.raises(datasheet.DatasheetError, match="no middle entry"):
+    with pytest.raises(datasheet.DatasheetError, match="no entry at 60 ps and 10 fF"):
         datasheet.worst_delay(tree, "tocml_cml2cmos_1", "arcs")
+
+
+def test_the_entry_at_60_ps_and_10_ff_is_found_in_a_longer_table():
+    text = ARCS.format("0.2", "0.1", "0.1", "0.1", unit="1ns")
+    text = text.replace('index_1 ("0.02, 0.06, 0.2")', 'index_1 ("0.06, 0.2, 0.8")').replace('index_2 ("2, 10, 40")', 'index_2 ("10, 40, 160")')
+    # the entry now sits in the first row and column
+    text = text.replace('values ("0.01, 0.01, 0.9", "0.01, 0.2, 0.9"', 'values ("0.3, 0.01, 0.9", "0.01, 0.2, 0.9"')
+    assert datasheet.worst_delay(liberty.parse_text(text, "arcs"), "tocml_cml2cmos_1", "arcs") == pytest.approx((300.0, 60.0, 10.0))
 
 
 def test_a_zero_worst_delay_fails():
@@ -478,15 +488,16 @@ def test_a_pin_without_its_capacitance_fails(case, old, new, message):
         gather(case)
 
 
-def test_an_output_of_the_tie_without_a_load_limit_fails(case):
-    text = (case / "views" / "lib" / "tocml_ss.lib").read_text()
-    start = text.index("  cell (tocml_tie_1)")
-    at = text.index("      max_capacitance : 160;\n", start)
-    (case / "views" / "lib" / "tocml_ss.lib").write_text(text[:at] + text[at + len("      max_capacitance : 160;\n"):])
+def test_the_tie_has_no_load_limit_whatever_its_liberty_says(case):
+    # the Liberty writer gives a constant output no max_capacitance, since no table bounds its load
+    for corner in ("tt", "ss"):
+        text = (case / "views" / "lib" / f"tocml_{corner}.lib").read_text()
+        start = text.index("  cell (tocml_tie_1)")
+        at = text.index("      max_capacitance : 160;\n", start)
+        (case / "views" / "lib" / f"tocml_{corner}.lib").write_text(text[:at] + text[at + len("      max_capacitance : 160;\n"):])
     sign(case)
 
-    with pytest.raises(datasheet.DatasheetError, match="pin Y of tocml_tie_1 has no max_capacitance"):
-        gather(case, CELLS + ["tocml_tie_1"])
+    assert gather(case, CELLS + ["tocml_tie_1"])["loads"]["tocml_tie_1"]["max"] == {"tt": None, "ss": None}
 
 
 PINS = """library (tocml_tt) {{

@@ -24,6 +24,9 @@ CORNERS = ("tt", "ss")
 TOLERANCE = 0.01
 # standby is given where it is highest, at 125 C
 HOT = 125
+# the Liberty entry of the converters' delay, the light load and fast edge at which the other delays of the page are given
+DELAY_SLEW_PS = 60.0
+DELAY_LOAD_FF = 10.0
 WHOLE = ("PASS", "OPEN")
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 PRINTED = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -322,9 +325,9 @@ def leakage(tree, cell, path):
     return max(found)
 
 
-def worst_delay(tree, cell, path):
-    """(delay in ps, slew in ps, load in fF) of the greatest middle entry of any cell_rise or cell_fall table
-    of the cell."""
+def worst_delay(tree, cell, path, slew=DELAY_SLEW_PS, load=DELAY_LOAD_FF):
+    """(delay in ps, slew in ps, load in fF) of the greatest entry at the given input slew and load of any
+    cell_rise or cell_fall table of the cell."""
     group = liberty_cell(tree, cell, path)
     scale, farads = picoseconds(tree, path), femtofarads(tree, path)
     found = []
@@ -336,10 +339,11 @@ def worst_delay(tree, cell, path):
                     slews, loads, rows = liberty.table(tree, table, where)
                 except liberty.LibertyError as error:
                     raise DatasheetError(str(error)) from error
-                if len(slews) % 2 == 0 or len(loads) % 2 == 0:
-                    raise DatasheetError(f"{where}: a {len(slews)} by {len(loads)} table has no middle entry")
-                middle = rows[len(slews) // 2][len(loads) // 2]
-                found.append((scale * middle, scale * slews[len(slews) // 2], farads * loads[len(loads) // 2]))
+                at = [index for index, value in enumerate(slews) if math.isclose(scale * value, slew, rel_tol=1e-6)]
+                on = [index for index, value in enumerate(loads) if math.isclose(farads * value, load, rel_tol=1e-6)]
+                if not at or not on:
+                    raise DatasheetError(f"{where}: the table has no entry at {slew:g} ps and {load:g} fF")
+                found.append((scale * rows[at[0]][on[0]], slew, load))
     if not found:
         raise DatasheetError(f"{path} has no cell_rise or cell_fall table of {cell}")
     delay, slew, load = max(found)
@@ -467,14 +471,16 @@ def load_figures(cell, trees, conditions):
     for corner in conditions:
         path, tree = trees[corner]
         found["input"][corner] = largest_pin_figure(tree, cell.name, inputs, "capacitance", path) if inputs else None
-        found["max"][corner] = largest_pin_figure(tree, cell.name, outputs, "max_capacitance", path)
+        # a constant output has no delay tables, so no load bounds it
+        timed = outputs if cell.inputs else []
+        found["max"][corner] = largest_pin_figure(tree, cell.name, timed, "max_capacitance", path) if timed else None
         found["static"][corner] = leakage(tree, cell.name, path)
     return found
 
 
 def converter_figures(row, run, values, areas, trees, conditions):
     found = {"area": figure(areas.get(row.cell), f"the area of {row.cell} in the Liberty"), "current": {},
-             "swing": {}, "low": {}, "high": {}, "rails": {}, "delay": {}, "middle": set(), "standby": {}}
+             "swing": {}, "low": {}, "high": {}, "rails": {}, "delay": {}, "point": set(), "standby": {}}
     for corner, (vdd, temp) in conditions.items():
         where, folder = point(corner, temp)
         given = printed(run / "spec" / "swing" / folder / "run.log", [row.current, *row.levels], signed=row.levels)
@@ -486,8 +492,8 @@ def converter_figures(row, run, values, areas, trees, conditions):
             found["rails"][corner] = figure(found["high"][corner] - found["low"][corner],
                                             f"the output swing of {row.cell} at {corner}")
         path, tree = trees[corner]
-        found["delay"][corner], *middle = worst_delay(tree, row.cell, path)
-        found["middle"].add(tuple(middle))
+        found["delay"][corner], *entry = worst_delay(tree, row.cell, path)
+        found["point"].add(tuple(entry))
         found["standby"][corner] = spec_value(values, row.standby, f"{corner} temp={HOT}", "nA")
     return found
 
@@ -719,14 +725,14 @@ def line_and_converters(found):
             "The termination's standby current is that of its supply, which also carries the leakage of the "
             "driver's tail.")
     if converters:
-        points = sorted({point for row in converters for point in found["converted"][row.cell]["middle"]})
+        points = sorted({point for row in converters for point in found["converted"][row.cell]["point"]})
         text.append(
             "The converters' figures come from the swing and standby decks and from the Liberty. A CMOS input "
             "is driven from rail to rail. The current of the CMOS-to-CML converter is its tail current and that "
             "of the CML-to-CMOS converter its whole supply current. Its CMOS output swing is the high level of Y "
             "less its low level, at operating points with no load on Y, and the logic check of ``signoff`` holds "
             "both levels within 10 % of the rails at both corners. A converter's delay is its slowest cell_rise or cell_fall "
-            "in the Liberty at the middle input slew and load of the tables ("
+            "in the Liberty at an input slew and load of its tables ("
             + " or ".join(f"{slew:g} ps and {load:g} fF" for slew, load in points) + ").")
     return lines + [" ".join(text), ""]
 
