@@ -274,12 +274,12 @@ OR and NOR need no cell of their own. An AND2 with A_N and B_N on its A and B pi
      - 17.7, 16.4; 31.5, 36.0
    * - ``tocml_xor2_1``
      - A, A_N; B, B_N
-     - 33.7, 33.2; 21.0, 21.0
+     - 33.6, 33.1; 21.0, 21.0
    * - ``tocml_mux2_1``
      - A0, A0_N; A1, A1_N; S, S_N
      - 31.3, 30.2; 25.6, 24.2; 21.1, 21.1
 
-The lower inputs are the slow arcs, as in the carry cell, because they move the common nodes of both upper pairs. The middle entries of the Liberty (60 ps, 10 fF) are below, rise and fall of Y.
+The lower inputs are the slow arcs, as in the carry cell, because they move the common nodes of both upper pairs. The entries of the Liberty at 60 ps and 10 fF are below, rise and fall of Y.
 
 .. list-table::
    :header-rows: 1
@@ -289,23 +289,23 @@ The lower inputs are the slow arcs, as in the carry cell, because they move the 
      - tt
      - ss
    * - AND2, A to Y
-     - 58.4 and 54.3 ps
-     - 65.6 and 60.1 ps
+     - 58.6 and 54.5 ps
+     - 65.8 and 60.5 ps
    * - AND2, B to Y
-     - 52.4 and 91.8 ps
-     - 60.3 and 105.9 ps
+     - 52.5 and 91.8 ps
+     - 60.4 and 105.9 ps
    * - XOR2, A to Y
-     - 59.3 and 57.1 ps
-     - 65.8 and 63.4 ps
+     - 59.5 and 57.4 ps
+     - 66.2 and 63.8 ps
    * - XOR2, B to Y
-     - 122.5 and 127.8 ps
-     - 141.3 and 148.8 ps
+     - 122.6 and 127.8 ps
+     - 141.5 and 149.0 ps
    * - MUX2, A0 or A1 to Y
-     - 74.8 and 64.9 ps
-     - 85.0 and 73.5 ps
+     - 75.2 and 65.3 ps
+     - 85.3 and 73.9 ps
    * - MUX2, S to Y
-     - 122.6 and 127.9 ps
-     - 141.4 and 148.9 ps
+     - 122.7 and 128.0 ps
+     - 141.7 and 149.1 ps
 
 Every arc of the XOR2 and the arcs from S are ``non_unate``, because each edge of such an input moves Y either way, depending on the other inputs. Each table of such an arc holds the slower of the two input edges that give that edge of the output, over every legal side state, and the arcs check of ``signoff`` simulates them like the others.
 
@@ -347,7 +347,7 @@ The line bench (``benches/line.sp``) drives a pair of 500 um lines from a ``tocm
      - 298.7, 298.5, 298.0 ps
      - 100.8, 100.2, 98.9 uA
 
-These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7, and the delays from the same command at commit c493baf with the transient's steps of at most 10 ps that the deck takes. Against the earlier steps of 1 ps they moved by at most 0.06 ps. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 44.9 and 42.6 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
+These figures are from ``signoff sim signoff/tocml.toml line`` on the extracted driver, termination, buffer and bias cell at commit b41fbc7, and the delays from the same command at commit c493baf with the transient's steps of at most 10 ps that the deck takes. Against the earlier steps of 1 ps they moved by at most 0.06 ps. At 25 C the swing is 0.96 times I R at tt (350.8 against 122.0 uA times 2998 Ohm) and 0.94 times at ss, because the line's 93 mV of drop takes the driver's on-side drain close to the triode region. The delay is mostly the termination's 3 kOhm charging the line's 91.5 fF and the buffer's input, since the line's own RC is about 70 ps end to end. The driver's Liberty gives 45.2 and 43.0 ps (rise and fall at tt, 60 ps and 10 fF) with the termination at its outputs. A routed line adds its parasitics in static timing after that load, which only approximates a far-end termination, so the bench's figure is the one to use for a line of this length.
 
 Converters
 ----------
@@ -364,18 +364,18 @@ The Liberty gives the converters' CMOS pins CMOS levels, through ``levels`` of e
    :header-rows: 1
    :widths: 34 33 33
 
-   * - Arc, middle entry (60 ps, 10 fF)
+   * - Arc, entry at 60 ps and 10 fF
      - tt, rise and fall
      - ss, rise and fall
    * - CMOS-to-CML, A to Y
-     - 118.0 and 177.4 ps
-     - 141.9 and 250.6 ps
+     - 118.1 and 177.4 ps
+     - 142.2 and 250.6 ps
    * - CMOS-to-CML, A to Y_N
      - 180.2 and 190.0 ps
-     - 244.7 and 289.1 ps
+     - 244.7 and 289.4 ps
    * - CML-to-CMOS, A or A_N to Y
-     - 241.7 and 188.5 ps
-     - 411.9 and 243.4 ps
+     - 241.7 and 189.0 ps
+     - 411.4 and 244.2 ps
 
 Both converters are slow against the gates. The CMOS-to-CML converter's Y_N rises only once ``ab`` has fallen, two CMOS stages after A, and the 0.5 um NMOS of the inverter pulls down the 8 um gate of the pair (a slew of 165 ps at tt). The CML-to-CMOS converter's output rises only as the mirror charges ``amp`` with the tail current. Neither has a delay row, and their sizes are those of the first design; a wider inverter in the CMOS-to-CML converter is the likely cure for its slow edge, but it has not been measured.
 
@@ -773,19 +773,19 @@ Latch timing
    * - ``setup_falling`` and ``hold_falling`` of D and D_N against CLK, ``setup_rising`` and ``hold_rising`` against CLK_N
      - rise and fall tables, with a row for each slew of the clock pin and a column for each slew of the data pin, and 2 fF on Q and Q_N
    * - ``min_pulse_width`` of CLK, its least high pulse as a scalar ``rise_constraint``, and of CLK_N, its least low pulse as a scalar ``fall_constraint``
-     - the greatest over both values of D and the three slews of the tables
+     - the greatest over both values of D and the four slews of the tables
    * - capacitance of D, D_N, CLK and CLK_N
      - charge over swing through their own edges
 
-Every time is taken between the 50 % points of the single-ended swings, with the straight input ramps of the arcs. The setup time is the least lead of the edge of D over the falling edge of CLK at which the latch holds the new value 1 ns after its last input edge, with Q and Q_N at the levels of the logic check (a 0 at VDD - 0.25 V or lower, a 1 at VDD - 0.05 V or higher). The hold time is the least lag of the edge of D behind the falling edge of CLK at which the latch still holds the old value there. Both bound one window, in which the latch has not settled within 1 ns, so the hold time is about minus the setup time, and their sum is the width of the window (0.6 to 1.7 ps at tt, 3.1 to 5.5 ps at ss). The least pulse is the shortest high pulse of CLK that stores D, after the latch has closed over the other value and D has changed, each edge starting 0.5 ns after the one before has ended.
+Every time is taken between the 50 % points of the single-ended swings, with the straight input ramps of the arcs. The setup time is the least lead of the edge of D over the falling edge of CLK at which the latch holds the new value 1 ns after its last input edge, with Q and Q_N at the levels of the logic check (a 0 at VDD - 0.25 V or lower, a 1 at VDD - 0.05 V or higher). The hold time is the least lag of the edge of D behind the falling edge of CLK at which the latch still holds the old value there, and neither Q nor Q_N has moved on the way by more than 40 % of its swing. The arcs check of ``signoff`` takes an output that should stand as disturbed once it moves by half of its swing, and near the edge of storage the latch can keep the old value while its outputs swing most of the way and back. Setup and hold bound one window, whose width (their sum) is 7.5 to 87.5 ps at tt and 10.6 to 71.9 ps at ss over the tables, widest where D's edge is slow against CLK's. With a clock edge of 800 ps the latch decides well after the 50 % point of CLK, so the setup times of that row are negative and the hold times positive. The least pulse is the shortest high pulse of CLK that stores D, after the latch has closed over the other value and D has changed, each edge starting 0.5 ns after the one before has ended.
 
 The entries from D_N and against CLK_N are there so that a latch is still checked when its D or CLK pin is on an ``_N`` net. OpenSTA checks a data path where it ends, so a path that reaches the latch on the net of D_N needs a check at D_N, and a latch whose clock arrives on the net of CLK_N alone needs checks against CLK_N. They come from the same trials as those of D against CLK. In every deck the ramp of a complement is centred where the ramp of its pin is, and at the threshold of 50 % both cross at the same instant, so each bound holds against CLK_N unchanged. D_N rises where D falls, so its rise and fall tables are those of D exchanged. The characteriser refuses to write them at any other threshold. The arcs from D_N and CLK_N are timed from the crossings of D_N and CLK_N in the same runs as those from D and CLK.
 
-These are the bounds of storage itself. The arcs check of ``signoff`` simulates each setup and hold figure at one grid point and requires the latch to work at the figure and to be disturbed 30 % short of it, which a figure taken at a push-out of CLK to Q or at a glitch on Q would not give. It simulates the least pulse as well and requires the latch to work with it (its items report no disturbed width), but only when the pulse is written as a ``min_pulse_width`` timing group and not as the ``min_pulse_width_high`` or ``min_pulse_width_low`` attribute, so the Liberty writer uses the group. It simulates every setup, hold and pulse from D_N and against CLK_N on its own, driving both pins of each pair. ``tests/test_latch.py`` checks each search on a stand-in latch whose figures are known.
+These are the bounds of storage itself. The arcs check of ``signoff`` simulates each setup and hold figure at one grid point and requires the latch to work at the figure and to be disturbed 30 % short of it, which a figure taken at a push-out of CLK to Q or at a glitch on Q would not give. It simulates the least pulse as well and requires the latch to work with it (its items report no disturbed width), but only when the pulse is written as a ``min_pulse_width`` timing group and not as the ``min_pulse_width_high`` or ``min_pulse_width_low`` attribute, so the Liberty writer uses the group. It simulates every setup, hold and pulse from D_N and against CLK_N on its own, driving both pins of each pair. ``tests/test_latch.py`` checks each search on a stand-in latch whose figures are known. With the tables of three slews, which reached 200 ps, the arcs check passed a hold taken without the bound on the outputs' travel. At the grid point that it simulates in the present tables (D against CLK_N at 20 ps and 60 ps at tt) the same hold of -50.6 ps failed, and the latch was still disturbed at -45.4 ps, which is why the bound was added.
 
 Each figure is bisected to 1 ps with one copy of the latch for each value tried and both values of D in one deck. The search at each point of a table starts within 20 ps of the figure at the point before it, and widens to 80 ps and then to the whole span where the answer does not change. A copy that has not settled at the judging time counts as holding neither value, and the search closes in on both sides of it. The latch's decks hold VBN at the voltage that an operating point of its bias cell gives, and its held states for leakage are reached by closing the latch over one value and then changing D.
 
-The figures below are from the Liberty of this release, with the extracted latch. Delays are the middle entries (slew 60 ps, 10 fF), and setup and hold the middle entries (60 ps on both pins) and their range over the table.
+The figures below are from the Liberty of this release, with the extracted latch. Delays are the entries at a slew of 60 ps and 10 fF, and setup and hold the entries at 60 ps on both pins and their range over the table.
 
 .. list-table::
    :header-rows: 1
@@ -795,28 +795,28 @@ The figures below are from the Liberty of this release, with the extracted latch
      - tt
      - ss
    * - CLK to Q, rise and fall
-     - 160.4 and 189.3 ps
-     - 182.8 and 216.1 ps
+     - 160.5 and 189.2 ps
+     - 183.0 and 216.1 ps
    * - D to Q, rise and fall
-     - 133.5 and 109.8 ps
-     - 149.4 and 125.2 ps
+     - 133.8 and 110.1 ps
+     - 149.7 and 125.6 ps
    * - setup, D rising and falling
-     - 53.8 and 51.6 ps (39.6 to 60.3 ps)
-     - 52.8 and 50.1 ps (36.7 to 60.3 ps)
+     - 53.9 and 51.7 ps (-68.6 to 63.8 ps)
+     - 53.0 and 50.5 ps (-77.2 to 60.3 ps)
    * - hold, D rising and falling
-     - -52.5 and -50.4 ps (-59.7 to -39.0 ps)
-     - -48.5 and -45.7 ps (-55.4 to -32.9 ps)
+     - -30.2 and -29.9 ps (-32.7 to 77.3 ps)
+     - -31.7 and -30.5 ps (-36.7 to 87.8 ps)
    * - least high pulse of CLK
      - 104.9 ps
-     - 111.6 ps
+     - 111.7 ps
    * - capacitance of D and CLK
      - 25.5 and 20.7 fF
      - 23.7 and 19.6 fF
    * - static power
-     - 145.5 uW
-     - 105.9 uW
+     - 145.6 uW
+     - 106.0 uW
 
-The Verilog model takes the middle entries for its paths, the greater of the rise and fall entries for ``$setup`` and ``$hold``, and the least pulse for ``$width``. It has the same paths and checks from D_N and against CLK_N, where ``negedge CLK_N`` opens the latch and ``posedge CLK_N`` closes it. Its hold limit is negative, and a simulator that refuses a negative ``$hold`` limit takes it as zero, which is stricter.
+The Verilog model takes the middle entries for its paths (200 ps and 40 fF), the greater of the rise and fall entries for ``$setup`` and ``$hold``, and the least pulse for ``$width``. It has the same paths and checks from D_N and against CLK_N, where ``negedge CLK_N`` opens the latch and ``posedge CLK_N`` closes it. Its hold limit is negative, and a simulator that refuses a negative ``$hold`` limit takes it as zero, which is stricter.
 
 Divide-by-two
 -------------
@@ -847,7 +847,7 @@ The figures below are from the toggle bench on the extracted latch and bias cell
      - 2.47 GHz
      - 2.88 GHz
 
-The hand figure is 1 / (2 (t_CLK-to-Q + t_setup)). The CLK-to-Q delay (130.5 ps at tt, 140.9 ps at ss) and the setup time (35.0 and 32.5 ps) were measured on the schematic with the bias cell by ``tests/cases/dlat_timing.sp``, at the divider's clock swing and edges and with a second latch as the load. The setup time is the least time from D to the closing edge at which the latch still captures D, bisected to 2.5 ps. At ss the latch's swing is lower, so the divider reaches the 0.25 V limit below the hand figure. The Liberty's figures of the extracted latch at tt (CLK to Q 189.3 ps at its middle entry and a setup time of 53.8 ps) give 2.06 GHz against the 2.45 GHz measured, although they are taken with 10 fF loads and 60 ps edges, which the divider does not have. ``tests/test_divider.py`` requires the divider to work at 0.75 times the hand figure and to fail at 1.4 times it at tt, with an ideal 120 uA mirror in place of the bias cell in both decks.
+The hand figure is 1 / (2 (t_CLK-to-Q + t_setup)). The CLK-to-Q delay (130.5 ps at tt, 140.9 ps at ss) and the setup time (35.0 and 32.5 ps) were measured on the schematic with the bias cell by ``tests/cases/dlat_timing.sp``, at the divider's clock swing and edges and with a second latch as the load. The setup time is the least time from D to the closing edge at which the latch still captures D, bisected to 2.5 ps. At ss the latch's swing is lower, so the divider reaches the 0.25 V limit below the hand figure. The Liberty's figures of the extracted latch at tt (CLK to Q 189.2 ps and a setup time of 53.9 ps, at 60 ps and 10 fF) give 2.06 GHz against the 2.45 GHz measured, although they are taken with 10 fF loads and 60 ps edges, which the divider does not have. ``tests/test_divider.py`` requires the divider to work at 0.75 times the hand figure and to fail at 1.4 times it at tt, with an ideal 120 uA mirror in place of the bias cell in both decks.
 
 Comparison with the kit's cells
 -------------------------------
@@ -891,11 +891,11 @@ Datasheet
 
 ``doc/datasheet.rst`` is the datasheet of the library, one page with a row for each cell: its area, tail current, differential swing, delay, toggle rate and standby current at both corners, the kit cells beside each cell with logic, and the largest load of the bias cell. ``python -m tocml.datasheet`` writes it from the last whole ``signoff run`` in ``build/signoff/tocml/``, and the page names that run by its signoff version, verdict, the date of its ``report.json`` and the commit. The rows of the specification come from the run's ``spec/values.csv``, and the figures that no row holds from the logs of its benches: the tail currents from the swing deck, the toggle rates from the toggle bench and the kit cells' figures from the compare bench. The areas come from the committed Liberty, and those of the bias cell and the termination from their LEF. The largest load is the largest number of tails at which the bias rows ran, and those rows must have passed.
 
-The line driver, the termination and the two converters have a table of their own. The driver's tail current and line delay come from the line bench's log (``spec/line/``) and its far-end differential swing is twice ``swing_line``. The termination's value is the load of its description, and its standby current (``standby_term``) also carries the driver's tail. The converters' currents and the CML-to-CMOS converter's output levels come from the swing deck. A converter's delay at each corner is the greatest entry at the middle slew and load (60 ps and 10 fF) of any ``cell_rise`` or ``cell_fall`` table of the cell in that corner's Liberty.
+The line driver, the termination and the two converters have a table of their own. The driver's tail current and line delay come from the line bench's log (``spec/line/``) and its far-end differential swing is twice ``swing_line``. The termination's value is the load of its description, and its standby current (``standby_term``) also carries the driver's tail. The converters' currents and the CML-to-CMOS converter's output levels come from the swing deck. A converter's delay at each corner is the greatest entry at 60 ps and 10 fF, the light load and fast edge of the page's other delays, of any ``cell_rise`` or ``cell_fall`` table of the cell in that corner's Liberty.
 
 The last table, Loads and power, gives every cell's largest input capacitance and largest ``max_capacitance`` at both corners from the Liberty, and its static power with PDN high, which is the largest ``leakage_power`` of its states in the Liberty (``cell_leakage_power`` for the tie, which has no state). The bias cell and the termination have no Liberty view, so they give no capacitance, and their static power is VDD times the bias cell's supply current in the swing deck and the driver's tail current in the line bench, which enters through the termination.
 
-The script refuses a run that left a check out or did not end with SIGNOFF PASS or OPEN, a Liberty or LEF other than the file that the run read, a cell of the library without a row in ``tocml/datasheet.py``, a delay table with no middle entry, and any figure that is missing, printed more than once, not a number or not positive. After ``signoff run``, ``make signoff`` writes the page again into ``build/datasheet.rst`` and compares its tables with those of the committed page. It fails where a figure differs from the committed one by more than 1 % or where any other text of a table differs. A change that moves a figure therefore needs the page written again after a whole run and committed with the change. Figures are given to four significant digits, so rounding takes at most 0.05 % of the 1 %.
+The script refuses a run that left a check out or did not end with SIGNOFF PASS or OPEN, a Liberty or LEF other than the file that the run read, a cell of the library without a row in ``tocml/datasheet.py``, a delay table with no entry at 60 ps and 10 fF, and any figure that is missing, printed more than once, not a number or not positive. After ``signoff run``, ``make signoff`` writes the page again into ``build/datasheet.rst`` and compares its tables with those of the committed page. It fails where a figure differs from the committed one by more than 1 % or where any other text of a table differs. A change that moves a figure therefore needs the page written again after a whole run and committed with the change. Figures are given to four significant digits, so rounding takes at most 0.05 % of the 1 %.
 
 The toggle rate of a cell with logic is found on a chain of five of that cell in the buffer chain's deck (``benches/toggle.sp``), each driving the next and 10 fF on each output, and judged at the fourth cell as the buffer chain is. ``benches/toggle.py`` puts the cell in place of the deck's ``stage`` subcircuit, with its other inputs at levels that pass the signal. The carry cell is chained through B1 with A1 = 1 and A0 = B0 = 0, so that W and V both follow B1 and W drives the next cell. A data input drives an upper pair of both multiplexers, so a chain through B1 or A1 is slower than one through a select, although the selects have the slower arcs at a fixed load. At 1 GHz and tt the fourth cell swings 149 mV through B1, 170 mV through A1 and 268 mV through B0 or A0. The latch is held transparent (CLK = 1) and chained from D to Q. The bench bisects the carry chain between 0.4 and 0.85 GHz and the latch chain between 0.5 and 1.1 GHz, each in five steps on a log scale, and prints ``carry2_ghz`` and ``dlat_ghz``. Their transients step at most 8 ps, against 4 ps in the buffer chain and the divider, which moved the swing at the highest passing rate by less than 0.04 mV. The AND2 and the XOR2 are chained through their lower input B, with A = 1 and A = 0, and the MUX2 through S with A1 = 1 and A0 = 0, so that these chains pass the signal through the lower pairs alone. Each is bisected between 0.3 and 1.5 GHz in five steps and printed as ``and2_ghz``, ``xor2_ghz`` and ``mux2_ghz``. With every chain the toggle bench runs 55 transients, which took about 400 s a corner on one core in ``signoff sim`` (625 s at tt and 668 s at ss at commit c493baf, where the buffer chain and the divider stepped at most 1 ps).
 
