@@ -41,10 +41,12 @@ class MarginError(RuntimeError):
     pass
 
 
-def runs(cells):
+def runs(cells, together=False):
     """{run folder: the deck's parameters} of one sample. The latch's transient runs with the bias cell alone, and
-    the sweep holds only the other cells asked for."""
+    the sweep holds only the other cells asked for, unless together puts every cell asked for in one run."""
     params = {OTHERS: 0} | {CELLS[cell]["param"]: 0 for cell in CELLS}
+    if together:
+        return {"all": params | {CELLS[cell]["param"]: 1 for cell in cells} | ({"step": LATCH_STEP} if "dlat" in cells else {})}
     swept = [cell for cell in cells if cell != "dlat"]
     found = {}
     if swept:
@@ -54,7 +56,7 @@ def runs(cells):
     return found
 
 
-def levels(netlist, case, folder, seed=None, simulate=None, cells=tuple(CELLS)):
+def levels(netlist, case, folder, seed=None, simulate=None, cells=tuple(CELLS), together=False):
     """{cell: least swing and high level's drop under vdd in mV, and 1 where it lost its state} from the swing deck,
     for the cells asked for, in one mismatch sample or the nominal devices."""
     simulate = simulate or runner.simulate
@@ -63,7 +65,7 @@ def levels(netlist, case, folder, seed=None, simulate=None, cells=tuple(CELLS)):
         raise MarginError(f"no margins are known for {', '.join(unknown) or 'no cell'}")
     chosen = {cell: CELLS[cell] for cell in cells}
     found = {}
-    for run, params in runs(cells).items():
+    for run, params in runs(cells, together).items():
         log = simulate(DECK, Path(folder) / run, **case, netlist=netlist, mismatch=seed is not None, seed=seed,
                        params=params)
         held = [cell for cell in chosen if params[CELLS[cell]["param"]]]
@@ -99,21 +101,21 @@ def worst(results):
     }
 
 
-def sampled(netlist, case, folder, samples, jobs, simulate=None, cells=tuple(CELLS)):
+def sampled(netlist, case, folder, samples, jobs, simulate=None, cells=tuple(CELLS), together=False):
     """Every seed from 1 to samples, each in its own run folder."""
     seeds = range(1, samples + 1)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        found = pool.map(lambda seed: levels(netlist, case, Path(folder) / str(seed), seed, simulate, cells), seeds)
+        found = pool.map(lambda seed: levels(netlist, case, Path(folder) / str(seed), seed, simulate, cells, together), seeds)
         return list(found)
 
 
-def measure(netlist, folder, samples=SAMPLES, jobs=1, simulate=None, cells=tuple(CELLS)):
+def measure(netlist, folder, samples=SAMPLES, jobs=1, simulate=None, cells=tuple(CELLS), together=False):
     """{cell: figures} of every case: the nominal devices, and the worst over the mismatch samples."""
     folder = Path(folder)
     figures = {cell: {} for cell in cells}
     for name, case in CASES.items():
-        nominal = levels(netlist, case, folder / name / "nominal", simulate=simulate, cells=cells)
-        runs = sampled(netlist, case, folder / name, samples, jobs, simulate, cells)
+        nominal = levels(netlist, case, folder / name / "nominal", simulate=simulate, cells=cells, together=together)
+        runs = sampled(netlist, case, folder / name, samples, jobs, simulate, cells, together)
         for cell, found in figures.items():
             spread = worst([run[cell] for run in runs])
             found[f"{name}_mv"] = nominal[cell]["swing_mv"]

@@ -31,12 +31,14 @@ FOLDER = runner.ROOT / "build" / "width_study"
 FIGURES = FOLDER / "figures.txt"
 
 
-def netlist(width=None):
-    """The carry cell and the gates with pairs of this width, and the latch with a holding pair of this width. The
-    cells share only ideal sources and VBN, so one run serves every study. The converters stand in the swing deck
-    too, as drawn."""
-    cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(width), dlat.describe(holding=width),
-             and2.describe(width), xor2.describe(width), mux2.describe(width), cmos2cml.describe(), cml2cmos.describe()]
+def netlist(width=None, widths=None):
+    """The carry cell and the gates with pairs of this width, and the latch with a holding pair of this width, or of
+    the width that widths gives each cell. The cells share only ideal sources and VBN, so one run serves every study.
+    The converters stand in the swing deck too, as drawn."""
+    widths = {cell: width for cell in ITEMS} | (widths or {})
+    cells = [bias.describe(), buf.describe(), tie.describe(), carry2.describe(widths["carry2"]),
+             dlat.describe(holding=widths["dlat"]), and2.describe(widths["and2"]), xor2.describe(widths["xor2"]),
+             mux2.describe(widths["mux2"]), cmos2cml.describe(), cml2cmos.describe()]
     return "\n".join(characterise.schematic_netlist(cell) for cell in cells)
 
 
@@ -89,6 +91,21 @@ def studied(drawn):
     return found
 
 
+def packed(drawn):
+    """The study's runs, each {cell: width} with a cell at most once: every (cell, width) of studied() goes into
+    the first run that lacks the cell. Each run expands the kit's models for every cell of the deck, which took
+    most of a small run's time, so fewer runs with more cells cost less."""
+    found = []
+    for width, cells in studied(drawn).items():
+        for cell in cells:
+            run = next((run for run in found if cell not in run), None)
+            if run is None:
+                run = {}
+                found.append(run)
+            run[cell] = width
+    return found
+
+
 def figure_name(cell, width, name):
     return f"{cell}_w{width:g}_{name}"
 
@@ -96,9 +113,11 @@ def figure_name(cell, width, name):
 def study(folder, samples, jobs, drawn):
     """The lines of the study's file: every bound's figure of every cell at each width that it is not drawn at."""
     lines = []
-    for width, cells in studied(drawn).items():
-        found = margin.measure(netlist(width), Path(folder) / f"w{width:g}", samples, jobs, cells=cells)
-        for cell in cells:
+    for run in packed(drawn):
+        label = "_".join(f"{cell}{width:g}" for cell, width in run.items())
+        # on the schematic the latch's transient costs less with the other cells in its run than a run of its own
+        found = margin.measure(netlist(widths=run), Path(folder) / label, samples, jobs, cells=tuple(run), together=True)
+        for cell, width in run.items():
             if cell not in found:
                 raise margin.MarginError(f"the run at {width:g} um has no figures of {cell}")
             for name in bounds(cell):

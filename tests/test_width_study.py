@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -236,13 +237,19 @@ def test_a_template_without_an_item_fails(monkeypatch, tmp_path, capsys):
 
 # the study
 
+def fake_netlist(width=None, widths=None):
+    """The widths of a run in place of its netlist, for a stand-in measure to read back."""
+    return json.dumps(widths)
+
+
 def fake_measure(calls, failing_width=None):
-    def measure(netlist, folder, samples, jobs, cells):
-        width = float(Path(folder).name.removeprefix("w"))
-        calls.append((width, cells))
-        if width == failing_width:
+    def measure(netlist, folder, samples, jobs, cells, together=False):
+        widths = json.loads(netlist)
+        assert tuple(widths) == cells and together
+        calls.append(widths)
+        if failing_width in widths.values():
             raise ngspice.SimulationError("ngspice failed")
-        return {cell: usual(width)[cell] | {"slow_high_mv": 15.0} for cell in cells}
+        return {cell: usual(widths[cell])[cell] | {"slow_high_mv": 15.0} for cell in cells}
     return measure
 
 
@@ -250,11 +257,12 @@ def test_study_simulates_each_cell_only_where_it_is_not_drawn(monkeypatch, tmp_p
     calls = []
     monkeypatch.setattr(width_study.template_module, "load", lambda path=None: {"bias_point": dict(TEMPLATE)})
     monkeypatch.setattr(margin, "measure", fake_measure(calls))
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
+    monkeypatch.setattr(width_study, "netlist", fake_netlist)
     figures = tmp_path / "figures.txt"
 
     assert width_study.main(["--folder", str(tmp_path), "--figures", str(figures), "--jobs", "1"]) == 0
-    assert calls == [(8.0, ("carry2", "dlat", "xor2", "mux2")), (12.0, ("and2",)), (16.0, CELLS)]
+    # the AND2 at 12 um joins the run of the others at 8 um, in which it was left out at its drawn width
+    assert calls == [{"carry2": 8.0, "dlat": 8.0, "xor2": 8.0, "mux2": 8.0, "and2": 12.0}, {cell: 16.0 for cell in CELLS}]
     # the file holds the bounds' figures of exactly these runs, which the judge then reads back
     assert parsed(figures.read_text().splitlines()) == parsed(study_lines(usual))
     assert width_study.study_figures(figures, DRAWN)["carry2"][8.0]["low_supply_mismatch_mv"] == 240.0
@@ -263,7 +271,7 @@ def test_study_simulates_each_cell_only_where_it_is_not_drawn(monkeypatch, tmp_p
 def test_a_failing_study_leaves_no_file(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(width_study.template_module, "load", lambda path=None: {"bias_point": dict(TEMPLATE)})
     monkeypatch.setattr(margin, "measure", fake_measure([], failing_width=16.0))
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
+    monkeypatch.setattr(width_study, "netlist", fake_netlist)
     figures = tmp_path / "figures.txt"
     figures.write_text("carry2_w8_slow_mv = 300\n")
 
@@ -275,7 +283,7 @@ def test_a_failing_study_leaves_no_file(monkeypatch, tmp_path, capsys):
 @pytest.mark.parametrize("lost, message", [("low_supply_mismatch_mv", "no figure low_supply_mismatch_mv of xor2"),
                                            (None, "no figures of xor2")])
 def test_study_fails_when_a_cell_lacks_its_figures(monkeypatch, tmp_path, capsys, lost, message):
-    def measure(netlist, folder, samples, jobs, cells):
+    def measure(netlist, folder, samples, jobs, cells, together=False):
         found = {cell: passing(cell) for cell in cells}
         if "xor2" in found:
             if lost:
@@ -286,7 +294,24 @@ def test_study_fails_when_a_cell_lacks_its_figures(monkeypatch, tmp_path, capsys
 
     monkeypatch.setattr(width_study.template_module, "load", lambda path=None: {"bias_point": dict(TEMPLATE)})
     monkeypatch.setattr(margin, "measure", measure)
-    monkeypatch.setattr(width_study, "netlist", lambda width=None: "")
+    monkeypatch.setattr(width_study, "netlist", fake_netlist)
 
     assert width_study.main(["--folder", str(tmp_path), "--figures", str(tmp_path / "figures.txt"), "--jobs", "1"]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_runs_hold_each_cell_once_and_as_few_runs_as_its_widths():
+    assert width_study.packed({cell: 16.0 for cell in CELLS}) == [{cell: 8.0 for cell in CELLS}, {cell: 12.0 for cell in CELLS}]
+    runs = width_study.packed({"carry2": 8.0, "dlat": 16.0, "and2": 12.0, "xor2": 8.0, "mux2": 8.0})
+    assert runs == [{"carry2": 12.0, "dlat": 8.0, "and2": 8.0, "xor2": 12.0, "mux2": 12.0},
+                    {"carry2": 16.0, "dlat": 12.0, "and2": 16.0, "xor2": 16.0, "mux2": 16.0}]
+    assert all(len(run) == len(set(run)) for run in runs)
+
+
+def test_a_run_together_keeps_every_cell_and_the_latch_step():
+    together = margin.runs(("carry2", "dlat"), together=True)
+    assert list(together) == ["all"]
+    assert together["all"]["with_carry2"] == together["all"]["with_latch"] == 1 and together["all"]["step"] == margin.LATCH_STEP
+    assert together["all"]["with_and2"] == together["all"]["with_others"] == 0
+    assert "step" not in margin.runs(("carry2",), together=True)["all"]
+    assert list(margin.runs(("carry2", "dlat"))) == ["sweep", "latch"]
