@@ -388,7 +388,7 @@ The pairs of a cell with two levels are as narrow as every margin of the cells d
 
 Each cell is simulated once at each width. Its drawn width is measured by the margin bench, which ``signoff run`` runs on the extracted cells, because the rows of the specification hold on extracted netlists. ``make study`` runs ``benches/width_study.py``, which simulates the schematics of the cells and the bias cell at the other widths and writes their figures to ``build/width_study/figures.txt``. A cell is left out of the study at its drawn width. The study packs the widths that remain into as few runs as it can, each cell at most once a run, because every run expands the kit's models for every cell of the deck, and that took most of a small run's time (0.34 s of 0.39 s for a sweep of the AND2 alone). Its first run holds the carry cell, the latch, the XOR2 and the MUX2 at 8 um with the AND2 at 12 um, and its second every cell at 16 um. After ``signoff run``, the ``signoff`` target runs ``benches/width_study.py --judge`` on the margin bench's log of that run (``build/signoff/tocml/spec/margin/tt/command.log``). The judge prints every cell at every width with the netlist that its figures come from, and fails unless the template draws, for each item, the narrowest width that meets every bound of every cell drawn with it. It also fails on a missing or garbled log or file, on a figure missing from either, and on a file that holds a cell at its drawn width, which was written for another template.
 
-In the margin bench each mismatch sample, and the nominal devices of each case, take two runs of the swing deck. The first sweeps the carry cell and the gates through their sixteen codes, and the second runs the latch's transient with only the bias cell beside it, in steps of 100 ps. On the extracted cells the gates' devices made that transient several times slower. On the schematic they cost less than the second expansion of the netlist, so the study sweeps and runs the transient in one run, which took 0.63 s against 0.40 and 0.37 s for the two. Against the study of two runs a sample at 7fda844 (``make study``), the 62 figures of the packed study of one run a sample moved by 0.013 mV at most. A run leaves the other cells out through the deck's parameters (``with_carry2``, ``with_latch``, ``with_and2``, ``with_xor2``, ``with_mux2``, and ``with_others`` for the buffer, the tie and the converters). ngspice expands a cell that is left out before it drops it, so the cell still takes its turn in the mismatch draws, and every cell draws the same values as in one run of the whole deck. The bias cell draws the same values in both runs of a sample. Every operating point of the deck starts with gmin stepping (``.option noopiter``), because the plain Newton start failed after its 100 iterations in each run that was checked.
+In the margin bench each mismatch sample, and the nominal devices of each case, take two runs of the swing deck. The first sweeps the carry cell and the gates through their sixteen codes, and the second runs the latch's transient with only the bias cell beside it, in steps of 100 ps. On the extracted cells the gates' devices made that transient several times slower. On the schematic they cost less than the second expansion of the netlist, so the study sweeps and runs the transient in one run, which took 0.63 s against 0.40 and 0.37 s for the two. Against the study of two runs a sample in the run of ``.ci/run`` at 6f20d51, the 62 figures of the packed study of one run a sample moved by 0.013 mV at most. A run leaves the other cells out through the deck's parameters (``with_carry2``, ``with_latch``, ``with_and2``, ``with_xor2``, ``with_mux2``, and ``with_others`` for the buffer, the tie and the converters). ngspice expands a cell that is left out before it drops it, so the cell still takes its turn in the mismatch draws, and every cell draws the same values as in one run of the whole deck. The bias cell draws the same values in both runs of a sample. Every operating point of the deck starts with gmin stepping (``.option noopiter``), because the plain Newton start failed after its 100 iterations in each run that was checked.
 
 These runs were compared with the earlier form, one run of the whole deck for each sample with 50 ps steps and a plain Newton start. ``benches/margin.py`` at commit c493baf and at commit 48a4ab0 was run on the same extracted cells, and the 87 figures of the two logs agree within 0.014 mV (``dlat_hot_mv``, 309.781 mV against 309.767 mV), with every count equal. On the schematic, ``benches/width_study.py`` at the same two commits gave the latch with an 8 um holding pair, whose levels still drift at the end of a holding state, a least swing over 30 samples at the low supply of 187.374 mV and 187.136 mV. Steps of 200 ps moved that sample (seed 17) by 0.98 mV against 50 ps, so the step is 100 ps.
 

@@ -1,3 +1,4 @@
+import subprocess
 import os
 import shutil
 import time
@@ -357,3 +358,20 @@ def test_a_folder_that_git_does_not_know_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(StagesError, match="git could not name the commit"):
         stages.commit(tmp_path)
+
+
+def test_reports_that_the_run_writes_again_leave_the_commit_clean(tmp_path):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    git("-c", "user.name=tocml", "-c", "user.email=tocml@localhost", "commit", "-q", "--allow-empty", "-m", "start")
+    for name in ("reports/ci_time.md", "cells/buf.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("before\n")
+    git("add", ".")
+    git("-c", "user.name=tocml", "-c", "user.email=tocml@localhost", "commit", "-q", "-m", "files")
+    (tmp_path / "reports" / "ci_time.md").unlink()
+    assert not stages.commit(tmp_path).endswith("uncommitted changes")
+    (tmp_path / "cells" / "buf.py").write_text("after\n")
+    assert stages.commit(tmp_path).endswith(", with uncommitted changes")

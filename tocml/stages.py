@@ -250,7 +250,9 @@ def share(runs, cores):
 def commit(root):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, timeout=60)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, timeout=60)
+        # a run writes the reports again, which are no source of it
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"], cwd=root,
+                                capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise StagesError(f"git could not name the commit: {error}") from None
     if head.returncode or status.returncode or not head.stdout.strip():
