@@ -1,6 +1,6 @@
-import subprocess
 import os
 import shutil
+import subprocess
 import time
 from pathlib import Path
 
