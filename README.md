@@ -4,7 +4,7 @@ tocml is a library of MOS current-mode logic (CML) cells for IHP SG13G2. The cel
 
 The library holds the buffer `tocml_buf_1`, the constant `tocml_tie_1`, the two-input carry cell `tocml_carry2_1` of the recoded carry scheme, the D-latch `tocml_dlat_1`, the gates `tocml_and2_1`, `tocml_xor2_1` and `tocml_mux2_1`, the line driver `tocml_drv_1` and its termination `tocml_term_1`, the converters `tocml_cmos2cml_1` and `tocml_cml2cmos_1` at the block's CMOS inputs and outputs, the bias cell `tocml_bias_1`, the tap `tocml_tap_1` and the fills `tocml_fill_1` to `_8`. The reference manual `doc/library.rst` says which views a block reads, how one bias cell serves at most 128 unit tails, how PDN powers a block down, what the taps and the supply grid need, and how a cell is added.
 
-Each cell is generated from one Python description in `cells/`, checked against the template record `template.toml`, and drawn with gdsfactory and ihp-gdsfactory. The CDL, LEF, Verilog and Liberty views are committed under `views/`, and GDS, extracted netlists and simulation runs stay in `build/`. The library is signed off by `signoff` after extraction.
+Each cell is generated from one Python description in `cells/`, checked against the template record `template.toml`, and drawn with gdsfactory and ihp-gdsfactory. The CDL, LEF, Verilog and Liberty views are committed under `views/`, and GDS, extracted netlists and simulation runs stay in `build/`. The Liberty tables of every output run to 800 ps of input slew and 160 fF of load, and 160 fF is its `max_capacitance`. The library is signed off by `signoff` after extraction.
 
 ## Building
 
