@@ -42,8 +42,9 @@ GUARD = 20e-12
 # a latch is brought to the value that it holds by its inputs, each edge QUIET after the one before;
 # its delays from the enable moved by 1.2 ps at most against 1.5 ns
 QUIET = 0.5e-9
-# the largest time step; ngspice takes finer steps on its own through every edge. Against 4 ps, a
-# carry cell's select arcs at 20 ps moved by at most 0.73 ps (0.54 %), at under a third of the run time
+# the largest time step; ngspice takes finer steps on its own through every edge. Against 4 ps, the
+# carry cell's B0 arcs at 20 ps moved by at most 0.73 ps (0.54 %) in delay and 0.88 ps in slew, at
+# under a third of the run time
 STEP = 20e-12
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 
