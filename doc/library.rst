@@ -710,7 +710,7 @@ The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``
      - 131.4 nA
      - at most 200 nA
      - tt, 125 C
-   * - standby of 128 tails on VBN
+   * - standby of 128 bare unit tail devices on VBN
      - 6.14 uA
      - at most 10 uA
      - tt, 125 C
@@ -725,7 +725,7 @@ The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``
    * - wake-up after PDN rises
      - 544.3 ns
      - at most 1000 ns
-     - ss, 128 tails
+     - ss, 128 bare unit tail devices
    * - buffer swing with 128 tails on VBN
      - 315.1 mV
      - at least 250 mV
@@ -746,6 +746,8 @@ The figures below are from the ``signoff run signoff/tocml.toml`` of the last ``
      - 1.76 GHz
      - at least 5 GHz
      - ss
+
+The tails on VBN in the bias and standby rows are bare unit tail devices with their drains held 0.4 V under VDD, not cells. A load of 128 cells wakes later and draws more current in standby than these figures.
 
 The replica's drop lies within 0.4 mV of 0.30 VDD at tt (-40, 25 and 125 C), 1.48 to 1.69 mV under it at ss, and 0.61 mV under it at tt, 1.08 V and 125 C. The carry cell draws 242.7 uA at tt and 25 C and 196.4 uA at ss and 125 C, two tails. The latch draws 121.3 uA at tt and 25 C and 98.2 uA at ss and 125 C, one tail, and its swing is 343.9 mV at tt and 25 C. The static power of ``tocml_buf_1`` in its Liberty is 146.7 uW at tt and 107.0 uW at ss, and that of ``tocml_carry2_1`` 291.2 uW and 212.1 uW. The buffer's input capacitance is 16.4 fF at tt.
 
@@ -923,7 +925,7 @@ A block reads these views.
 
 Every signal is a pair, and an inversion is an exchange of its two nets, so a netlist never needs an inverter. Every arc of the Liberty has a twin from the complement of its input, so OpenSTA times a path through either net of a pair. A clock pair is constrained as two clocks, one on the true net and one with the inverted waveform on the complement, because the arcs from the complement carry paths of their own, which would otherwise start at an input with no clock. OpenSTA's ``check_setup`` then warns that each clock pin of a latch has two clocks, which is expected. Every output must drive at most its ``max_capacitance``, counting the Liberty capacitance of every pin on its net and the routed wire. OpenROAD cannot buffer a pair, so the netlist generator of a block estimates each output's load from the Liberty files and places its own ``tocml_buf_1`` cells where the load would exceed the limit, with both nets of a pair behind each buffer. The flow runs no repair_design, resizing or buffering, and the block stage fails on any output over its limit with the parasitics that OpenRCX extracts from the routed block. Carry cells must be driven with codes in which each group's generate term implies its not-kill term (see Carry cell). A long line is driven by a ``tocml_drv_1`` and ends in exactly one ``tocml_term_1``, and the netlist generator refuses any other use of either (see Line driver and termination). Signals enter a block at CMOS levels through ``tocml_cmos2cml_1`` and leave through ``tocml_cml2cmos_1``. A latch's clock is a pair like any other signal, so a latch that opens while the clock is 0 takes CLK_N on its CLK pin. Its setup and hold against the closing edge are in its Liberty (see Latch timing).
 
-One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch, the three gates, the line driver and the two converters have one tail each, the carry cell two, and the termination none. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at 25 and 125 C). Tie PDN to VDD where the block is never powered down.
+One ``tocml_bias_1`` drives VBN for at most 128 unit tails. The buffer, the tie, the latch, the three gates, the line driver and the two converters have one tail each, the carry cell two, and the termination none. A block with more tails needs a second bias cell and a VBN net of its own for the second group. VBN and PDN run along every row on their Metal3 tracks and join by abutment, and the router joins the rows. PDN is active low at CMOS levels. Held at VDD the block runs, and pulled to VSS the bias cell cuts its own current and pulls VBN to VSS, so every tail carries only leakage (at most 200 nA a cell, 10 uA for 128 tails, at the tt and ss corners, at 25 and 125 C). At the ff corner and 125 C the bias cell, the carry cell and the CML-to-CMOS converter draw more than 200 nA. Tie PDN to VDD where the block is never powered down.
 
 Every cell has its own tap strips under both rails, so rows need no tap cells for the wells. ``tocml_tap_1`` goes at each row end, where the flow also picks up VBN and PDN, and the ``tocml_fill_*`` cells fill the gaps and carry the rails, wells, VBN and PDN across them. Rows alternate in orientation on ``tocml_site``.
 

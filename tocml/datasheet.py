@@ -652,7 +652,9 @@ def page(found):
                        (16, 10, 12, 12, 12, 12, 14))
         lines += [
             "One bias cell sets VBN for at most the largest load. Its supply current is its own, without the "
-            "tails that it biases. The wake time runs from PDN rising until every output swing is within 10 % of "
+            f"tails that it biases. The largest load is {bias['tails']} bare unit tail devices with their drains "
+            f"held 0.4 V under VDD. A load of {bias['tails']} cells wakes later and draws more current in standby "
+            "than these figures. The wake time runs from PDN rising until every output swing is within 10 % of "
             "its final value.",
             "",
         ]
